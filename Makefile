@@ -1,0 +1,40 @@
+# AMPCAL build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lna_core cap_bank bias detector sample_hold comparator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/ampcal.toml
+
+.PHONY: all netlist logic test calibrate signoff clean
+
+all: netlist logic
+
+# Netlist the leaf schematics
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/$(@D) -N $(@F) $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# Compile the calibration logic for d_cosim
+logic: build/logic/cal_search.vvp
+
+build/logic/cal_search.vvp: logic/cal_search.sv logic/cal_search_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s cal_search_cosim $^
+
+test:
+	python3 -m pytest -q tests
+
+# Whole-circuit calibration at typical
+calibrate: all
+	signoff sim $(CONFIG) calibration --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
