@@ -8,7 +8,7 @@ AMPCAL ac: S11, gain, NF and detector drive at 2.44 GHz over the 16 codes
 vs src 0 dc 0 ac 2
 rs src port {rs} noisy=0
 xin port rfin vdd 0 input_network
-xdut rfin srcn out c0 c1 c2 c3 0 den 0 0 0 0 0 0 0 0 0 0 0 det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 0 den 0 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input
@@ -117,16 +117,16 @@ while code < 16
   end
   let code = code + 1
 end
-echo "ac.s11_min_code = $&best"
+echo "s11_min_code = $&best"
 let s11_min = s11[best]
-echo "ac.s11_min_db = $&s11_min"
-echo "ac.detector_peak_code = $&peak"
-echo "ac.detector_peak_distance = $&distance"
-echo "ac.gain_db = $&worst_gain"
-echo "ac.nf_db = $&worst_nf"
-echo "ac.bank_step_ff = $&step"
-echo "ac.bank_floor_ff = $&floor_ff"
-echo "ac.bank_range_ratio = $&ratio"
-echo "ac.bank_dnl_lsb = $&dnl"
+echo "s11_min_db = $&s11_min"
+echo "detector_peak_code = $&peak"
+echo "detector_peak_distance = $&distance"
+echo "gain_db = $&worst_gain"
+echo "nf_db = $&worst_nf"
+echo "bank_step_ff = $&step"
+echo "bank_floor_ff = $&floor_ff"
+echo "bank_range_ratio = $&ratio"
+echo "bank_dnl_lsb = $&dnl"
 .endc
 .end

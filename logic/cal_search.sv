@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module cal_search #(
-    parameter logic [3:0] START_CODE = 4'd6,
+    parameter logic [3:0] START_CODE = 4'd7,
     parameter int SETTLE_CLOCKS = 7,
     parameter bit TRIM_RAISES_THRESHOLD = 1'b1
 ) (

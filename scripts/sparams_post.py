@@ -27,8 +27,8 @@ def main():
 
     print(f"least K at code {k_code}, {k_freq / 1e9:.3f} GHz")
     print(f"largest |Delta| at code {delta_code}, {delta_freq / 1e9:.3f} GHz")
-    print(f"sparams.k_min = {k_min:.6g}")
-    print(f"sparams.delta_max = {delta_max:.6g}")
+    print(f"k_min = {k_min:.6g}")
+    print(f"delta_max = {delta_max:.6g}")
     return 0
 
 

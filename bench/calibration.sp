@@ -1,0 +1,153 @@
+AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
+.include ../spice/ampcal.spice
+.include ../spice/bench_parts.spice
+.param mode=1 start_code=7
+.param tone_dbm=-30 tone_on=1 tone_phase=0
+.param toneamp={tone_on * 2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
+.param b0=0 b1=0 b2=0 b3=0
+
+* Port with the test tone at 2.4403 GHz, off the 20 MHz grid
+vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 0 0 {tone_phase})
+rs src port 50
+xin port rfin vdd 0 input_network
+xls srcn 0 source_inductor
+xld out vdd load_tank
+xmix out 0 mixer_input
+vref tref 0 {toneamp}
+rref tref 0 1meg
+
+.if (mode == 0)
+* Supply ramp of 1 us, reset released at its end
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddb vddb 0 pwl(0 0 1u {vdd})
+vrst rstraw 0 pwl(0 0 1u 0 1.0005u {vdd})
+xrst rst_n rstraw vddb 0 sg13g2_buf_1
+xclk clk vddb 0 clock_source
+xdut rfin srcn out vdd 0 clk rst_n vdd 0 0 0 0 code0 code1 code2 code3 done calok ampcal
+cl0 code0 0 10f
+cl1 code1 0 10f
+cl2 code2 0 10f
+cl3 code3 0 10f
+cld done 0 10f
+clk calok 0 10f
+.else
+* Receive state at one code for the S11 sweep
+vdd vdd 0 {vdd}
+xdut rfin srcn out c0 c1 c2 c3 0 0 0 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+vc0 c0 0 {b0*vdd}
+vc1 c1 0 {b1*vdd}
+vc2 c2 0 {b2*vdd}
+vc3 c3 0 {b3*vdd}
+.endif
+
+.control
+* S11 of every code in the receive state
+let s11 = vector(16)
+let index = 0
+while index < 16
+  let bit0 = index - 2 * floor(index / 2)
+  let bit1 = floor(index / 2) - 2 * floor(index / 4)
+  let bit2 = floor(index / 4) - 2 * floor(index / 8)
+  let bit3 = floor(index / 8)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  ac lin 1 2.44e9 2.44e9
+  let s11[index] = db(v(port) - 1)
+  let s11_now = s11[index]
+  echo "code $&index s11_db $&s11_now"
+  destroy
+  let index = index + 1
+end
+let best = 0
+let index = 1
+while index < 16
+  if s11[index] < s11[best]
+    let best = index
+  end
+  let index = index + 1
+end
+echo "s11_min_code = $&best"
+
+save v(rst_n) v(done) v(calok) v(code0) v(code1) v(code2) v(code3) v(out) v(vdd) i(vdd) v(tref)
+save v(xdut.take) v(xdut.trka) v(xdut.det) v(xdut.xanalog.ha) v(xdut.xanalog.hb)
+alterparam mode = 0
+reset
+tran 20p 3.3u 0 20p
+
+* Read the end of the run
+let last = length(time) - 1
+let vsupply = v(vdd)[last]
+let half = vsupply / 2
+let code = 0
+if v(code0)[last] > half
+  let code = code + 1
+end
+if v(code1)[last] > half
+  let code = code + 2
+end
+if v(code2)[last] > half
+  let code = code + 4
+end
+if v(code3)[last] > half
+  let code = code + 8
+end
+let ok = v(calok)[last] > half
+meas tran t_rst when v(rst_n)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+let clocks = (t_done - t_rst) / 50e-9
+
+* Supply power, calibration and receive windows
+let power = -v(vdd) * i(vdd)
+meas tran p_cal avg power from=$&t_rst to=$&t_done
+meas tran p_rx avg power from=3.1u to=3.3u
+let power_mw = p_cal * 1e3
+if p_rx > p_cal
+  let power_mw = p_rx * 1e3
+end
+
+* Test-tone gain after calibration
+meas tran out_avg avg v(out) from=3.1u to=3.3u
+meas tran out_rms rms v(out) from=3.1u to=3.3u
+let vinc = v(tref)[last] / 2
+let rx_gain = 20 * log10(sqrt(2 * (out_rms * out_rms - out_avg * out_avg)) / vinc)
+
+* Held level against the settled level of the winning code, at every take
+let takes = abs(code - $&start_code)
+let take_error = 0
+let k = 1
+while k <= takes
+  meas tran t_take when v(xdut.take)=$&half rise=$&k
+  let t_after = t_take + 5e-9
+  let t_before = t_take - 1e-9
+  meas tran det_before find v(xdut.det) at=$&t_before
+  meas tran ha_after find v(xdut.xanalog.ha) at=$&t_after
+  meas tran hb_after find v(xdut.xanalog.hb) at=$&t_after
+  meas tran trka_after find v(xdut.trka) at=$&t_after
+  let held = ha_after
+  if trka_after > half
+    let held = hb_after
+  end
+  let error = (held - det_before) * 1e3
+  echo "take $&k held minus settled $&error mV"
+  if abs(error) > abs(take_error)
+    let take_error = error
+  end
+  let k = k + 1
+end
+
+* Distance from the S11 minimum
+let code_error = abs(code - best)
+let s11_final = s11[code]
+echo "code = $&code"
+echo "cal_ok = $&ok"
+echo "clocks = $&clocks"
+echo "code_error = $&code_error"
+echo "s11_db = $&s11_final"
+echo "rx_gain_db = $&rx_gain"
+echo "power_mw = $&power_mw"
+echo "take_error_mv = $&take_error"
+.endc
+.end
