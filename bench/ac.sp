@@ -45,7 +45,7 @@ while code < 16
   reset
   ac lin 1 2.44e9 2.44e9
   let s11[code] = db(v(port) - 1)
-  let drive[code] = mag(v(xdut.xdet.rg))
+  let drive[code] = mag(v(xdut.xdet.g))
   let cext[code] = imag(-i(vbg)) / (2 * pi * 2.44e9)
 
   * Receive state: detector off

@@ -1,0 +1,92 @@
+AMPCAL detector and sample-and-hold bench
+
+* Feed each block from its own supply so the detector current is read alone
+vdet vddd 0 {vdd}
+vhold vdds 0 {vdd}
+vlogic vddl 0 {vdd}
+
+* Drive IN like the LNA tank: a tone on VDD through 50 ohm, off the 20 MHz clock grid
+vamp amp 0 pwl(0 0.1 180n 0.1 180.1n 0.101 300n 0.101 300.1n 0.1
++ 540n 0.1 540.1n 0.2 700n 0.2 700.1n 0)
+btone tone 0 v = {vdd} + v(amp)*sin(2*3.14159265358979*2.4403e9*time)
+rport tone in 50
+
+* Step the code 0, 7, 8, 7, 0, 15, 7. Code 0 comes first because an off bank node
+* has no DC path and the operating point would leave it at an arbitrary level.
+vcode0 c0s 0 pwl(0 0 10n 0 10.1n {vdd} 180n {vdd} 180.1n 0 300n 0 300.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+vcode1 c1s 0 pwl(0 0 10n 0 10.1n {vdd} 180n {vdd} 180.1n 0 300n 0 300.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+vcode2 c2s 0 pwl(0 0 10n 0 10.1n {vdd} 180n {vdd} 180.1n 0 300n 0 300.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+vcode3 c3s 0 pwl(0 0 180n 0 180.1n {vdd} 300n {vdd} 300.1n 0 480n 0 480.1n {vdd} 600n {vdd} 600.1n 0)
+ven ens 0 pwl(0 {vdd} 1180n {vdd} 1180.1n 0)
+vquiet qs 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+vtrka tas 0 pwl(0 {vdd} 680n {vdd} 680.1n 0)
+vtrkb tbs 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 600n 0 600.1n {vdd} 680n {vdd} 680.1n 0)
+
+* Buffer the controls
+xb0 c0 c0s vddl 0 sg13g2_buf_1
+xb1 c1 c1s vddl 0 sg13g2_buf_1
+xb2 c2 c2s vddl 0 sg13g2_buf_1
+xb3 c3 c3s vddl 0 sg13g2_buf_1
+xb4 en ens vddl 0 sg13g2_buf_1
+xb5 quiet qs vddl 0 sg13g2_buf_1
+xb6 trka tas vddl 0 sg13g2_buf_1
+xb7 trkb tbs vddl 0 sg13g2_buf_1
+
+* Place the cells
+xdet in c0 c1 c2 c3 en quiet det vddd 0 detector
+xhold det trka trkb ha hb vdds 0 sample_hold
+
+.save v(det) v(ha) v(hb) v(xdet.g) i(vdet)
+.tran 30p 1230n
+
+* Measure the quiet level and the level with the tone, code 7, 100 mV
+.meas tran quiet_v avg v(det) from=40n to=60n
+.meas tran tone_v avg v(det) from=150n to=180n
+.meas tran dc_change_mv param='(tone_v-quiet_v)*1e3'
+.meas tran ripple_pp pp v(det) from=160n to=180n
+.meas tran ripple_pct param='ripple_pp/tone_v*100'
+.meas tran hold_ripple pp v(ha) from=160n to=180n
+.meas tran hold_ripple_uv param='hold_ripple*1e6'
+.meas tran supply_a avg i(vdet) from=100n to=180n
+.meas tran current_ua param='-supply_a*1e6'
+
+* Step one code up with 1% more tone at 180 ns and back at 300 ns.
+* The strobe values average five tone periods, so the ripple is left out.
+.meas tran up_strobe avg v(det) from=239n to=241.049n
+.meas tran up_final avg v(det) from=280n to=300n
+.meas tran down_strobe avg v(det) from=359n to=361.049n
+.meas tran down_final avg v(det) from=400n to=420n
+.meas tran step_mv param='(up_final-tone_v)*1e3'
+.meas tran settle_up_mv param='(up_strobe-up_final)*1e3'
+.meas tran settle_down_mv param='(down_strobe-down_final)*1e3'
+.meas tran settle_err_mv param='abs(settle_up_mv) > abs(settle_down_mv) ? settle_up_mv : settle_down_mv'
+
+* Compare the tone at the rectifier gate, code 15 over code 0
+.meas tran gate0_pp pp v(xdet.g) from=460n to=480n
+.meas tran gate15_pp pp v(xdet.g) from=520n to=540n
+.meas tran gain_ratio param='gate15_pp/gate0_pp'
+.meas tran gate7_pp pp v(xdet.g) from=160n to=180n
+.meas tran divider_gain7 param='gate7_pp/0.2'
+
+* Find the highest level (code 15, 200 mV) and the tone needed for 60 mV at code 7
+.meas tran det_max_v avg v(det) from=580n to=600n
+.meas tran tone200_v avg v(det) from=660n to=680n
+.meas tran dc_change_200_mv param='(tone200_v-quiet_v)*1e3'
+.meas tran tone_for_60mv_mv param='100+100*(60-dc_change_mv)/(dc_change_200_mv-dc_change_mv)'
+
+* Open both branches together at 680 ns, then stop the tone.
+* The droop is read over 490 ns and scaled to 2 us, since the leakage is steady.
+.meas tran hold_a find v(ha) at=690n
+.meas tran hold_b find v(hb) at=690n
+.meas tran hold_pedestal_diff_mv param='(hold_a-hold_b)*1e3'
+.meas tran track_before avg v(det) from=670n to=680n
+.meas tran hold_pedestal_mv param='(hold_a-track_before)*1e3'
+.meas tran hold_a_late find v(ha) at=1180n
+.meas tran hold_droop_mv param='(hold_a_late-hold_a)*1e3*2000/490'
+
+* Disable the detector
+.meas tran off_v avg v(det) from=1210n to=1230n
+.meas tran off_supply_a avg i(vdet) from=1210n to=1230n
+.meas tran off_current_ua param='-off_supply_a*1e6'
+
+.end

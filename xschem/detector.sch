@@ -1,0 +1,932 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {detector (written by detector.py, do not edit by hand)} -1400 -1300 0 0 0.5 0.5 {}
+C {ipin.sym} -1400 -1200 0 0 {name=p1 lab=IN}
+C {ipin.sym} -1400 -1160 0 0 {name=p2 lab=CODE0}
+C {ipin.sym} -1400 -1120 0 0 {name=p3 lab=CODE1}
+C {ipin.sym} -1400 -1080 0 0 {name=p4 lab=CODE2}
+C {ipin.sym} -1400 -1040 0 0 {name=p5 lab=CODE3}
+C {ipin.sym} -1400 -1000 0 0 {name=p6 lab=EN}
+C {ipin.sym} -1400 -960 0 0 {name=p7 lab=QUIET}
+C {opin.sym} -1400 -920 0 0 {name=p8 lab=DET}
+C {iopin.sym} -1400 -880 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -1400 -840 0 0 {name=p10 lab=VSS}
+T {Controls} -1000 -1300 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -1200 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -940 -1200 0 0 {name=l1 lab=EN}
+C {lab_pin.sym} -860 -1200 0 0 {name=l2 lab=ENB}
+T {bias off when EN is low} -960 -1160 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -1200 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -640 -1200 0 0 {name=l3 lab=ENB}
+C {lab_pin.sym} -560 -1200 0 0 {name=l4 lab=ENI}
+T {buffered EN} -660 -1160 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -1050 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -940 -1050 0 0 {name=l5 lab=QUIET}
+C {lab_pin.sym} -860 -1050 0 0 {name=l6 lab=QB}
+T {local QUIET} -960 -1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -1050 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -640 -1050 0 0 {name=l7 lab=QB}
+C {lab_pin.sym} -560 -1050 0 0 {name=l8 lab=QI}
+T {drives M9} -660 -1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -900 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -940 -900 0 0 {name=l9 lab=CODE0}
+C {lab_pin.sym} -860 -900 0 0 {name=l10 lab=CB0}
+T {bit 0 units on for a zero bit} -960 -860 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -750 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -940 -750 0 0 {name=l11 lab=CODE1}
+C {lab_pin.sym} -860 -750 0 0 {name=l12 lab=CB1}
+T {bit 1 units on for a zero bit} -960 -710 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -600 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -940 -600 0 0 {name=l13 lab=CODE2}
+C {lab_pin.sym} -860 -600 0 0 {name=l14 lab=CB2}
+T {bit 2 units on for a zero bit} -960 -560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -450 0 0 {name=x8 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -940 -450 0 0 {name=l15 lab=CODE3}
+C {lab_pin.sym} -860 -450 0 0 {name=l16 lab=CB3}
+T {bit 3 units on for a zero bit} -960 -410 0 0 0.2 0.2 {}
+T {Bias} 0 -1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1200 0 0 {name=M1
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 -1170 0 0 {name=l17 lab=VP}
+C {lab_pin.sym} 20 -1230 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} -20 -1200 0 0 {name=l19 lab=VP}
+C {lab_pin.sym} 20 -1200 0 0 {name=l20 lab=VDD}
+T {W 2u L 1u: 4 uA reference, long for matching} -60 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 -1200 0 0 {name=M2
+l=1u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.76e-12 as=1.36e-12 pd=4.76u ps=9.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 370 -1170 0 0 {name=l21 lab=VB}
+C {lab_pin.sym} 370 -1230 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 330 -1200 0 0 {name=l23 lab=VP}
+C {lab_pin.sym} 370 -1200 0 0 {name=l24 lab=VDD}
+T {2x M1: 8 uA keeps VB stiff} 290 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1200 0 0 {name=M11
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 720 -1170 0 0 {name=l25 lab=VN}
+C {lab_pin.sym} 720 -1230 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 680 -1200 0 0 {name=l27 lab=VP}
+C {lab_pin.sym} 720 -1200 0 0 {name=l28 lab=VDD}
+T {copies M1 for the sink} 640 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -1200 0 0 {name=M3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1070 -1170 0 0 {name=l29 lab=VP}
+C {lab_pin.sym} 1070 -1230 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 1030 -1200 0 0 {name=l31 lab=ENI}
+C {lab_pin.sym} 1070 -1200 0 0 {name=l32 lab=VDD}
+T {W 0.5u: mirrors off only} 990 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -1200 0 0 {name=R1
+w=0.5e-6
+l=144e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 -1230 0 0 {name=l33 lab=VP}
+C {lab_pin.sym} 1400 -1170 0 0 {name=l34 lab=NR}
+T {2 x 144u: 148 kohm for 4 uA} 1340 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 -1200 0 0 {name=R2
+w=0.5e-6
+l=144e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1650 -1230 0 0 {name=l35 lab=NR}
+C {lab_pin.sym} 1650 -1170 0 0 {name=l36 lab=NE}
+T {second half of the reference} 1590 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -1200 0 0 {name=M4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1920 -1230 0 0 {name=l37 lab=NE}
+C {lab_pin.sym} 1920 -1170 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 1880 -1200 0 0 {name=l39 lab=ENI}
+C {lab_pin.sym} 1920 -1200 0 0 {name=l40 lab=VSS}
+T {W 1u: cuts the reference} 1840 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=M5
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 -930 0 0 {name=l41 lab=VB}
+C {lab_pin.sym} 20 -870 0 0 {name=l42 lab=VM}
+C {lab_pin.sym} -20 -900 0 0 {name=l43 lab=VB}
+C {lab_pin.sym} 20 -900 0 0 {name=l44 lab=VSS}
+T {W 16u: M20 density, DET quiet at VM} -60 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 -900 0 0 {name=M6
+l=1u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 370 -930 0 0 {name=l45 lab=VM}
+C {lab_pin.sym} 370 -870 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 330 -900 0 0 {name=l47 lab=VM}
+C {lab_pin.sym} 370 -900 0 0 {name=l48 lab=VSS}
+T {W 16u L 1u: sets the quiet level} 290 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -900 0 0 {name=M12
+l=1u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 720 -930 0 0 {name=l49 lab=VN}
+C {lab_pin.sym} 720 -870 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 680 -900 0 0 {name=l51 lab=VN}
+C {lab_pin.sym} 720 -900 0 0 {name=l52 lab=VSS}
+T {W 8u L 1u: sink reference kept off VB} 640 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1050 -900 0 0 {name=C9
+model=cap_cmim
+w=14e-6
+l=14e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1050 -930 0 0 {name=l53 lab=VN}
+C {lab_pin.sym} 1050 -870 0 0 {name=l54 lab=VSS}
+T {0.29 pF: quiet sink gate} 990 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -900 0 0 {name=C10
+model=cap_cmim
+w=8.16e-6
+l=8.16e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -930 0 0 {name=l55 lab=VB}
+C {lab_pin.sym} 1300 -870 0 0 {name=l56 lab=VSS}
+T {0.1 pF: keeps the tone off M5} 1240 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -900 0 0 {name=M7
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1570 -930 0 0 {name=l57 lab=VB}
+C {lab_pin.sym} 1570 -870 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 1530 -900 0 0 {name=l59 lab=ENB}
+C {lab_pin.sym} 1570 -900 0 0 {name=l60 lab=VSS}
+T {W 0.5u: gate bias off} 1490 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -900 0 0 {name=M8
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1870 -930 0 0 {name=l61 lab=VM}
+C {lab_pin.sym} 1870 -870 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1830 -900 0 0 {name=l63 lab=ENB}
+C {lab_pin.sym} 1870 -900 0 0 {name=l64 lab=VSS}
+T {W 0.5u: stack off} 1790 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -900 0 0 {name=M13
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2170 -930 0 0 {name=l65 lab=VN}
+C {lab_pin.sym} 2170 -870 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 2130 -900 0 0 {name=l67 lab=ENB}
+C {lab_pin.sym} 2170 -900 0 0 {name=l68 lab=VSS}
+T {W 0.5u: sink off} 2090 -850 0 0 0.2 0.2 {}
+T {Gate bias and quiet short} 0 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R3
+w=0.5e-6
+l=9.46e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 -630 0 0 {name=l69 lab=VB}
+C {lab_pin.sym} 0 -570 0 0 {name=l70 lab=G}
+T {5 kohm: gate recovers from bank kicks fast} -60 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -630 0 0 {name=l71 lab=G}
+C {lab_pin.sym} 300 -570 0 0 {name=l72 lab=Y}
+T {1 pF: AC ground for the quiet short} 240 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=M9
+l=0.13u
+w=6u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 -630 0 0 {name=l73 lab=Y}
+C {lab_pin.sym} 620 -570 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 580 -600 0 0 {name=l75 lab=QI}
+C {lab_pin.sym} 620 -600 0 0 {name=l76 lab=VSS}
+T {W 6u: 70 ohm, tone at G drops to 30%} 540 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -600 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 -630 0 0 {name=l77 lab=Y}
+C {lab_pin.sym} 900 -570 0 0 {name=l78 lab=VSS}
+T {bottom plate of C1} 840 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 -600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 -630 0 0 {name=l79 lab=G}
+C {lab_pin.sym} 1100 -570 0 0 {name=l80 lab=VSS}
+T {gate net} 1040 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 -600 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1300 -630 0 0 {name=l81 lab=IN}
+C {lab_pin.sym} 1300 -570 0 0 {name=l82 lab=VSS}
+T {input route} 1240 -550 0 0 0.2 0.2 {}
+T {Input divider, gain near the square root of the code capacitance} 0 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C20
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -330 0 0 {name=l83 lab=IN}
+C {lab_pin.sym} 0 -270 0 0 {name=l84 lab=G}
+T {unit, 13 in series: gain ratio 1.72} -60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 -300 0 0 {name=C21
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 150 -330 0 0 {name=l85 lab=IN}
+C {lab_pin.sym} 150 -270 0 0 {name=l86 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C22
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -330 0 0 {name=l87 lab=IN}
+C {lab_pin.sym} 300 -270 0 0 {name=l88 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 450 -300 0 0 {name=C23
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 450 -330 0 0 {name=l89 lab=IN}
+C {lab_pin.sym} 450 -270 0 0 {name=l90 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C24
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -330 0 0 {name=l91 lab=IN}
+C {lab_pin.sym} 600 -270 0 0 {name=l92 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C25
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 750 -330 0 0 {name=l93 lab=IN}
+C {lab_pin.sym} 750 -270 0 0 {name=l94 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C26
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 900 -330 0 0 {name=l95 lab=IN}
+C {lab_pin.sym} 900 -270 0 0 {name=l96 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 1050 -300 0 0 {name=C27
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1050 -330 0 0 {name=l97 lab=IN}
+C {lab_pin.sym} 1050 -270 0 0 {name=l98 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C28
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 -330 0 0 {name=l99 lab=IN}
+C {lab_pin.sym} 1200 -270 0 0 {name=l100 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 1350 -300 0 0 {name=C29
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1350 -330 0 0 {name=l101 lab=IN}
+C {lab_pin.sym} 1350 -270 0 0 {name=l102 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=C30
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -330 0 0 {name=l103 lab=IN}
+C {lab_pin.sym} 1500 -270 0 0 {name=l104 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 1650 -300 0 0 {name=C31
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1650 -330 0 0 {name=l105 lab=IN}
+C {lab_pin.sym} 1650 -270 0 0 {name=l106 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=C32
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -330 0 0 {name=l107 lab=IN}
+C {lab_pin.sym} 1800 -270 0 0 {name=l108 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 0 -50 0 0 {name=C40
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -80 0 0 {name=l109 lab=G}
+C {lab_pin.sym} 0 -20 0 0 {name=l110 lab=XB0}
+T {bit 0 unit} -60 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M30
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 170 0 0 {name=l111 lab=XB0}
+C {lab_pin.sym} 20 230 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} -20 200 0 0 {name=l113 lab=CB0}
+C {lab_pin.sym} 20 200 0 0 {name=l114 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -50 0 0 {name=C41
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -80 0 0 {name=l115 lab=G}
+C {lab_pin.sym} 300 -20 0 0 {name=l116 lab=XB1}
+T {bit 1 unit} 240 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M31
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 320 170 0 0 {name=l117 lab=XB1}
+C {lab_pin.sym} 320 230 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 280 200 0 0 {name=l119 lab=CB1}
+C {lab_pin.sym} 320 200 0 0 {name=l120 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -50 0 0 {name=C42
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -80 0 0 {name=l121 lab=G}
+C {lab_pin.sym} 600 -20 0 0 {name=l122 lab=XB1}
+T {bit 1 unit} 540 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M32
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 170 0 0 {name=l123 lab=XB1}
+C {lab_pin.sym} 620 230 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 580 200 0 0 {name=l125 lab=CB1}
+C {lab_pin.sym} 620 200 0 0 {name=l126 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=C43
+model=cap_cmim
+w=2.12e-6
+l=2.12e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 900 -80 0 0 {name=l127 lab=G}
+C {lab_pin.sym} 900 -20 0 0 {name=l128 lab=XB2}
+T {bit 2 unit, trimmed for R4} 840 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M33
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 920 170 0 0 {name=l129 lab=XB2}
+C {lab_pin.sym} 920 230 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 880 200 0 0 {name=l131 lab=CB2}
+C {lab_pin.sym} 920 200 0 0 {name=l132 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 840 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C44
+model=cap_cmim
+w=2.12e-6
+l=2.12e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 -80 0 0 {name=l133 lab=G}
+C {lab_pin.sym} 1200 -20 0 0 {name=l134 lab=XB2}
+T {bit 2 unit, trimmed for R4} 1140 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M34
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1220 170 0 0 {name=l135 lab=XB2}
+C {lab_pin.sym} 1220 230 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 1180 200 0 0 {name=l137 lab=CB2}
+C {lab_pin.sym} 1220 200 0 0 {name=l138 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 1140 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -50 0 0 {name=C45
+model=cap_cmim
+w=2.12e-6
+l=2.12e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -80 0 0 {name=l139 lab=G}
+C {lab_pin.sym} 1500 -20 0 0 {name=l140 lab=XB2}
+T {bit 2 unit, trimmed for R4} 1440 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M35
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1520 170 0 0 {name=l141 lab=XB2}
+C {lab_pin.sym} 1520 230 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1480 200 0 0 {name=l143 lab=CB2}
+C {lab_pin.sym} 1520 200 0 0 {name=l144 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 1440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -50 0 0 {name=C46
+model=cap_cmim
+w=2.12e-6
+l=2.12e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -80 0 0 {name=l145 lab=G}
+C {lab_pin.sym} 1800 -20 0 0 {name=l146 lab=XB2}
+T {bit 2 unit, trimmed for R4} 1740 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M36
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1820 170 0 0 {name=l147 lab=XB2}
+C {lab_pin.sym} 1820 230 0 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 1780 200 0 0 {name=l149 lab=CB2}
+C {lab_pin.sym} 1820 200 0 0 {name=l150 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 1740 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=C47
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 -80 0 0 {name=l151 lab=G}
+C {lab_pin.sym} 2100 -20 0 0 {name=l152 lab=XB3}
+T {bit 3 unit, trimmed for R5} 2040 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M37
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2120 170 0 0 {name=l153 lab=XB3}
+C {lab_pin.sym} 2120 230 0 0 {name=l154 lab=VSS}
+C {lab_pin.sym} 2080 200 0 0 {name=l155 lab=CB3}
+C {lab_pin.sym} 2120 200 0 0 {name=l156 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 2040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -50 0 0 {name=C48
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 -80 0 0 {name=l157 lab=G}
+C {lab_pin.sym} 2400 -20 0 0 {name=l158 lab=XB3}
+T {bit 3 unit, trimmed for R5} 2340 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M38
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2420 170 0 0 {name=l159 lab=XB3}
+C {lab_pin.sym} 2420 230 0 0 {name=l160 lab=VSS}
+C {lab_pin.sym} 2380 200 0 0 {name=l161 lab=CB3}
+C {lab_pin.sym} 2420 200 0 0 {name=l162 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 2340 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 -50 0 0 {name=C49
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2700 -80 0 0 {name=l163 lab=G}
+C {lab_pin.sym} 2700 -20 0 0 {name=l164 lab=XB3}
+T {bit 3 unit, trimmed for R5} 2640 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=M39
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2720 170 0 0 {name=l165 lab=XB3}
+C {lab_pin.sym} 2720 230 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 2680 200 0 0 {name=l167 lab=CB3}
+C {lab_pin.sym} 2720 200 0 0 {name=l168 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 2640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -50 0 0 {name=C50
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3000 -80 0 0 {name=l169 lab=G}
+C {lab_pin.sym} 3000 -20 0 0 {name=l170 lab=XB3}
+T {bit 3 unit, trimmed for R5} 2940 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=M40
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 3020 170 0 0 {name=l171 lab=XB3}
+C {lab_pin.sym} 3020 230 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 2980 200 0 0 {name=l173 lab=CB3}
+C {lab_pin.sym} 3020 200 0 0 {name=l174 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 2940 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -50 0 0 {name=C51
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3300 -80 0 0 {name=l175 lab=G}
+C {lab_pin.sym} 3300 -20 0 0 {name=l176 lab=XB3}
+T {bit 3 unit, trimmed for R5} 3240 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=M41
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 3320 170 0 0 {name=l177 lab=XB3}
+C {lab_pin.sym} 3320 230 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 3280 200 0 0 {name=l179 lab=CB3}
+C {lab_pin.sym} 3320 200 0 0 {name=l180 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 3240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -50 0 0 {name=C52
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 -80 0 0 {name=l181 lab=G}
+C {lab_pin.sym} 3600 -20 0 0 {name=l182 lab=XB3}
+T {bit 3 unit, trimmed for R5} 3540 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=M42
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 3620 170 0 0 {name=l183 lab=XB3}
+C {lab_pin.sym} 3620 230 0 0 {name=l184 lab=VSS}
+C {lab_pin.sym} 3580 200 0 0 {name=l185 lab=CB3}
+C {lab_pin.sym} 3620 200 0 0 {name=l186 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 3540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 -50 0 0 {name=C53
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3900 -80 0 0 {name=l187 lab=G}
+C {lab_pin.sym} 3900 -20 0 0 {name=l188 lab=XB3}
+T {bit 3 unit, trimmed for R5} 3840 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=M43
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 3920 170 0 0 {name=l189 lab=XB3}
+C {lab_pin.sym} 3920 230 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 3880 200 0 0 {name=l191 lab=CB3}
+C {lab_pin.sym} 3920 200 0 0 {name=l192 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 3840 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 -50 0 0 {name=C54
+model=cap_cmim
+w=2.045e-6
+l=2.045e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4200 -80 0 0 {name=l193 lab=G}
+C {lab_pin.sym} 4200 -20 0 0 {name=l194 lab=XB3}
+T {bit 3 unit, trimmed for R5} 4140 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=M44
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 4220 170 0 0 {name=l195 lab=XB3}
+C {lab_pin.sym} 4220 230 0 0 {name=l196 lab=VSS}
+C {lab_pin.sym} 4180 200 0 0 {name=l197 lab=CB3}
+C {lab_pin.sym} 4220 200 0 0 {name=l198 lab=VSS}
+T {W 0.3u: 2 kohm, small off load} 4140 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4500 -50 0 0 {name=R4
+w=0.5e-6
+l=48.38e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4500 -80 0 0 {name=l199 lab=XB2}
+C {lab_pin.sym} 4500 -20 0 0 {name=l200 lab=VSS}
+T {25 kohm: off bit 2 stays at 0 V} 4440 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 -50 0 0 {name=R5
+w=0.5e-6
+l=24.05e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4800 -80 0 0 {name=l201 lab=XB3}
+C {lab_pin.sym} 4800 -20 0 0 {name=l202 lab=VSS}
+T {12.5 kohm: off bit 3 stays at 0 V} 4740 0 0 0 0.2 0.2 {}
+T {Rectifier and ripple filter} 0 450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M20
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 520 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 20 580 0 0 {name=l204 lab=S1}
+C {lab_pin.sym} -20 550 0 0 {name=l205 lab=G}
+C {lab_pin.sym} 20 550 0 0 {name=l206 lab=VSS}
+T {W 16u: weak inversion at 12 uA} -60 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 550 0 0 {name=M21
+l=1u
+w=24u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=4.56e-12 as=5.16e-12 pd=28.56u ps=33.16u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 370 520 0 0 {name=l207 lab=S1}
+C {lab_pin.sym} 370 580 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} 330 550 0 0 {name=l209 lab=VN}
+C {lab_pin.sym} 370 550 0 0 {name=l210 lab=VSS}
+T {3x M12: 12 uA, fast follower} 290 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C2
+model=cap_cmim
+w=16.33e-6
+l=16.33e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 700 520 0 0 {name=l211 lab=S1}
+C {lab_pin.sym} 700 580 0 0 {name=l212 lab=VSS}
+T {0.4 pF: peak hold, first pole} 640 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 950 550 0 0 {name=R6
+w=0.5e-6
+l=3.62e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 950 520 0 0 {name=l213 lab=S1}
+C {lab_pin.sym} 950 580 0 0 {name=l214 lab=N2}
+T {2 kohm: ripple pole 0.8 ns} 890 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=C3
+model=cap_cmim
+w=16.33e-6
+l=16.33e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 520 0 0 {name=l215 lab=N2}
+C {lab_pin.sym} 1200 580 0 0 {name=l216 lab=VSS}
+T {0.4 pF: ripple pole} 1140 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1450 550 0 0 {name=R7
+w=0.5e-6
+l=5.57e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1450 520 0 0 {name=l217 lab=N2}
+C {lab_pin.sym} 1450 580 0 0 {name=l218 lab=DET}
+T {3 kohm: pole with C4 and the hold cap} 1390 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 550 0 0 {name=C4
+model=cap_cmim
+w=11.55e-6
+l=11.55e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 520 0 0 {name=l219 lab=DET}
+C {lab_pin.sym} 1700 580 0 0 {name=l220 lab=VSS}
+T {0.2 pF: pole when no branch tracks} 1640 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 550 0 0 {name=M22
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1970 520 0 0 {name=l221 lab=DET}
+C {lab_pin.sym} 1970 580 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 1930 550 0 0 {name=l223 lab=ENB}
+C {lab_pin.sym} 1970 550 0 0 {name=l224 lab=VSS}
+T {W 0.5u: DET at 0 V when off} 1890 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2250 550 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2250 520 0 0 {name=l225 lab=DET}
+C {lab_pin.sym} 2250 580 0 0 {name=l226 lab=VSS}
+T {route to the hold} 2190 600 0 0 0.2 0.2 {}
