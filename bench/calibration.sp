@@ -2,12 +2,12 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .include ../spice/ampcal.spice
 .include ../spice/bench_parts.spice
 .param mode=1 start_code=7
-.param tone_dbm=-30 tone_on=1 tone_phase=0
+.param tone_dbm=-25 tone_on=1 tone_phase=0
 .param toneamp={tone_on * 2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
 .param b0=0 b1=0 b2=0 b3=0
 
-* Port with the test tone at 2.4403 GHz, off the 20 MHz grid
-vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 0 0 {tone_phase})
+* Port with the test tone at 2.4403 GHz, off the 20 MHz grid, applied with reset release
+vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 1u 0 {tone_phase})
 rs src port 50
 xin port rfin vdd 0 input_network
 xls srcn 0 source_inductor
@@ -75,7 +75,7 @@ save v(rst_n) v(done) v(calok) v(code0) v(code1) v(code2) v(code3) v(out) v(vdd)
 save v(xdut.take) v(xdut.trka) v(xdut.det) v(xdut.xanalog.ha) v(xdut.xanalog.hb)
 alterparam mode = 0
 reset
-tran 20p 3.3u 0 20p
+tran 100p 3.15u
 
 * Read the end of the run
 let last = length(time) - 1
@@ -102,17 +102,20 @@ let clocks = (t_done - t_rst) / 50e-9
 * Supply power, calibration and receive windows
 let power = -v(vdd) * i(vdd)
 meas tran p_cal avg power from=$&t_rst to=$&t_done
-meas tran p_rx avg power from=3.1u to=3.3u
+meas tran p_rx avg power from=3.05u to=3.15u
 let power_mw = p_cal * 1e3
 if p_rx > p_cal
   let power_mw = p_rx * 1e3
 end
 
 * Test-tone gain after calibration
-meas tran out_avg avg v(out) from=3.1u to=3.3u
-meas tran out_rms rms v(out) from=3.1u to=3.3u
+meas tran out_avg avg v(out) from=3.05u to=3.15u
+meas tran out_rms rms v(out) from=3.05u to=3.15u
 let vinc = v(tref)[last] / 2
-let rx_gain = 20 * log10(sqrt(2 * (out_rms * out_rms - out_avg * out_avg)) / vinc)
+let rx_gain = 0
+if vinc > 0
+  let rx_gain = 20 * log10(sqrt(2 * (out_rms * out_rms - out_avg * out_avg)) / vinc)
+end
 
 * Held level against the settled level of the winning code, at every take
 let takes = abs(code - $&start_code)
@@ -146,7 +149,9 @@ echo "cal_ok = $&ok"
 echo "clocks = $&clocks"
 echo "code_error = $&code_error"
 echo "s11_db = $&s11_final"
-echo "rx_gain_db = $&rx_gain"
+if vinc > 0
+  echo "rx_gain_db = $&rx_gain"
+end
 echo "power_mw = $&power_mw"
 echo "take_error_mv = $&take_error"
 .endc

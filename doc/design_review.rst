@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the design was reviewed again as it was built. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or test that covers it. A row marked *open* is listed in ``signoff/pending``.
+
+Faults found in the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The ESD pair adds about 55 fF at the pad, so the output-power maximum sits 3 to 5 codes below the S11 minimum and moves with the corner.
+     - serious
+     - The detector's input divider is switched by the code, so its gain rises with the square root of the code's nominal Ct and the detector follows the input power.
+     - ac bench (detector_peak_code, detector_peak_distance) at every corner; cal_code row.
+   * - R2
+     - The detector curve is flat at the top, so an untrimmed comparator offset decides the search.
+     - serious
+     - Start-up offset trim, two votes per step with the inputs swapped, a tie ends the search in that direction, matched hold branches.
+     - hold_compare and comparator benches; cal_code row. The model sweep of residual offset is not built yet.
+   * - R3
+     - Ripple of the tone on the detector output, strobed at a fixed RF phase in a deck whose tone is a multiple of the clock.
+     - serious
+     - Two RC poles after the rectifier; the calibration bench runs the tone at 2.4403 GHz.
+     - detector bench (ripple_pct); calibration bench.
+   * - R4
+     - In a two-clock step ``take`` stores the next code's level.
+     - moderate
+     - Three-clock step. The held level is the tracking capacitor frozen 75 ns after the code change, so the stored level is exactly the level that was compared (see D1 below).
+     - calibration bench (take_error_mv); enable-sequence test.
+   * - R5
+     - Each bank step kicks the M1 gate bias, and after a fast supply ramp the gate is still rising when the search starts.
+     - moderate
+     - Off branches sit at the DC potential of S, the gate feed is shorted for 8 clocks after reset, the first strobe comes 75 ns after a code change.
+     - bank_step bench; calibration bench from a 1 us ramp.
+   * - R6
+     - Without a tone, or with a weak tone, every new level wins and DONE is raised on code 15.
+     - moderate
+     - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure.
+     - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md.
+   * - R7
+     - The bank could not be centred: switch capacitance raises the floor and shrinks the step.
+     - moderate
+     - Bank sized by its effective step and floor; the search starts at the typical S11-minimum code.
+     - ac bench (bank_step_ff, bank_floor_ff, bank_dnl_lsb, s11_min_code) at every corner.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Comparator noise of 0.3 mV rms against a 0.4 mV decision stops about one search in five two codes short, and no transistor row can see it.
+     - serious
+     - *open*. The comparator's noise is estimated from .noise (comparator bench). The seeded-noise row on the model needs the model, which is not built yet.
+     - listed in signoff/pending (montecarlo, model).
+   * - C2
+     - The one-code allowance is spent twice, by the detector maximum and by a search that stops one code short.
+     - serious
+     - *open* for the statistics. At the five corners the ac bench shows where the detector peak sits against the S11 minimum, and the calibration bench checks the total. The 81-case sweep with the search needs the model.
+     - ac and calibration benches; model sweep listed in signoff/pending.
+   * - C3
+     - The comparator is trimmed at the quiet level and decides 60 mV higher.
+     - moderate
+     - The trim runs with the tone on at the start code, with both comparator inputs on the live detector level, right before the decisions.
+     - calibration bench.
+   * - C4
+     - CAL_EN is both an edge and a level, so a pin tied high may never calibrate and a short pulse hands the bank to CODE_EXT in mid-search.
+     - moderate
+     - CAL_EN high at reset release, or a later rise, runs the whole sequence. It must stay high to keep the result, and a fall aborts and clears DONE and CAL_OK.
+     - enable-sequence test (tests/logic/cal_enable_tb.sv): all three cases pass.
+
+Changes made while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A step of three clocks has no room for a separate ``take`` phase: 60 ns of settling, two strobes with a reset between them and a take need seven half periods.
+     - serious
+     - The sample-and-hold is two matched branches used in turn. The branch that tracks the live level is frozen 75 ns after the code change, both branches float while the comparator decides, and on a win the two swap roles. ``take`` is that swap.
+     - calibration bench (take_error_mv, clocks); hold_compare bench.

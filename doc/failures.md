@@ -13,3 +13,9 @@ With Lg 12 nH and Ls 1.0 nH the S11 minimum fell between codes 4 and 5 and reach
 
 ## Figures that signoff never read
 The first benches printed names such as `ac.s11_min_code`. signoff takes the bench name from the configuration and reads only a bare name before the equals sign, so every bench now prints `s11_min_code = ...`.
+
+## Detector peak three codes below the S11 minimum
+The first ac run of the whole analog path at tt put the detector peak at code 4 and the S11 minimum at code 7. The detector drive over the codes is nearly flat (4.93 to 5.26 in relative units), so small errors decide where it peaks. Binary shunt units make 1/gain a straight line in the code, which is convex where the square root of Ct is concave, and the unit pattern adds steps of about 0.5% at the bit boundaries, more than the 0.3% that separates neighbouring codes near the top. Larger shunt units (2.15, 2.2, 2.25 and 2.38 um squares against 2.0 um) moved the peak to code 4, 15, 15 and 15, so no unit size fixes it. The fix is a divider whose gain follows a concave law, with the code switching series units instead of shunt units, and with matched unit cells. It is not built yet, and the row is listed.
+
+## Bank step kicks the gate bias
+The bank_step bench at tt showed the detector level 75 ns after a step from code 7 to 8 still 0.39 mV below its settled value, more than the 0.34 mV between the two codes, and the mean gate voltage 3.1 mV low. Switching a unit injects channel charge through its MIM into the gate, and the 30 kohm feed with the 4 pF DC block recovers with a time constant near 120 ns. The logic now shorts the gate feed for the first half clock of every step, so the gate returns to the replica's level within a few ns, and the freeze comes 50 ns after the short ends.
