@@ -1,7 +1,7 @@
 AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .include ../spice/ampcal.spice
 .include ../spice/bench_parts.spice
-.param mode=1 start_code=7
+.param mode=1
 .param tone_dbm=-25 tone_on=1 tone_phase=0
 .param toneamp={tone_on * 2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
 .param b0=0 b1=0 b2=0 b3=0
@@ -118,7 +118,8 @@ if vinc > 0
 end
 
 * Held level against the settled level of the winning code, at every take
-let takes = abs(code - $&start_code)
+* Every win moves the code by one from the start code of the logic (7)
+let takes = abs(code - 7)
 let take_error = 0
 let k = 1
 while k <= takes
