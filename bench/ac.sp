@@ -30,7 +30,7 @@ let nf = vector(16)
 let drive = vector(16)
 let cext = vector(16)
 let code = 0
-while code < 16
+while code lt 16
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit2 = floor(code / 4) - 2 * floor(code / 8)
@@ -61,7 +61,7 @@ end
 
 * Report per code
 let code = 0
-while code < 16
+while code lt 16
   let s11_now = s11[code]
   let gain_now = gain[code]
   let nf_now = nf[code]
@@ -75,31 +75,31 @@ end
 let best = 0
 let peak = 0
 let code = 1
-while code < 16
-  if s11[code] < s11[best]
+while code lt 16
+  if s11[code] lt s11[best]
     let best = code
   end
-  if drive[code] > drive[peak]
+  if drive[code] gt drive[peak]
     let peak = code
   end
   let code = code + 1
 end
 let low = best - 1
-if low < 0
+if low lt 0
   let low = 0
 end
 let high = best + 1
-if high > 15
+if high gt 15
   let high = 15
 end
 let worst_gain = gain[low]
 let worst_nf = nf[low]
 let code = low
-while code <= high
-  if gain[code] < worst_gain
+while code le high
+  if gain[code] lt worst_gain
     let worst_gain = gain[code]
   end
-  if nf[code] > worst_nf
+  if nf[code] gt worst_nf
     let worst_nf = nf[code]
   end
   let code = code + 1
@@ -110,9 +110,9 @@ let floor_ff = cext[0] * 1e15
 let ratio = cext[15] / cext[0]
 let dnl = 0
 let code = 1
-while code < 16
+while code lt 16
   let error = abs((cext[code] - cext[code - 1]) * 1e15 / step - 1)
-  if error > dnl
+  if error gt dnl
     let dnl = error
   end
   let code = code + 1

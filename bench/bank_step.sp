@@ -33,7 +33,7 @@ meas tran gate_after avg v(xdut.g) from=0.32u to=0.37u
 let up_error_mv = (det_up_strobe - det_up_settled) * 1e3
 let down_error_mv = (det_down_strobe - det_down_settled) * 1e3
 let worst_error_mv = abs(up_error_mv)
-if abs(down_error_mv) > worst_error_mv
+if abs(down_error_mv) gt worst_error_mv
   let worst_error_mv = abs(down_error_mv)
 end
 let step_mv = (det_up_settled - det_down_settled) * 1e3

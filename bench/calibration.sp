@@ -44,7 +44,7 @@ vc3 c3 0 {b3*vdd}
 * S11 of every code in the receive state
 let s11 = vector(16)
 let index = 0
-while index < 16
+while index lt 16
   let bit0 = index - 2 * floor(index / 2)
   let bit1 = floor(index / 2) - 2 * floor(index / 4)
   let bit2 = floor(index / 4) - 2 * floor(index / 8)
@@ -63,8 +63,8 @@ while index < 16
 end
 let best = 0
 let index = 1
-while index < 16
-  if s11[index] < s11[best]
+while index lt 16
+  if s11[index] lt s11[best]
     let best = index
   end
   let index = index + 1
@@ -82,19 +82,19 @@ let last = length(time) - 1
 let vsupply = v(vdd)[last]
 let half = vsupply / 2
 let code = 0
-if v(code0)[last] > half
+if v(code0)[last] gt half
   let code = code + 1
 end
-if v(code1)[last] > half
+if v(code1)[last] gt half
   let code = code + 2
 end
-if v(code2)[last] > half
+if v(code2)[last] gt half
   let code = code + 4
 end
-if v(code3)[last] > half
+if v(code3)[last] gt half
   let code = code + 8
 end
-let ok = v(calok)[last] > half
+let ok = v(calok)[last] gt half
 meas tran t_rst when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let clocks = (t_done - t_rst) / 50e-9
@@ -104,7 +104,7 @@ let power = -v(vdd) * i(vdd)
 meas tran p_cal avg power from=$&t_rst to=$&t_done
 meas tran p_rx avg power from=3.05u to=3.15u
 let power_mw = p_cal * 1e3
-if p_rx > p_cal
+if p_rx gt p_cal
   let power_mw = p_rx * 1e3
 end
 
@@ -113,7 +113,7 @@ meas tran out_avg avg v(out) from=3.05u to=3.15u
 meas tran out_rms rms v(out) from=3.05u to=3.15u
 let vinc = v(tref)[last] / 2
 let rx_gain = 0
-if vinc > 0
+if vinc gt 0
   let rx_gain = 20 * log10(sqrt(2 * (out_rms * out_rms - out_avg * out_avg)) / vinc)
 end
 
@@ -122,7 +122,7 @@ end
 let takes = abs(code - 7)
 let take_error = 0
 let k = 1
-while k <= takes
+while k le takes
   meas tran t_take when v(xdut.take)=$&half rise=$&k
   let t_after = t_take + 5e-9
   let t_before = t_take - 1e-9
@@ -131,12 +131,12 @@ while k <= takes
   meas tran hb_after find v(xdut.xanalog.hb) at=$&t_after
   meas tran trka_after find v(xdut.trka) at=$&t_after
   let held = ha_after
-  if trka_after > half
+  if trka_after gt half
     let held = hb_after
   end
   let error = (held - det_before) * 1e3
   echo "take $&k held minus settled $&error mV"
-  if abs(error) > abs(take_error)
+  if abs(error) gt abs(take_error)
     let take_error = error
   end
   let k = k + 1
@@ -150,7 +150,7 @@ echo "cal_ok = $&ok"
 echo "clocks = $&clocks"
 echo "code_error = $&code_error"
 echo "s11_db = $&s11_final"
-if vinc > 0
+if vinc gt 0
   echo "rx_gain_db = $&rx_gain"
 end
 echo "power_mw = $&power_mw"

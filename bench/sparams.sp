@@ -22,7 +22,7 @@ vc3 c3 0 {b3*vdd}
 set wr_singlescale
 set wr_vecnames
 let code = 0
-while code < 16
+while code lt 16
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit2 = floor(code / 4) - 2 * floor(code / 8)

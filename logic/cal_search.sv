@@ -4,7 +4,8 @@
 module cal_search #(
     parameter logic [3:0] START_CODE = 4'd7,
     parameter int SETTLE_CLOCKS = 7,
-    parameter bit TRIM_RAISES_THRESHOLD = 1'b1
+    parameter bit TRIM_RAISES_THRESHOLD = 1'b1,
+    parameter int TONE_MARGIN_LSB = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,6 +37,8 @@ module cal_search #(
     logic [3:0] trial, best;
     logic up, won_once, held_is_a, first_vote, tone_ok;
     logic challenger_wins, held_wins, stepping, trimming, freeze;
+    logic [3:0] trim_code;
+    logic [4:0] trim_margin;
 
     // Synchronise reset release and enable
     always_ff @(posedge clk or negedge rst_n)
@@ -67,7 +70,7 @@ module cal_search #(
             held_is_a <= 1'b1;
             first_vote <= 1'b0;
             tone_ok <= 1'b0;
-            trim <= 4'd8;
+            trim_code <= 4'd8;
             take <= 1'b0;
         end else if (reset) begin
             state <= SETTLE;
@@ -94,10 +97,10 @@ module cal_search #(
                     tone_ok <= 1'b0;
 
                     // Trim by successive approximation, both inputs on the live level
-                    if (count == 3'd1) trim <= 4'd8;
+                    if (count == 3'd1) trim_code <= 4'd8;
                     if (trimming) begin
-                        if (cmp != TRIM_RAISES_THRESHOLD) trim[3'd5 - count] <= 1'b0;
-                        if (count != 3'd5) trim[3'd4 - count] <= 1'b1;
+                        if (cmp != TRIM_RAISES_THRESHOLD) trim_code[3'd5 - count] <= 1'b0;
+                        if (count != 3'd5) trim_code[3'd4 - count] <= 1'b1;
                     end
                     if (count == 3'(SETTLE_CLOCKS - 1)) begin
                         state <= ACQUIRE;
@@ -161,5 +164,11 @@ module cal_search #(
     assign done = state == FINISHED;
     assign cal_ok = state == FINISHED && tone_ok;
     assign code = state == IDLE ? code_ext : state == SEARCH ? trial : best;
+
+    // Demand a clear win in the tone check: move the threshold against the start level by a few trim steps
+    assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 5'(TONE_MARGIN_LSB)
+                                               : {1'b0, trim_code} - 5'(TONE_MARGIN_LSB);
+    assign trim = state != TONE ? trim_code
+                  : trim_margin[4] ? (TRIM_RAISES_THRESHOLD ? 4'd15 : 4'd0) : trim_margin[3:0];
 
 endmodule
