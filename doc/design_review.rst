@@ -18,7 +18,7 @@ Faults found in the plan
    * - R1
      - The ESD pair adds about 55 fF at the pad, so the output-power maximum sits 3 to 5 codes below the S11 minimum and moves with the corner.
      - serious
-     - The detector's input divider is switched by the code, so its gain rises with the square root of the code's nominal Ct and the detector follows the input power.
+     - The detector's input divider is switched by the code, so its gain rises with the square root of the code's nominal Ct and the detector follows the input power. *Open*: the binary shunt divider built here flattens the drive but peaks at code 4 against the S11 minimum at code 7 at tt (see D4).
      - ac bench (detector_peak_code, detector_peak_distance) at every corner; cal_code row.
    * - R2
      - The detector curve is flat at the top, so an untrimmed comparator offset decides the search.
@@ -38,12 +38,12 @@ Faults found in the plan
    * - R5
      - Each bank step kicks the M1 gate bias, and after a fast supply ramp the gate is still rising when the search starts.
      - moderate
-     - Off branches sit at the DC potential of S, the gate feed is shorted for 8 clocks after reset, the first strobe comes 75 ns after a code change.
+     - Off branches sit at the DC potential of S, the gate feed is shorted for 8 clocks after reset, the first strobe comes 75 ns after a code change. The feed is also shorted for the first half clock of every step (D2).
      - bank_step bench; calibration bench from a 1 us ramp.
    * - R6
      - Without a tone, or with a weak tone, every new level wins and DONE is raised on code 15.
      - moderate
-     - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure.
+     - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure. The check demands a clear win (D3).
      - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md.
    * - R7
      - The bank could not be centred: switch capacitance raises the floor and shrinks the step.
@@ -101,3 +101,23 @@ Changes made while building
      - serious
      - The sample-and-hold is two matched branches used in turn. The branch that tracks the live level is frozen 75 ns after the code change, both branches float while the comparator decides, and on a win the two swap roles. ``take`` is that swap.
      - calibration bench (take_error_mv, clocks); hold_compare bench.
+   * - D2
+     - The bank_step bench at tt showed the detector level 75 ns after a step from code 7 to 8 still 0.39 mV from its settled value, more than the 0.34 mV between the codes. Switching a unit injects charge into the gate, and the 30 kohm feed with the 4 pF DC block recovers in about 120 ns.
+     - serious
+     - The logic shorts the gate feed for the first half clock of every step. The error fell to 0.24 mV against a 0.28 mV step, so it is reduced, not removed. *Open*.
+     - bank_step bench (worst_error_mv) at every corner.
+   * - D3
+     - A comparator that only gives the sign passes the tone check on pedestal and kick differences when there is no tone, and the search then climbs on settling errors (seen in a tone-off run of the calibration deck).
+     - moderate
+     - During the tone check the logic raises the comparator's trim by 4 steps (about 0.9 mV at tt), so the start level must beat the quiet level by that margin.
+     - calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md.
+   * - D4
+     - The detector drive is nearly flat over the codes, and a divider whose 1/gain is linear in the code is convex where the square root of Ct is concave. Unit steps at the bit boundaries (about 0.5%) are larger than the 0.3% that separates neighbouring codes near the top, so the peak lands anywhere from code 4 to 15 as the unit size changes.
+     - serious
+     - *Open*. A divider switched on its series side, with matched unit cells, follows a concave law. Not built yet.
+     - ac bench (detector_peak_distance).
+   * - D5
+     - The comparator's 4-bit trim covers about 1.2 sigma of its estimated offset at tt (plus or minus 1.7 mV against sigma near 1.5 mV), and its 120 fF input capacitance moves a held level by about 11% of the difference to the other branch at every swap.
+     - serious
+     - *Open*. A trim referred to a voltage (small auxiliary pair on a resistor ladder) or a fifth bit, and a smaller input pair ahead of the swap, are the candidates. Not built yet.
+     - comparator bench (trim_range_mv, share_pct).

@@ -2,20 +2,7 @@
 """Comparator schematic writer."""
 import importlib.util, sys, math
 
-Z1, Z2, WMIN = 0.34, 0.38, 0.15
-
-def junction(w, ng):
-    """Kit formulas for as, ad, ps, pd (um, um2) from sg13g2_moslv_mod.lib, as=0 branch."""
-    wf = max(w / ng, WMIN)
-    if ng % 2 == 1:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return a, a, p, p
-    as_ = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    ad = wf * Z2 / 2 * ng
-    ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
-    pd = (wf + Z2) * ng
-    return ad, as_, pd, ps
+from schematic_writer import junctions as junction
 
 def fmt_area(a_um2):
     return f"{a_um2 * 1e-12:.4g}"

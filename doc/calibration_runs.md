@@ -1,0 +1,16 @@
+# Calibration records outside CI
+
+These runs use the calibration bench (bench/calibration.sp) with one parameter changed, on the schematic at tt, with commit 3582d89 of the circuit and logic. Each was run once with `signoff sim` on a copy of the deck under build/ that is not committed. CI runs the bench itself, with the tone at -25 dBm, at every corner.
+
+## Tone off (R6)
+
+With `tone_on=0` the tone check should fail and the logic should apply the stored code 7 with CAL_OK low. It did not. The run ended with DONE high, CAL_OK high and code 11 after 28.0 clocks, S11 -12.1 dB at code 11.
+
+| take | held minus settled level |
+|---|---|
+| 1 | -6.15 mV |
+| 2 | -0.44 mV |
+| 3 | +0.89 mV |
+| 4 | +1.22 mV |
+
+The quiet switch pulls the detector level down by more than the 4-step trim margin (about 0.9 mV), so the start level wins the tone check without a tone. The level then recovers for several hundred ns after QUIET is released, so each later code is frozen at a higher level and wins. This is the failure R6 describes, and it stays open (signoff/pending, key review_tone_check).
