@@ -34,6 +34,8 @@ let error_mv = held_live_second * 1e3
 let first_mv = held_live_first * 1e3
 let before_mv = held_live_before * 1e3
 echo "error_mv = $&error_mv"
+let error_abs_mv = abs(error_mv)
+echo "error_abs_mv = $&error_abs_mv"
 echo "error_first_mv = $&first_mv"
 echo "error_before_mv = $&before_mv"
 echo "vote_first_v = $&vote_first"
