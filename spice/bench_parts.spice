@@ -33,7 +33,7 @@ rb mg mb 20k
 vb mb VSS 0.5
 xm md mg VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8e-12 as=4.4e-12 pd=23.8u ps=28.4u
 rl vm md 500
-vm vm VSS 1.2
+vm vm VSS 1.25
 .ends mixer_input
 
 * 20 MHz clock through a kit buffer, 0.5 ns edges
