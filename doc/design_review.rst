@@ -44,7 +44,7 @@ Faults found in the plan
      - Without a tone, or with a weak tone, every new level wins and DONE is raised on code 15.
      - moderate
      - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure. The check demands a clear win (D3).
-     - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md.
+     - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md. *Open*: both runs passed the tone check and climbed to code 11 (D3).
    * - R7
      - The bank could not be centred: switch capacitance raises the floor and shrinks the step.
      - moderate
@@ -109,7 +109,7 @@ Changes made while building
    * - D3
      - A comparator that only gives the sign passes the tone check on pedestal and kick differences when there is no tone, and the search then climbs on settling errors (seen in a tone-off run of the calibration deck).
      - moderate
-     - During the tone check the logic raises the comparator's trim by 4 steps (about 0.9 mV at tt), so the start level must beat the quiet level by that margin.
+     - During the tone check the logic raises the comparator's trim by 4 steps (about 0.9 mV at tt), so the start level must beat the quiet level by that margin. *Open*: the quiet switch lowers the level by more than that, so the check still passes without a tone.
      - calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md.
    * - D4
      - The detector drive is nearly flat over the codes, and a divider whose 1/gain is linear in the code is convex where the square root of Ct is concave. Unit steps at the bit boundaries (about 0.5%) are larger than the 0.3% that separates neighbouring codes near the top, so the peak lands anywhere from code 4 to 15 as the unit size changes.
@@ -121,3 +121,8 @@ Changes made while building
      - serious
      - *Open*. A trim referred to a voltage (small auxiliary pair on a resistor ladder) or a fifth bit, and a smaller input pair ahead of the swap, are the candidates. Not built yet.
      - comparator bench (trim_range_mv, share_pct).
+   * - D6
+     - After the gate-feed short ends and after the quiet switch opens, the detector level rises for several hundred ns. Every challenger frozen later wins, and the search ends three codes up from the start code at tt, ff_cold and ff_hot (held minus settled level -8.5 mV at the first take at tt).
+     - serious
+     - *Open*. The quiet switch and the gate feed must settle within one step, or the start level must be held after a longer settle, which the 40-clock budget does not leave room for.
+     - calibration bench (code_error, take_error_mv).

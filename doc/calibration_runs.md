@@ -14,3 +14,11 @@ With `tone_on=0` the tone check should fail and the logic should apply the store
 | 4 | +1.22 mV |
 
 The quiet switch pulls the detector level down by more than the 4-step trim margin (about 0.9 mV), so the start level wins the tone check without a tone. The level then recovers for several hundred ns after QUIET is released, so each later code is frozen at a higher level and wins. This is the failure R6 describes, and it stays open (signoff/pending, key review_tone_check).
+
+## Tone at -45 dBm (R6)
+
+With `tone_dbm=-45` the tone check should fail, because the detector change is then about 1% of the change at -25 dBm. It passed, and the run ended exactly like the tone-off run: DONE after 28.0 clocks, CAL_OK high, code 11, S11 -12.1 dB, held minus settled level -6.18 mV at the first take. The weak tone makes no difference to the outcome, which confirms that the climb comes from the detector's recovery and not from the tone. This stays open with R6.
+
+## Tone phase shifted by 90 degrees (R3)
+
+The run with the tone phase shifted by 90 degrees had not finished when this page was written.

@@ -19,3 +19,12 @@ The first ac run of the whole analog path at tt put the detector peak at code 4 
 
 ## Bank step kicks the gate bias
 The bank_step bench at tt showed the detector level 75 ns after a step from code 7 to 8 still 0.39 mV below its settled value, more than the 0.34 mV between the two codes, and the mean gate voltage 3.1 mV low. Switching a unit injects channel charge through its MIM into the gate, and the 30 kohm feed with the 4 pF DC block recovers with a time constant near 120 ns. The logic now shorts the gate feed for the first half clock of every step, so the gate returns to the replica's level within a few ns, and the freeze comes 50 ns after the short ends.
+
+## Search climbs on a drifting detector level
+In the CI run on commit 3582d89 the calibration ended on code 10 at tt, ff_cold and ff_hot, three codes up from the start code, whatever the S11 minimum (7 at tt, 9 at ff). The held level at the first take was 8.5 mV below the level the same code reached 75 ns later at tt, and the error shrank over the next takes (-1.2 mV, then +0.6 mV). The detector level is still rising for several hundred ns after the gate-feed short ends and after the quiet switch opens, so each code that is frozen later wins. The same climb happened with the tone off and at -45 dBm. The fix needs the detector's quiet switch and the gate feed to settle within one step, or a longer settle before the start level is held, which the 40-clock budget does not leave room for. It is listed in signoff/pending.
+
+## Tone check passes without a tone
+With the tone off the tone check passed even after a 4-step trim margin was added (doc/calibration_runs.md). The quiet switch lowers the detector level by more than about 0.9 mV. It is listed in signoff/pending.
+
+## Calibration transients longer than the bench limit
+The CI run on commit 3582d89 stopped the calibration transients at ss_cold and ss_hot after the bench's 60-minute limit, because the tone held the step near 7 ps for 2.15 us of a 300-transistor circuit. The limit is now 110 minutes. Starting the tone at reset release instead of at time zero, and letting the step grow to 100 ps during the ramp, had already cut the run from over 90 minutes.

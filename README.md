@@ -1,0 +1,86 @@
+# AMPCAL
+
+AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the receiver of a low-voltage IoT radio. It tunes its own input resonance at start-up. A 4-bit switched MIM bank (Cext, in parallel with the input device's Cgs) steps through codes while a test tone is applied, a source-follower detector on the output turns each code's output level into a DC level, a StrongARM comparator compares it with the best level held on a two-branch sample-and-hold, and a SystemVerilog hill-climb keeps the better code. When the search ends, the detector and comparator are switched off and the code is held for reception.
+
+```
+ 50 ohm port - Lg (Q 30) - RFIN pad -+- ESD pair, plate       (bench parts: Lg, Ls, Ld with Rd, pad model, mixer)
+                                      |
+                              DC block - G -+- M1 - M2 (cascode) - OUT -+- Ld || Rd to VDD
+                                            |  |S                        +- mixer transconductor
+                              cap_bank (G to S)  Ls to ground            +- detector - sample_hold - comparator
+                              bias: constant gm, feed short                                   |
+                                                              cal_search (SystemVerilog) <----+
+```
+
+## Cells
+
+| cell | source | contents |
+|---|---|---|
+| lna_core | xschem/lna_core.sch | M1 and M2 (70u each), 4 pF DC block, 30 kohm rppd gate feed, 0.79 pF tank capacitor |
+| cap_bank | xschem/cap_bank.sch, written by cap_bank.py | 15 unit branches of 21.7 fF MIM with a 6u switch to S, binary-grouped, kit buffers as drivers |
+| bias | xschem/bias.sch | beta multiplier with rppd and start-up, replica for M1, feed short, cascode gate filter |
+| detector | xschem/detector.sch, written by detector.py | code-switched capacitive divider, source-follower rectifier, RC filter, quiet switch |
+| sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 0.70 pF with complementary switches and dummies |
+| comparator | xschem/comparator.sch, written by comparator.py | swap switches, pMOS preamplifier, StrongARM latch, NOR latch, 4-bit capacitive trim |
+| ampcal | spice/ampcal.spice | top level: the cells, the bridges to the logic, output buffers |
+| cal_search | logic/cal_search.sv | settle, trim, tone check, three-clock hill-climb |
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| RFIN | in | pad node after the off-chip Lg |
+| SRC | inout | M1 source, to the off-chip Ls |
+| OUT | out | cascode drain, to Ld and the mixer input |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | in | 20 MHz calibration clock |
+| RST_N | in | asynchronous reset, low active |
+| CAL_EN | in | high at reset release, or a later rise, runs a calibration; must stay high to keep the result; low selects CODE_EXT |
+| CODE_EXT[3:0] | in | bank code when CAL_EN is low |
+| CODE[3:0], DONE | out | code in use, calibration finished |
+| CAL_OK | out | high when the tone check passed; low with DONE means the stored typical code (7) is in use |
+
+## Results
+
+Every figure below is from a schematic simulation (no layout is drawn yet, and the model is not built yet), from the CI run `signoff run signoff/ampcal.toml` on commit 3582d89, at tt. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -25 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams and startup benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list.
+
+| figure | limit | tt |
+|---|---|---|
+| S11 after calibration at 2.44 GHz (dB) | at most -8 | -14.0 (code 10) |
+| calibration code against the S11 minimum (codes) | at most 1 | 3 (code 10 against 7), not met |
+| calibration clocks from reset release | at most 40 | 25.0 |
+| test-tone gain after calibration (dB) | at least 12 | 19.3 |
+| supply power, larger of calibration and receive (mW) | at most 11 | 3.24 |
+| gain, worst code within one of the S11 minimum (dB) | at least 12 | 20.1 |
+| NF from .noise, same codes (dB) | at most 4 | 1.76 |
+| least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 12.6 |
+| largest abs(Delta), same range | below 1 | 0.942 |
+| bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
+| detector peak code against the S11 minimum (codes) | at most 1 (plan) | 3, not met |
+
+## Use
+
+You need the tools of the `chip` machine (xschem, ngspice 45 with OSDI and d_cosim, Icarus Verilog) with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with scikit-rf and pytest, and **signoff**, the sign-off tool installed on the machine. Only a verdict whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+Run the whole-circuit calibration at typical (netlists, logic, then the transient; it prints the final code, the clocks and S11):
+
+    make calibrate
+
+Run the tests:
+
+    python3 -m pytest -q tests
+
+`make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) a whole CI run takes about 60 to 75 minutes, most of it in the five calibration transients, which run side by side and take 55 to 65 minutes each. That is over the 30 minutes aimed at.
+
+## Layout of the repository
+
+| folder | what it holds |
+|---|---|
+| xschem/ | leaf schematics, and the scripts that write the regular ones |
+| spice/ | top level and bench parts |
+| logic/ | calibration search and its d_cosim wrapper |
+| bench/ | ngspice benches named in signoff/ampcal.toml |
+| scripts/ | measurement code (S-parameters, Rollett K) |
+| tests/ | pytest tests, their inputs in tests/cases/, the enable-sequence testbench in tests/logic/ |
+| signoff/ | configuration, the locked limits, and the pending list |
+| doc/ | datasheet, design review, failure log, calibration records |
