@@ -21,4 +21,4 @@ With `tone_dbm=-45` the tone check should fail, because the detector change is t
 
 ## Tone phase shifted by 90 degrees (R3)
 
-The run with the tone phase shifted by 90 degrees had not finished when this page was written.
+With `tone_phase=90` the run ended exactly as the CI run at tt with phase 0: code 10 after 25.0 clocks, CAL_OK high, S11 -14.0 dB, test-tone gain 19.3 dB, held minus settled level -8.53 mV at the first take (against -8.50 mV). The tone phase does not change the outcome, as R3 requires. Both runs end three codes from the S11 minimum, for the reason given in the failure log.
