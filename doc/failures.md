@@ -28,3 +28,19 @@ With the tone off the tone check passed even after a 4-step trim margin was adde
 
 ## Calibration transients longer than the bench limit
 The CI run on commit 3582d89 stopped the calibration transients at ss_cold and ss_hot after the bench's 60-minute limit, because the tone held the step near 7 ps for 2.15 us of a 300-transistor circuit. The limit is now 110 minutes. Starting the tone at reset release instead of at time zero, and letting the step grow to 100 ps during the ramp, had already cut the run from over 90 minutes.
+
+## Comparator
+- A clocked tail under a large input pair gave a 4.7 ns decision, because each strobe had to charge the tail through the pair's gate-source capacitance. The tail now stays biased through reset and only the reset switches are clocked.
+- A single-stage pMOS StrongARM needed about 1.0 V on its integration nodes before it regenerated, which a 1.08 V supply at ss_cold does not give (2.3 to 2.8 ns). A pMOS preamplifier now drives an nMOS-input StrongARM latch on the full supply.
+- A double-tail latch with pMOS inputs fired before the preamplifier had gain, so the latch offset reached the input. The latch inputs are nMOS in series, which engage after a preamplifier gain near 4.5.
+- The trim was not monotonic (code 8 at -4.9 mV, code 7 at +0.07 mV) because the trim units' sources sat on a floating net after a rename. They are tied to their node, and codes 0, 4, 7, 8 and 15 are checked in the bench.
+- The first trim unit gave a 0.45 mV step, and 0.35 mV at ff_hot after a first shrink, because the step scales with the input pair's I/gm. The unit is sized for ff_hot (0.29 mV there).
+- The tail was drawn with 12 um fingers, beyond the model's range per finger. It now has 8 fingers.
+
+## Detector and sample-and-hold
+- A transmission gate from the rectifier gate to its bias left 70 to 90% of the tone on the gate in the quiet state. The gate is now grounded for RF through a 1 pF MIM and an nMOS, with the DC still on the 5 kohm feed.
+- A code step kicked the rectifier gate by 5 to 17 mV and left 30 to 60 uV after 60 ns, because floating off-bit nodes kept switch charge. A 5 kohm feed from a stiff stack and rppd holding bits 2 and 3 at 0 V fixed it, without dummies.
+- rppd pull-downs on every bit broke the binary weighting (bit 0 fell to 35% of its step) because a long resistor carries its own capacitance. Only bits 2 and 3 have pull-downs, and their units are enlarged to match.
+- Tone leaking through the feed was rectified by the replica on the bias node and cancelled a third of the DC change. The bias node got 0.1 pF, and the follower current has its own reference.
+- With a 0.5 pF hold capacitor the output ladder had a 14 ns slow mode. The RC values were retuned and the follower current raised to 12 uA.
+- Hold droop was 0.25 mV over 2 us at ff_hot, from gate tunnelling in the nMOS dummy and pMOS junction leakage. Smaller switches and a 0.70 pF capacitor give 0.099 mV.
