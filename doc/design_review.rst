@@ -34,7 +34,7 @@ Faults found in the plan
      - In a two-clock step ``take`` stores the next code's level.
      - moderate
      - Three-clock step. The held level is the tracking capacitor frozen 75 ns after the code change, so the stored level is exactly the level that was compared (see D1 below).
-     - calibration bench (take_error_mv); enable-sequence test.
+     - calibration bench (take_error_mv, printed after every take).
    * - R5
      - Each bank step kicks the M1 gate bias, and after a fast supply ramp the gate is still rising when the search starts.
      - moderate
