@@ -39,21 +39,21 @@ Gain and NF are the worst over the codes within one of the S11 minimum (ac bench
 
 ## Calibration
 
-The calibration bench starts from a 1 us supply ramp with RST_N released at its end and the tone (-25 dBm available, 2.4403 GHz) applied at the same moment, with CAL_EN tied high. In the CI run the calibration transients at ss_cold and ss_hot did not finish within the bench's 60-minute limit of that commit (now 110 minutes), so their figures are missing here.
+The calibration bench starts from a 1 us supply ramp with RST_N released at its end and the tone (-25 dBm available, 2.4403 GHz) applied at the same moment, with CAL_EN tied high. In the CI run the calibration transients at ss_cold and ss_hot did not finish within the bench's 60-minute limit of that commit (now 110 minutes). Their figures below come from reruns of the same bench with `signoff sim signoff/ampcal.toml calibration --corner ss_cold` (and ss_hot) on commit e2b3688, whose circuit and logic are those of 3582d89.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S11 minimum code (same deck) | | 7 | 6 | 6 | 9 | 9 |
-| final code | | 10 | timed out | timed out | 10 | 10 |
-| code error (codes) | at most 1 | 3 | timed out | timed out | 1 | 1 |
-| clocks from reset release | at most 40 | 25.0 | timed out | timed out | 25.0 | 25.0 |
-| S11 after calibration (dB) | at most -8 | -14.0 | timed out | timed out | -23.9 | -23.4 |
-| CAL_OK | | 1 | timed out | timed out | 1 | 1 |
-| test-tone gain after calibration (dB) | at least 12 | 19.3 | timed out | timed out | 20.3 | 20.1 |
-| supply power (mW) | at most 11 at tt | 3.24 | timed out | timed out | 4.66 | 5.44 |
-| largest held minus settled level at a take (mV) | | -8.5 | timed out | timed out | -3.5 | -1.7 |
+| final code | | 10 | 11 | 10 | 10 | 10 |
+| code error (codes) | at most 1 | 3 | 5 | 4 | 1 | 1 |
+| clocks from reset release | at most 40 | 25.0 | 28.0 | 25.0 | 25.0 | 25.0 |
+| S11 after calibration (dB) | at most -8 | -14.0 | -8.48 | -9.29 | -23.9 | -23.4 |
+| CAL_OK | | 1 | 1 | 1 | 1 | 1 |
+| test-tone gain after calibration (dB) | at least 12 | 19.3 | 17.1 | 17.3 | 20.3 | 20.1 |
+| supply power (mW) | at most 11 at tt | 3.24 | 1.74 | 2.11 | 4.66 | 5.44 |
+| largest held minus settled level at a take (mV) | | -8.5 | -18.7 | -12.4 | -3.5 | -1.7 |
 
-S11 before calibration, at the stored typical code 7, is -25.6 dB at tt, -16.2 dB at ss_cold, -15.0 dB at ss_hot, -18.6 dB at ff_cold and -19.8 dB at ff_hot (ac bench, every code in its log). The search ends on code 10 at every corner that finished, because the detector level drifts up for several hundred ns after the gate-feed short and the quiet switch are released, so each later challenger wins. This is listed in signoff/pending.
+S11 before calibration, at the stored typical code 7, is -25.6 dB at tt, -16.2 dB at ss_cold, -15.0 dB at ss_hot, -18.6 dB at ff_cold and -19.8 dB at ff_hot (ac bench, every code in its log). The search ends on code 10 or 11 at every corner, because the detector level drifts up for several hundred ns after the gate-feed short and the quiet switch are released, so each later challenger wins. This is listed in signoff/pending.
 
 ## Comparator
 
