@@ -15,8 +15,8 @@ def rppd_l(r, w=0.5):
 
 
 UNIT = 2.0
-TRIM = [0, 0, 0.12, 0.045]
-NSERIES = 13
+FIXED = 5
+SHUNT = 15
 
 s = Sheet()
 s.text(-1400, -1300, 'detector (written by detector.py, do not edit by hand)', 0.5)
@@ -33,7 +33,7 @@ s.cell(-900, -1050, 'inv_1', 'x3', 'QUIET', 'QB', note='local QUIET')
 s.cell(-600, -1050, 'inv_1', 'x4', 'QB', 'QI', note='drives M9')
 for k in range(4):
     s.cell(-900, -900 + 150 * k, 'inv_1', 'x%d' % (5 + k), 'CODE%d' % k, 'CB%d' % k,
-           note='bit %d units on for a zero bit' % k)
+           note='bit %d switches on when low' % k)
 
 # reference and mirrors
 s.text(0, -1300, 'Bias', 0.3)
@@ -63,25 +63,24 @@ s.res(0, y, 'R3', 'VB', 'G', 0.5, rppd_l(5e3), note='5 kohm: gate recovers from 
 s.cap(300, y, 'C1', 'G', 'Y', 26, 26, note='1 pF: AC ground for the quiet short')
 s.mos(600, y, 'nmos', 'M9', 'Y', 'QI', 'VSS', 'VSS', 6, 0.13, 3, note='W 6u: 70 ohm, tone at G drops to 30%')
 s.cpar(900, y, 'C5', 'Y', 'VSS', '5f', note='bottom plate of C1')
+s.res(1500, y, 'R8', 'Y', 'VSS', 0.5, rppd_l(50e3), note='50 kohm: Y stays at 0 V, no kick when M9 closes')
 s.cpar(1100, y, 'C6', 'G', 'VSS', '3f', note='gate net')
 s.cpar(1300, y, 'C7', 'IN', 'VSS', '3f', note='input route')
 
 # input divider
-s.text(0, -400, 'Input divider, gain near the square root of the code capacitance', 0.3)
-for i in range(NSERIES):
-    s.cap(150 * i, -300, 'C%d' % (20 + i), 'IN', 'G', UNIT, UNIT,
-          note='unit, 13 in series: gain ratio 1.72' if i == 0 else '')
-idx = 0
+s.text(0, -400, 'Input divider: code switches series units, gain near the square root of the code capacitance', 0.3)
+s.cap(0, -300, 'C11', 'G', 'VSS', side(SHUNT), side(SHUNT), note='%d fF: shunt with the gate, sets the law' % SHUNT)
+units = [('F', 'VSS')] * FIXED
 for k in range(4):
-    for j in range(2 ** k):
-        x = 300 * idx
-        s.cap(x, -50, 'C%d' % (40 + idx), 'G', 'XB%d' % k, UNIT + TRIM[k], UNIT + TRIM[k],
-              note=('bit %d unit' % k) + (', trimmed for R%d' % (4 + k - 2) if TRIM[k] else ''))
-        s.mos(x, 200, 'nmos', 'M%d' % (30 + idx), 'XB%d' % k, 'CB%d' % k, 'VSS', 'VSS', 0.3, 0.13,
-              note='W 0.3u: 2 kohm, small off load')
-        idx += 1
-s.res(300 * idx, -50, 'R4', 'XB2', 'VSS', 0.5, rppd_l(25e3), note='25 kohm: off bit 2 stays at 0 V')
-s.res(300 * idx + 300, -50, 'R5', 'XB3', 'VSS', 0.5, rppd_l(12.5e3), note='12.5 kohm: off bit 3 stays at 0 V')
+    units += [(str(k), 'CB%d' % k)] * 2 ** k
+for i, (bit, gate) in enumerate(units):
+    x = 300 * i
+    first = i == 0 or units[i - 1][0] != bit
+    label = 'fixed unit' if bit == 'F' else 'bit %s unit' % bit
+    s.mos(x, -150, 'pmos', 'M%d' % (30 + i), 'X' + bit, gate, 'IN', 'VDD', 2, 0.13,
+          note='W 2u: 1 kohm, a tenth of the unit; off unit floats at VDD' if i == 0 else '')
+    s.cap(x, 100, 'C%d' % (40 + i), 'X' + bit, 'G', UNIT, UNIT,
+          note=(label + ', all units matched') if first else '')
 
 # rectifier and ripple filter
 s.text(0, 450, 'Rectifier and ripple filter', 0.3)

@@ -35,19 +35,19 @@ T {drives M9} -660 -1010 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -900 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -900 0 0 {name=l9 lab=CODE0}
 C {lab_pin.sym} -860 -900 0 0 {name=l10 lab=CB0}
-T {bit 0 units on for a zero bit} -960 -860 0 0 0.2 0.2 {}
+T {bit 0 switches on when low} -960 -860 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -750 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -750 0 0 {name=l11 lab=CODE1}
 C {lab_pin.sym} -860 -750 0 0 {name=l12 lab=CB1}
-T {bit 1 units on for a zero bit} -960 -710 0 0 0.2 0.2 {}
+T {bit 1 switches on when low} -960 -710 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -600 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -600 0 0 {name=l13 lab=CODE2}
 C {lab_pin.sym} -860 -600 0 0 {name=l14 lab=CB2}
-T {bit 2 units on for a zero bit} -960 -560 0 0 0.2 0.2 {}
+T {bit 2 switches on when low} -960 -560 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -450 0 0 {name=x8 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -450 0 0 {name=l15 lab=CODE3}
 C {lab_pin.sym} -860 -450 0 0 {name=l16 lab=CB3}
-T {bit 3 units on for a zero bit} -960 -410 0 0 0.2 0.2 {}
+T {bit 3 switches on when low} -960 -410 0 0 0.2 0.2 {}
 T {Bias} 0 -1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1200 0 0 {name=M1
 l=1u
@@ -300,532 +300,503 @@ C {sg13g2_pr/cap_cpara.sym} 900 -600 0 0 {name=C5 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 900 -630 0 0 {name=l77 lab=Y}
 C {lab_pin.sym} 900 -570 0 0 {name=l78 lab=VSS}
 T {bottom plate of C1} 840 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -600 0 0 {name=R8
+w=0.5e-6
+l=97.04e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 -630 0 0 {name=l79 lab=Y}
+C {lab_pin.sym} 1500 -570 0 0 {name=l80 lab=VSS}
+T {50 kohm: Y stays at 0 V, no kick when M9 closes} 1440 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 -600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 -630 0 0 {name=l79 lab=G}
-C {lab_pin.sym} 1100 -570 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1100 -630 0 0 {name=l81 lab=G}
+C {lab_pin.sym} 1100 -570 0 0 {name=l82 lab=VSS}
 T {gate net} 1040 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -600 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 -630 0 0 {name=l81 lab=IN}
-C {lab_pin.sym} 1300 -570 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 1300 -630 0 0 {name=l83 lab=IN}
+C {lab_pin.sym} 1300 -570 0 0 {name=l84 lab=VSS}
 T {input route} 1240 -550 0 0 0.2 0.2 {}
-T {Input divider, gain near the square root of the code capacitance} 0 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C20
+T {Input divider: code switches series units, gain near the square root of the code capacitance} 0 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C11
 model=cap_cmim
-w=2e-6
-l=2e-6
+w=3.16e-6
+l=3.16e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -330 0 0 {name=l83 lab=IN}
-C {lab_pin.sym} 0 -270 0 0 {name=l84 lab=G}
-T {unit, 13 in series: gain ratio 1.72} -60 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 -300 0 0 {name=C21
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 150 -330 0 0 {name=l85 lab=IN}
-C {lab_pin.sym} 150 -270 0 0 {name=l86 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C22
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 300 -330 0 0 {name=l87 lab=IN}
-C {lab_pin.sym} 300 -270 0 0 {name=l88 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 450 -300 0 0 {name=C23
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 450 -330 0 0 {name=l89 lab=IN}
-C {lab_pin.sym} 450 -270 0 0 {name=l90 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C24
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 600 -330 0 0 {name=l91 lab=IN}
-C {lab_pin.sym} 600 -270 0 0 {name=l92 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C25
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 750 -330 0 0 {name=l93 lab=IN}
-C {lab_pin.sym} 750 -270 0 0 {name=l94 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C26
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 900 -330 0 0 {name=l95 lab=IN}
-C {lab_pin.sym} 900 -270 0 0 {name=l96 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 1050 -300 0 0 {name=C27
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1050 -330 0 0 {name=l97 lab=IN}
-C {lab_pin.sym} 1050 -270 0 0 {name=l98 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C28
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 -330 0 0 {name=l99 lab=IN}
-C {lab_pin.sym} 1200 -270 0 0 {name=l100 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 1350 -300 0 0 {name=C29
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1350 -330 0 0 {name=l101 lab=IN}
-C {lab_pin.sym} 1350 -270 0 0 {name=l102 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=C30
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 -330 0 0 {name=l103 lab=IN}
-C {lab_pin.sym} 1500 -270 0 0 {name=l104 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 1650 -300 0 0 {name=C31
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1650 -330 0 0 {name=l105 lab=IN}
-C {lab_pin.sym} 1650 -270 0 0 {name=l106 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=C32
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 -330 0 0 {name=l107 lab=IN}
-C {lab_pin.sym} 1800 -270 0 0 {name=l108 lab=G}
-C {sg13g2_pr/cap_cmim.sym} 0 -50 0 0 {name=C40
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 0 -80 0 0 {name=l109 lab=G}
-C {lab_pin.sym} 0 -20 0 0 {name=l110 lab=XB0}
-T {bit 0 unit} -60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M30
+C {lab_pin.sym} 0 -330 0 0 {name=l85 lab=G}
+C {lab_pin.sym} 0 -270 0 0 {name=l86 lab=VSS}
+T {15 fF: shunt with the gate, sets the law} -60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M30
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 170 0 0 {name=l111 lab=XB0}
-C {lab_pin.sym} 20 230 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} -20 200 0 0 {name=l113 lab=CB0}
-C {lab_pin.sym} 20 200 0 0 {name=l114 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -50 0 0 {name=C41
+C {lab_pin.sym} 20 -120 0 0 {name=l87 lab=XF}
+C {lab_pin.sym} 20 -180 0 0 {name=l88 lab=IN}
+C {lab_pin.sym} -20 -150 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 20 -150 0 0 {name=l90 lab=VDD}
+T {W 2u: 1 kohm, a tenth of the unit; off unit floats at VDD} -60 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C40
 model=cap_cmim
 w=2e-6
 l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 300 -80 0 0 {name=l115 lab=G}
-C {lab_pin.sym} 300 -20 0 0 {name=l116 lab=XB1}
-T {bit 1 unit} 240 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M31
+C {lab_pin.sym} 0 70 0 0 {name=l91 lab=XF}
+C {lab_pin.sym} 0 130 0 0 {name=l92 lab=G}
+T {fixed unit, all units matched} -60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M31
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 320 170 0 0 {name=l117 lab=XB1}
-C {lab_pin.sym} 320 230 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 280 200 0 0 {name=l119 lab=CB1}
-C {lab_pin.sym} 320 200 0 0 {name=l120 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -50 0 0 {name=C42
+C {lab_pin.sym} 320 -120 0 0 {name=l93 lab=XF}
+C {lab_pin.sym} 320 -180 0 0 {name=l94 lab=IN}
+C {lab_pin.sym} 280 -150 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 320 -150 0 0 {name=l96 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C41
 model=cap_cmim
 w=2e-6
 l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 600 -80 0 0 {name=l121 lab=G}
-C {lab_pin.sym} 600 -20 0 0 {name=l122 lab=XB1}
-T {bit 1 unit} 540 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M32
+C {lab_pin.sym} 300 70 0 0 {name=l97 lab=XF}
+C {lab_pin.sym} 300 130 0 0 {name=l98 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=M32
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 170 0 0 {name=l123 lab=XB1}
-C {lab_pin.sym} 620 230 0 0 {name=l124 lab=VSS}
-C {lab_pin.sym} 580 200 0 0 {name=l125 lab=CB1}
-C {lab_pin.sym} 620 200 0 0 {name=l126 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=C43
+C {lab_pin.sym} 620 -120 0 0 {name=l99 lab=XF}
+C {lab_pin.sym} 620 -180 0 0 {name=l100 lab=IN}
+C {lab_pin.sym} 580 -150 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 620 -150 0 0 {name=l102 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C42
 model=cap_cmim
-w=2.12e-6
-l=2.12e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 900 -80 0 0 {name=l127 lab=G}
-C {lab_pin.sym} 900 -20 0 0 {name=l128 lab=XB2}
-T {bit 2 unit, trimmed for R4} 840 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M33
+C {lab_pin.sym} 600 70 0 0 {name=l103 lab=XF}
+C {lab_pin.sym} 600 130 0 0 {name=l104 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=M33
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 920 170 0 0 {name=l129 lab=XB2}
-C {lab_pin.sym} 920 230 0 0 {name=l130 lab=VSS}
-C {lab_pin.sym} 880 200 0 0 {name=l131 lab=CB2}
-C {lab_pin.sym} 920 200 0 0 {name=l132 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C44
+C {lab_pin.sym} 920 -120 0 0 {name=l105 lab=XF}
+C {lab_pin.sym} 920 -180 0 0 {name=l106 lab=IN}
+C {lab_pin.sym} 880 -150 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 920 -150 0 0 {name=l108 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C43
 model=cap_cmim
-w=2.12e-6
-l=2.12e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 -80 0 0 {name=l133 lab=G}
-C {lab_pin.sym} 1200 -20 0 0 {name=l134 lab=XB2}
-T {bit 2 unit, trimmed for R4} 1140 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M34
+C {lab_pin.sym} 900 70 0 0 {name=l109 lab=XF}
+C {lab_pin.sym} 900 130 0 0 {name=l110 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=M34
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1220 170 0 0 {name=l135 lab=XB2}
-C {lab_pin.sym} 1220 230 0 0 {name=l136 lab=VSS}
-C {lab_pin.sym} 1180 200 0 0 {name=l137 lab=CB2}
-C {lab_pin.sym} 1220 200 0 0 {name=l138 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 1140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -50 0 0 {name=C45
+C {lab_pin.sym} 1220 -120 0 0 {name=l111 lab=XF}
+C {lab_pin.sym} 1220 -180 0 0 {name=l112 lab=IN}
+C {lab_pin.sym} 1180 -150 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 1220 -150 0 0 {name=l114 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C44
 model=cap_cmim
-w=2.12e-6
-l=2.12e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -80 0 0 {name=l139 lab=G}
-C {lab_pin.sym} 1500 -20 0 0 {name=l140 lab=XB2}
-T {bit 2 unit, trimmed for R4} 1440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M35
+C {lab_pin.sym} 1200 70 0 0 {name=l115 lab=XF}
+C {lab_pin.sym} 1200 130 0 0 {name=l116 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=M35
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1520 170 0 0 {name=l141 lab=XB2}
-C {lab_pin.sym} 1520 230 0 0 {name=l142 lab=VSS}
-C {lab_pin.sym} 1480 200 0 0 {name=l143 lab=CB2}
-C {lab_pin.sym} 1520 200 0 0 {name=l144 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 1440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -50 0 0 {name=C46
+C {lab_pin.sym} 1520 -120 0 0 {name=l117 lab=X0}
+C {lab_pin.sym} 1520 -180 0 0 {name=l118 lab=IN}
+C {lab_pin.sym} 1480 -150 0 0 {name=l119 lab=CB0}
+C {lab_pin.sym} 1520 -150 0 0 {name=l120 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=C45
 model=cap_cmim
-w=2.12e-6
-l=2.12e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1800 -80 0 0 {name=l145 lab=G}
-C {lab_pin.sym} 1800 -20 0 0 {name=l146 lab=XB2}
-T {bit 2 unit, trimmed for R4} 1740 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M36
+C {lab_pin.sym} 1500 70 0 0 {name=l121 lab=X0}
+C {lab_pin.sym} 1500 130 0 0 {name=l122 lab=G}
+T {bit 0 unit, all units matched} 1440 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=M36
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1820 170 0 0 {name=l147 lab=XB2}
-C {lab_pin.sym} 1820 230 0 0 {name=l148 lab=VSS}
-C {lab_pin.sym} 1780 200 0 0 {name=l149 lab=CB2}
-C {lab_pin.sym} 1820 200 0 0 {name=l150 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 1740 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=C47
+C {lab_pin.sym} 1820 -120 0 0 {name=l123 lab=X1}
+C {lab_pin.sym} 1820 -180 0 0 {name=l124 lab=IN}
+C {lab_pin.sym} 1780 -150 0 0 {name=l125 lab=CB1}
+C {lab_pin.sym} 1820 -150 0 0 {name=l126 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C46
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 -80 0 0 {name=l151 lab=G}
-C {lab_pin.sym} 2100 -20 0 0 {name=l152 lab=XB3}
-T {bit 3 unit, trimmed for R5} 2040 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M37
+C {lab_pin.sym} 1800 70 0 0 {name=l127 lab=X1}
+C {lab_pin.sym} 1800 130 0 0 {name=l128 lab=G}
+T {bit 1 unit, all units matched} 1740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=M37
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2120 170 0 0 {name=l153 lab=XB3}
-C {lab_pin.sym} 2120 230 0 0 {name=l154 lab=VSS}
-C {lab_pin.sym} 2080 200 0 0 {name=l155 lab=CB3}
-C {lab_pin.sym} 2120 200 0 0 {name=l156 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 2040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -50 0 0 {name=C48
+C {lab_pin.sym} 2120 -120 0 0 {name=l129 lab=X1}
+C {lab_pin.sym} 2120 -180 0 0 {name=l130 lab=IN}
+C {lab_pin.sym} 2080 -150 0 0 {name=l131 lab=CB1}
+C {lab_pin.sym} 2120 -150 0 0 {name=l132 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=C47
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 -80 0 0 {name=l157 lab=G}
-C {lab_pin.sym} 2400 -20 0 0 {name=l158 lab=XB3}
-T {bit 3 unit, trimmed for R5} 2340 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M38
+C {lab_pin.sym} 2100 70 0 0 {name=l133 lab=X1}
+C {lab_pin.sym} 2100 130 0 0 {name=l134 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -150 0 0 {name=M38
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2420 170 0 0 {name=l159 lab=XB3}
-C {lab_pin.sym} 2420 230 0 0 {name=l160 lab=VSS}
-C {lab_pin.sym} 2380 200 0 0 {name=l161 lab=CB3}
-C {lab_pin.sym} 2420 200 0 0 {name=l162 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 2340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -50 0 0 {name=C49
+C {lab_pin.sym} 2420 -120 0 0 {name=l135 lab=X2}
+C {lab_pin.sym} 2420 -180 0 0 {name=l136 lab=IN}
+C {lab_pin.sym} 2380 -150 0 0 {name=l137 lab=CB2}
+C {lab_pin.sym} 2420 -150 0 0 {name=l138 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2400 100 0 0 {name=C48
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 -80 0 0 {name=l163 lab=G}
-C {lab_pin.sym} 2700 -20 0 0 {name=l164 lab=XB3}
-T {bit 3 unit, trimmed for R5} 2640 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=M39
+C {lab_pin.sym} 2400 70 0 0 {name=l139 lab=X2}
+C {lab_pin.sym} 2400 130 0 0 {name=l140 lab=G}
+T {bit 2 unit, all units matched} 2340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -150 0 0 {name=M39
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2720 170 0 0 {name=l165 lab=XB3}
-C {lab_pin.sym} 2720 230 0 0 {name=l166 lab=VSS}
-C {lab_pin.sym} 2680 200 0 0 {name=l167 lab=CB3}
-C {lab_pin.sym} 2720 200 0 0 {name=l168 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 2640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 -50 0 0 {name=C50
+C {lab_pin.sym} 2720 -120 0 0 {name=l141 lab=X2}
+C {lab_pin.sym} 2720 -180 0 0 {name=l142 lab=IN}
+C {lab_pin.sym} 2680 -150 0 0 {name=l143 lab=CB2}
+C {lab_pin.sym} 2720 -150 0 0 {name=l144 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2700 100 0 0 {name=C49
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3000 -80 0 0 {name=l169 lab=G}
-C {lab_pin.sym} 3000 -20 0 0 {name=l170 lab=XB3}
-T {bit 3 unit, trimmed for R5} 2940 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=M40
+C {lab_pin.sym} 2700 70 0 0 {name=l145 lab=X2}
+C {lab_pin.sym} 2700 130 0 0 {name=l146 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -150 0 0 {name=M40
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3020 170 0 0 {name=l171 lab=XB3}
-C {lab_pin.sym} 3020 230 0 0 {name=l172 lab=VSS}
-C {lab_pin.sym} 2980 200 0 0 {name=l173 lab=CB3}
-C {lab_pin.sym} 3020 200 0 0 {name=l174 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 2940 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -50 0 0 {name=C51
+C {lab_pin.sym} 3020 -120 0 0 {name=l147 lab=X2}
+C {lab_pin.sym} 3020 -180 0 0 {name=l148 lab=IN}
+C {lab_pin.sym} 2980 -150 0 0 {name=l149 lab=CB2}
+C {lab_pin.sym} 3020 -150 0 0 {name=l150 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3000 100 0 0 {name=C50
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3300 -80 0 0 {name=l175 lab=G}
-C {lab_pin.sym} 3300 -20 0 0 {name=l176 lab=XB3}
-T {bit 3 unit, trimmed for R5} 3240 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=M41
+C {lab_pin.sym} 3000 70 0 0 {name=l151 lab=X2}
+C {lab_pin.sym} 3000 130 0 0 {name=l152 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=M41
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3320 170 0 0 {name=l177 lab=XB3}
-C {lab_pin.sym} 3320 230 0 0 {name=l178 lab=VSS}
-C {lab_pin.sym} 3280 200 0 0 {name=l179 lab=CB3}
-C {lab_pin.sym} 3320 200 0 0 {name=l180 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 3240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 -50 0 0 {name=C52
+C {lab_pin.sym} 3320 -120 0 0 {name=l153 lab=X2}
+C {lab_pin.sym} 3320 -180 0 0 {name=l154 lab=IN}
+C {lab_pin.sym} 3280 -150 0 0 {name=l155 lab=CB2}
+C {lab_pin.sym} 3320 -150 0 0 {name=l156 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3300 100 0 0 {name=C51
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 -80 0 0 {name=l181 lab=G}
-C {lab_pin.sym} 3600 -20 0 0 {name=l182 lab=XB3}
-T {bit 3 unit, trimmed for R5} 3540 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=M42
+C {lab_pin.sym} 3300 70 0 0 {name=l157 lab=X2}
+C {lab_pin.sym} 3300 130 0 0 {name=l158 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -150 0 0 {name=M42
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3620 170 0 0 {name=l183 lab=XB3}
-C {lab_pin.sym} 3620 230 0 0 {name=l184 lab=VSS}
-C {lab_pin.sym} 3580 200 0 0 {name=l185 lab=CB3}
-C {lab_pin.sym} 3620 200 0 0 {name=l186 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 3540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 -50 0 0 {name=C53
+C {lab_pin.sym} 3620 -120 0 0 {name=l159 lab=X3}
+C {lab_pin.sym} 3620 -180 0 0 {name=l160 lab=IN}
+C {lab_pin.sym} 3580 -150 0 0 {name=l161 lab=CB3}
+C {lab_pin.sym} 3620 -150 0 0 {name=l162 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3600 100 0 0 {name=C52
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3900 -80 0 0 {name=l187 lab=G}
-C {lab_pin.sym} 3900 -20 0 0 {name=l188 lab=XB3}
-T {bit 3 unit, trimmed for R5} 3840 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=M43
+C {lab_pin.sym} 3600 70 0 0 {name=l163 lab=X3}
+C {lab_pin.sym} 3600 130 0 0 {name=l164 lab=G}
+T {bit 3 unit, all units matched} 3540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -150 0 0 {name=M43
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3920 170 0 0 {name=l189 lab=XB3}
-C {lab_pin.sym} 3920 230 0 0 {name=l190 lab=VSS}
-C {lab_pin.sym} 3880 200 0 0 {name=l191 lab=CB3}
-C {lab_pin.sym} 3920 200 0 0 {name=l192 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 3840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 -50 0 0 {name=C54
+C {lab_pin.sym} 3920 -120 0 0 {name=l165 lab=X3}
+C {lab_pin.sym} 3920 -180 0 0 {name=l166 lab=IN}
+C {lab_pin.sym} 3880 -150 0 0 {name=l167 lab=CB3}
+C {lab_pin.sym} 3920 -150 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3900 100 0 0 {name=C53
 model=cap_cmim
-w=2.045e-6
-l=2.045e-6
+w=2e-6
+l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4200 -80 0 0 {name=l193 lab=G}
-C {lab_pin.sym} 4200 -20 0 0 {name=l194 lab=XB3}
-T {bit 3 unit, trimmed for R5} 4140 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=M44
+C {lab_pin.sym} 3900 70 0 0 {name=l169 lab=X3}
+C {lab_pin.sym} 3900 130 0 0 {name=l170 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -150 0 0 {name=M44
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
-ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 4220 170 0 0 {name=l195 lab=XB3}
-C {lab_pin.sym} 4220 230 0 0 {name=l196 lab=VSS}
-C {lab_pin.sym} 4180 200 0 0 {name=l197 lab=CB3}
-C {lab_pin.sym} 4220 200 0 0 {name=l198 lab=VSS}
-T {W 0.3u: 2 kohm, small off load} 4140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4500 -50 0 0 {name=R4
-w=0.5e-6
-l=48.38e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
+C {lab_pin.sym} 4220 -120 0 0 {name=l171 lab=X3}
+C {lab_pin.sym} 4220 -180 0 0 {name=l172 lab=IN}
+C {lab_pin.sym} 4180 -150 0 0 {name=l173 lab=CB3}
+C {lab_pin.sym} 4220 -150 0 0 {name=l174 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 4200 100 0 0 {name=C54
+model=cap_cmim
+w=2e-6
+l=2e-6
 m=1
-}
-C {lab_pin.sym} 4500 -80 0 0 {name=l199 lab=XB2}
-C {lab_pin.sym} 4500 -20 0 0 {name=l200 lab=VSS}
-T {25 kohm: off bit 2 stays at 0 V} 4440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4800 -50 0 0 {name=R5
-w=0.5e-6
-l=24.05e-6
-model=rppd
-body=VSS
 spiceprefix=X
-b=0
-m=1
 }
-C {lab_pin.sym} 4800 -80 0 0 {name=l201 lab=XB3}
-C {lab_pin.sym} 4800 -20 0 0 {name=l202 lab=VSS}
-T {12.5 kohm: off bit 3 stays at 0 V} 4740 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4200 70 0 0 {name=l175 lab=X3}
+C {lab_pin.sym} 4200 130 0 0 {name=l176 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -150 0 0 {name=M45
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 4520 -120 0 0 {name=l177 lab=X3}
+C {lab_pin.sym} 4520 -180 0 0 {name=l178 lab=IN}
+C {lab_pin.sym} 4480 -150 0 0 {name=l179 lab=CB3}
+C {lab_pin.sym} 4520 -150 0 0 {name=l180 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 4500 100 0 0 {name=C55
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4500 70 0 0 {name=l181 lab=X3}
+C {lab_pin.sym} 4500 130 0 0 {name=l182 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -150 0 0 {name=M46
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 4820 -120 0 0 {name=l183 lab=X3}
+C {lab_pin.sym} 4820 -180 0 0 {name=l184 lab=IN}
+C {lab_pin.sym} 4780 -150 0 0 {name=l185 lab=CB3}
+C {lab_pin.sym} 4820 -150 0 0 {name=l186 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 4800 100 0 0 {name=C56
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4800 70 0 0 {name=l187 lab=X3}
+C {lab_pin.sym} 4800 130 0 0 {name=l188 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -150 0 0 {name=M47
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 5120 -120 0 0 {name=l189 lab=X3}
+C {lab_pin.sym} 5120 -180 0 0 {name=l190 lab=IN}
+C {lab_pin.sym} 5080 -150 0 0 {name=l191 lab=CB3}
+C {lab_pin.sym} 5120 -150 0 0 {name=l192 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 5100 100 0 0 {name=C57
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5100 70 0 0 {name=l193 lab=X3}
+C {lab_pin.sym} 5100 130 0 0 {name=l194 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -150 0 0 {name=M48
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 5420 -120 0 0 {name=l195 lab=X3}
+C {lab_pin.sym} 5420 -180 0 0 {name=l196 lab=IN}
+C {lab_pin.sym} 5380 -150 0 0 {name=l197 lab=CB3}
+C {lab_pin.sym} 5420 -150 0 0 {name=l198 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 5400 100 0 0 {name=C58
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5400 70 0 0 {name=l199 lab=X3}
+C {lab_pin.sym} 5400 130 0 0 {name=l200 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -150 0 0 {name=M49
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 5720 -120 0 0 {name=l201 lab=X3}
+C {lab_pin.sym} 5720 -180 0 0 {name=l202 lab=IN}
+C {lab_pin.sym} 5680 -150 0 0 {name=l203 lab=CB3}
+C {lab_pin.sym} 5720 -150 0 0 {name=l204 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 5700 100 0 0 {name=C59
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5700 70 0 0 {name=l205 lab=X3}
+C {lab_pin.sym} 5700 130 0 0 {name=l206 lab=G}
 T {Rectifier and ripple filter} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M20
 l=0.13u
@@ -837,10 +808,10 @@ spiceprefix=X
 ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 520 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 20 580 0 0 {name=l204 lab=S1}
-C {lab_pin.sym} -20 550 0 0 {name=l205 lab=G}
-C {lab_pin.sym} 20 550 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 20 520 0 0 {name=l207 lab=VDD}
+C {lab_pin.sym} 20 580 0 0 {name=l208 lab=S1}
+C {lab_pin.sym} -20 550 0 0 {name=l209 lab=G}
+C {lab_pin.sym} 20 550 0 0 {name=l210 lab=VSS}
 T {W 16u: weak inversion at 12 uA} -60 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 550 0 0 {name=M21
 l=1u
@@ -852,10 +823,10 @@ spiceprefix=X
 ad=4.56e-12 as=5.16e-12 pd=28.56u ps=33.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 370 520 0 0 {name=l207 lab=S1}
-C {lab_pin.sym} 370 580 0 0 {name=l208 lab=VSS}
-C {lab_pin.sym} 330 550 0 0 {name=l209 lab=VN}
-C {lab_pin.sym} 370 550 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 370 520 0 0 {name=l211 lab=S1}
+C {lab_pin.sym} 370 580 0 0 {name=l212 lab=VSS}
+C {lab_pin.sym} 330 550 0 0 {name=l213 lab=VN}
+C {lab_pin.sym} 370 550 0 0 {name=l214 lab=VSS}
 T {3x M12: 12 uA, fast follower} 290 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C2
 model=cap_cmim
@@ -864,8 +835,8 @@ l=16.33e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 700 520 0 0 {name=l211 lab=S1}
-C {lab_pin.sym} 700 580 0 0 {name=l212 lab=VSS}
+C {lab_pin.sym} 700 520 0 0 {name=l215 lab=S1}
+C {lab_pin.sym} 700 580 0 0 {name=l216 lab=VSS}
 T {0.4 pF: peak hold, first pole} 640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 950 550 0 0 {name=R6
 w=0.5e-6
@@ -876,8 +847,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 950 520 0 0 {name=l213 lab=S1}
-C {lab_pin.sym} 950 580 0 0 {name=l214 lab=N2}
+C {lab_pin.sym} 950 520 0 0 {name=l217 lab=S1}
+C {lab_pin.sym} 950 580 0 0 {name=l218 lab=N2}
 T {2 kohm: ripple pole 0.8 ns} 890 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=C3
 model=cap_cmim
@@ -886,8 +857,8 @@ l=16.33e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 520 0 0 {name=l215 lab=N2}
-C {lab_pin.sym} 1200 580 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} 1200 520 0 0 {name=l219 lab=N2}
+C {lab_pin.sym} 1200 580 0 0 {name=l220 lab=VSS}
 T {0.4 pF: ripple pole} 1140 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 550 0 0 {name=R7
 w=0.5e-6
@@ -898,8 +869,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1450 520 0 0 {name=l217 lab=N2}
-C {lab_pin.sym} 1450 580 0 0 {name=l218 lab=DET}
+C {lab_pin.sym} 1450 520 0 0 {name=l221 lab=N2}
+C {lab_pin.sym} 1450 580 0 0 {name=l222 lab=DET}
 T {3 kohm: pole with C4 and the hold cap} 1390 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 550 0 0 {name=C4
 model=cap_cmim
@@ -908,8 +879,8 @@ l=11.55e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 520 0 0 {name=l219 lab=DET}
-C {lab_pin.sym} 1700 580 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 1700 520 0 0 {name=l223 lab=DET}
+C {lab_pin.sym} 1700 580 0 0 {name=l224 lab=VSS}
 T {0.2 pF: pole when no branch tracks} 1640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 550 0 0 {name=M22
 l=0.13u
@@ -921,12 +892,12 @@ spiceprefix=X
 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1970 520 0 0 {name=l221 lab=DET}
-C {lab_pin.sym} 1970 580 0 0 {name=l222 lab=VSS}
-C {lab_pin.sym} 1930 550 0 0 {name=l223 lab=ENB}
-C {lab_pin.sym} 1970 550 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 1970 520 0 0 {name=l225 lab=DET}
+C {lab_pin.sym} 1970 580 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 1930 550 0 0 {name=l227 lab=ENB}
+C {lab_pin.sym} 1970 550 0 0 {name=l228 lab=VSS}
 T {W 0.5u: DET at 0 V when off} 1890 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 550 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2250 520 0 0 {name=l225 lab=DET}
-C {lab_pin.sym} 2250 580 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 2250 520 0 0 {name=l229 lab=DET}
+C {lab_pin.sym} 2250 580 0 0 {name=l230 lab=VSS}
 T {route to the hold} 2190 600 0 0 0.2 0.2 {}
