@@ -2,12 +2,12 @@ AMPCAL ac: S11, gain, NF and detector drive at 2.44 GHz over the 16 codes
 .include ../spice/ampcal.spice
 .include ../spice/bench_parts.spice
 .param b0=0 b1=0 b2=0 b3=0 den=0
-.param rs=50
+.param rs=50 plate=30f
 
 * Port, input network, IP, loads
 vs src 0 dc 0 ac 2
 rs src port {rs} noisy=0
-xin port rfin vdd 0 input_network
+xin port rfin vdd 0 input_network cplate={plate}
 xdut rfin srcn out c0 c1 c2 c3 0 den 0 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 xls srcn 0 source_inductor
 xld out vdd load_tank
@@ -29,6 +29,8 @@ let gain = vector(16)
 let nf = vector(16)
 let drive = vector(16)
 let cext = vector(16)
+let s11p = vector(16)
+let drivep = vector(16)
 let code = 0
 while code lt 16
   let bit0 = code - 2 * floor(code / 2)
@@ -128,5 +130,48 @@ echo "bank_step_ff = $&step"
 echo "bank_floor_ff = $&floor_ff"
 echo "bank_range_ratio = $&ratio"
 echo "bank_dnl_lsb = $&dnl"
+
+* Detector peak against the S11 minimum with the pad plate 20% either way (R1)
+let plate_distance = distance
+alterparam den = 1
+foreach plate_ff 24 36
+  let plate_value = $plate_ff * 1e-15
+  alterparam plate = $&plate_value
+  let code = 0
+  while code lt 16
+    let bit0 = code - 2 * floor(code / 2)
+    let bit1 = floor(code / 2) - 2 * floor(code / 4)
+    let bit2 = floor(code / 4) - 2 * floor(code / 8)
+    let bit3 = floor(code / 8)
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+    alterparam b3 = $&bit3
+    reset
+    ac lin 1 2.44e9 2.44e9
+    let s11p[code] = db(v(port) - 1)
+    let drivep[code] = mag(v(xdut.xdet.g))
+    destroy
+    let code = code + 1
+  end
+  let bestp = 0
+  let peakp = 0
+  let code = 1
+  while code lt 16
+    if s11p[code] lt s11p[bestp]
+      let bestp = code
+    end
+    if drivep[code] gt drivep[peakp]
+      let peakp = code
+    end
+    let code = code + 1
+  end
+  let distancep = abs(peakp - bestp)
+  echo "plate $plate_ff fF s11_min_code $&bestp detector_peak_code $&peakp"
+  if distancep gt plate_distance
+    let plate_distance = distancep
+  end
+end
+echo "detector_peak_distance_plate = $&plate_distance"
 .endc
 .end

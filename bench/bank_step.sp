@@ -4,7 +4,7 @@ AMPCAL bank_step: detector level 75 ns after a one-code step against its settled
 .param tone_dbm=-25
 .param toneamp={2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
 
-* Tone, IP in its search state, code 7 then 8 then 7
+* Tone, IP in its search state, code 15, 7, 8, then 7
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50
 xin port rfin vdd 0 input_network
@@ -16,10 +16,11 @@ vdd vdd 0 {vdd}
 vc0 c0 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 0.6u 0 0.6001u {vdd})
 vc1 c1 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 0.6u 0 0.6001u {vdd})
 vc2 c2 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 0.6u 0 0.6001u {vdd})
-vc3 c3 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.6u {vdd} 0.6001u 0)
+vc3 c3 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0 0.3u 0 0.3001u {vdd} 0.6u {vdd} 0.6001u 0)
 
-* Feed short for 25 ns at each code change, as the logic drives it
-vfsh fsh 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.325u {vdd} 0.3251u 0 0.6u 0 0.6001u {vdd} 0.625u {vdd} 0.6251u 0)
+* Start-up as the logic drives it: every unit on, then code 7 with the feed shorted
+* Feed short for 25 ns at each code change
+vfsh fsh 0 pwl(0 {vdd} 0.25u {vdd} 0.2501u 0 0.3u 0 0.3001u {vdd} 0.325u {vdd} 0.3251u 0 0.6u 0 0.6001u {vdd} 0.625u {vdd} 0.6251u 0)
 
 .control
 save v(det) v(xdut.g)

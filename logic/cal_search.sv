@@ -108,9 +108,11 @@ module cal_search #(
                     end
                 end
 
+                // Hold the start level; again after the tone check, whose swaps against the quiet level disturb it
                 ACQUIRE: begin
                     count <= count + 3'd1;
-                    if (count == 3'd1) state <= TONE;
+                    if (count == 3'd1 && tone_ok) state <= SEARCH;
+                    else if (count == 3'd1) state <= TONE;
                 end
 
                 TONE, SEARCH: begin
@@ -120,7 +122,8 @@ module cal_search #(
                         if (state == TONE) begin
                             // Start level on A against the quiet level on B
                             tone_ok <= held_wins;
-                            if (held_wins) state <= SEARCH;
+                            count <= '0;
+                            if (held_wins) state <= ACQUIRE;
                             else state <= FINISHED;
                             trial <= START_CODE + 4'd1;
                         end else if (challenger_wins) begin
@@ -163,7 +166,9 @@ module cal_search #(
     assign quiet = state == TONE;
     assign done = state == FINISHED;
     assign cal_ok = state == FINISHED && tone_ok;
-    assign code = state == IDLE ? code_ext : state == SEARCH ? trial : best;
+    // Every unit on until the first settle clock, so each off node starts at the DC potential of S
+    assign code = state == IDLE ? code_ext : state == SEARCH ? trial
+                  : state == SETTLE && count == 3'd0 ? 4'd15 : best;
 
     // Demand a clear win in the tone check: move the threshold against the start level by a few trim steps
     assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 5'(TONE_MARGIN_LSB)

@@ -15,7 +15,7 @@ def header():
             "T {cap_bank (written by cap_bank.py, do not edit by hand)} -400 -560 0 0 0.5 0.5 {}",
             "T {unit MIM 3.8u x 3.8u (21.7 fF): effective step near 18 fF once the off branch is taken off} -400 -500 0 0 0.2 0.2 {}",
             "T {switch W 6u: Q near 25 on, off node near 3.5 fF, so the off branch keeps a fifth of its MIM} -400 -470 0 0 0.2 0.2 {}",
-            "T {no keeper: the off switch holds its node at the DC potential of S} -400 -440 0 0 0.2 0.2 {}"]
+            "T {no keeper: every unit is on at start-up (logic), so each off node starts at the DC potential of S} -400 -440 0 0 0.2 0.2 {}"]
 
 
 def pins():
