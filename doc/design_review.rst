@@ -18,8 +18,8 @@ Faults found in the plan
    * - R1
      - The ESD pair adds about 55 fF at the pad, so the output-power maximum sits 3 to 5 codes below the S11 minimum and moves with the corner.
      - serious
-     - The detector's input divider is switched by the code, so its gain rises with the square root of the code's nominal Ct and the detector follows the input power. *Open*: the binary shunt divider built here flattens the drive but peaks at code 4 against the S11 minimum at code 7 at tt (see D4).
-     - ac bench (detector_peak_code, detector_peak_distance) at every corner; cal_code row.
+     - The detector's input divider is switched by the code, so its gain rises close to the square root of the code's Ct and the detector follows the input power. Built as series-switched matched units against a fixed shunt (D4). The ac bench puts the detector peak on the S11-minimum code at tt, ss_cold and ss_hot and one code above it at ff_cold and ff_hot; with the pad plate at 24 and 36 fF the distance is at most 1 at tt, ss_cold and ss_hot and 2 at ff_cold and ff_hot (36 fF moves the S11 minimum to code 8 there).
+     - ac bench (detector_peak_code, detector_peak_distance, detector_peak_distance_plate) at every corner; cal_code row.
    * - R2
      - The detector curve is flat at the top, so an untrimmed comparator offset decides the search.
      - serious
@@ -38,13 +38,13 @@ Faults found in the plan
    * - R5
      - Each bank step kicks the M1 gate bias, and after a fast supply ramp the gate is still rising when the search starts.
      - moderate
-     - Off branches sit at the DC potential of S, the gate feed is shorted for 8 clocks after reset, the first strobe comes 75 ns after a code change. The feed is also shorted for the first half clock of every step (D2).
+     - Off branches sit at the DC potential of S: the logic applies code 15 until the first settle clock, so every off node starts there (D6). The gate feed is shorted for 7 clocks after reset and for the first half clock of every step (D2), and the first strobe comes 75 ns after a code change.
      - bank_step bench; calibration bench from a 1 us ramp.
    * - R6
      - Without a tone, or with a weak tone, every new level wins and DONE is raised on code 15.
      - moderate
      - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure. The check demands a clear win (D3).
-     - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md. *Open*: both runs passed the tone check and climbed to code 11 (D3).
+     - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md: both end on code 7 with CAL_OK low (commit 87a5bfb). *Open*: the blocker case is not run, and the logic bench is not built.
    * - R7
      - The bank could not be centred: switch capacitance raises the floor and shrinks the step.
      - moderate
@@ -104,25 +104,25 @@ Changes made while building
    * - D2
      - The bank_step bench at tt showed the detector level 75 ns after a step from code 7 to 8 still 0.39 mV from its settled value, more than the 0.34 mV between the codes. Switching a unit injects charge into the gate, and the 30 kohm feed with the 4 pF DC block recovers in about 120 ns.
      - serious
-     - The logic shorts the gate feed for the first half clock of every step. The error fell to 0.24 mV against a 0.28 mV step, so it is reduced, not removed. *Open*.
+     - The logic shorts the gate feed for the first half clock of every step, and the bank starts with every off node at the potential of S (D6). The gate moves by less than 0.7 mV at tt, ss_cold and ss_hot; the detector level 75 ns after the step is 0.24 mV (tt), 0.74 mV (ss_cold) and 0.42 mV (ss_hot) from its settled value, against steps of 0.70, 1.41 and 1.27 mV between the codes. *Open* against the 0.3 mV budget.
      - bank_step bench (worst_error_mv) at every corner.
    * - D3
      - A comparator that only gives the sign passes the tone check on pedestal and kick differences when there is no tone, and the search then climbs on settling errors (seen in a tone-off run of the calibration deck).
      - moderate
-     - During the tone check the logic raises the comparator's trim by 4 steps (about 0.9 mV at tt), so the start level must beat the quiet level by that margin. *Open*: the quiet switch lowers the level by more than that, so the check still passes without a tone.
+     - During the tone check the logic raises the comparator's trim by 4 steps (about 0.9 mV at tt), so the start level must beat the quiet level by that margin. The quiet switch also kicked the level down by far more than that (D6); with that fixed, the tone-off and -45 dBm runs fail the check as they should.
      - calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md.
    * - D4
      - The detector drive is nearly flat over the codes, and a divider whose 1/gain is linear in the code is convex where the square root of Ct is concave. Unit steps at the bit boundaries (about 0.5%) are larger than the 0.3% that separates neighbouring codes near the top, so the peak lands anywhere from code 4 to 15 as the unit size changes.
      - serious
-     - *Open*. A divider switched on its series side, with matched unit cells, follows a concave law. Not built yet.
-     - ac bench (detector_peak_distance).
+     - Fixed. Five fixed and fifteen binary-weighted matched 6 fF units, each behind its own pMOS switch from the LNA output, against a 15 fF shunt at the rectifier gate. An off unit floats at VDD, so a code change moves no charge into the gate.
+     - ac bench (detector_peak_distance, detector_peak_distance_plate).
    * - D5
      - The comparator's 4-bit trim covers about 1.2 sigma of its estimated offset at tt (plus or minus 1.7 mV against sigma near 1.5 mV), and its 120 fF input capacitance moves a held level by about 11% of the difference to the other branch at every swap.
      - serious
      - *Open*. A trim referred to a voltage (small auxiliary pair on a resistor ladder) or a fifth bit, and a smaller input pair ahead of the swap, are the candidates. Not built yet.
      - comparator bench (trim_range_mv, share_pct).
    * - D6
-     - After the gate-feed short ends and after the quiet switch opens, the detector level rises for several hundred ns. Every challenger frozen later wins, and the search ends three codes up from the start code at tt, ff_cold and ff_hot (held minus settled level -8.5 mV at the first take at tt).
+     - The detector level drifted after the quiet switch and the gate-feed short, and every challenger frozen later won: the search ended three codes up at tt, ff_cold and ff_hot (held minus settled level -8.5 mV at the first take at tt, commit 3582d89).
      - serious
-     - *Open*. The quiet switch and the gate feed must settle within one step, or the start level must be held after a longer settle, which the 40-clock budget does not leave room for.
-     - calibration bench (code_error, take_error_mv).
+     - Three causes, all fixed: the quiet capacitor's bottom plate floated and kicked the rectifier gate by 0.38 V when M9 closed (now held at 0 V by a 50 kohm rppd); the tone check's input swaps pulled the held start level toward the quiet level (the start level is now held again after the check); the bank's off nodes floated at about 0.55 V and kicked the M1 gate by up to 13 mV (code 15 at start-up). At tt the search now ends on code 7, the S11 minimum, after 21.0 clocks (commit 457d13a).
+     - calibration bench (code_error, take_error_mv); bank_step bench.

@@ -15,16 +15,26 @@ With Lg 12 nH and Ls 1.0 nH the S11 minimum fell between codes 4 and 5 and reach
 The first benches printed names such as `ac.s11_min_code`. signoff takes the bench name from the configuration and reads only a bare name before the equals sign, so every bench now prints `s11_min_code = ...`.
 
 ## Detector peak three codes below the S11 minimum
-The first ac run of the whole analog path at tt put the detector peak at code 4 and the S11 minimum at code 7. The detector drive over the codes is nearly flat (4.93 to 5.26 in relative units), so small errors decide where it peaks. Binary shunt units make 1/gain a straight line in the code, which is convex where the square root of Ct is concave, and the unit pattern adds steps of about 0.5% at the bit boundaries, more than the 0.3% that separates neighbouring codes near the top. Larger shunt units (2.15, 2.2, 2.25 and 2.38 um squares against 2.0 um) moved the peak to code 4, 15, 15 and 15, so no unit size fixes it. The fix is a divider whose gain follows a concave law, with the code switching series units instead of shunt units, and with matched unit cells. It is not built yet, and the row is listed.
+The first ac run of the whole analog path at tt put the detector peak at code 4 and the S11 minimum at code 7. The detector drive over the codes is nearly flat (4.93 to 5.26 in relative units), so small errors decide where it peaks. Binary shunt units make 1/gain a straight line in the code, which is convex where the square root of Ct is concave, and the unit pattern adds steps of about 0.5% at the bit boundaries, more than the 0.3% that separates neighbouring codes near the top. Larger shunt units (2.15, 2.2, 2.25 and 2.38 um squares against 2.0 um) moved the peak to code 4, 15, 15 and 15, so no unit size fixes it.
+
+The fix switches series units instead: five fixed and fifteen binary-weighted matched units from the LNA output to the rectifier gate, against a fixed shunt, so the gain (5 + code)/(5 + code + p) is concave. Two first cuts failed:
+- nMOS series switches at the rectifier gate did not conduct, because the gate sits near 0.69 V and the switch gate sees only the supply; at ss_cold the divider gain fell to 0.001. The switches are now pMOS on the output side (at VDD), and an off unit floats at VDD, so a code change moves no charge.
+- A 50 fF shunt made the law too steep, and the peak landed on code 11 against 9 at ff. A 15 fF shunt puts the peak on the S11-minimum code at tt, ss_cold and ss_hot and one code above it at ff_cold and ff_hot (ac bench, commit 87a5bfb).
+
+## Quiet switch pulled the rectifier gate down
+In a tone-off run of the calibration deck the rectifier gate fell by 0.38 V when QUIET was raised, and the detector output needed about 150 ns to come back. The bottom plate Y of the 1 pF quiet capacitor floated up to the gate level, so M9 pulled Y from 0.68 V to 0 V through the capacitor. The held start level was then 25 mV above the quiet level, which passed the tone check without a tone, and the levels held in the next steps were off by several mV. A 50 kohm rppd from Y to ground keeps Y at 0 V, so closing M9 moves no charge.
 
 ## Bank step kicks the gate bias
 The bank_step bench at tt showed the detector level 75 ns after a step from code 7 to 8 still 0.39 mV below its settled value, more than the 0.34 mV between the two codes, and the mean gate voltage 3.1 mV low. Switching a unit injects channel charge through its MIM into the gate, and the 30 kohm feed with the 4 pF DC block recovers with a time constant near 120 ns. The logic now shorts the gate feed for the first half clock of every step, so the gate returns to the replica's level within a few ns, and the freeze comes 50 ns after the short ends.
 
 ## Search climbs on a drifting detector level
-In the CI run on commit 3582d89 the calibration ended on code 10 at tt, ff_cold and ff_hot, three codes up from the start code, whatever the S11 minimum (7 at tt, 9 at ff). The held level at the first take was 8.5 mV below the level the same code reached 75 ns later at tt, and the error shrank over the next takes (-1.2 mV, then +0.6 mV). The detector level is still rising for several hundred ns after the gate-feed short ends and after the quiet switch opens, so each code that is frozen later wins. The same climb happened with the tone off and at -45 dBm. The fix needs the detector's quiet switch and the gate feed to settle within one step, or a longer settle before the start level is held, which the 40-clock budget does not leave room for. It is listed in signoff/pending.
+In the CI run on commit 3582d89 the calibration ended on code 10 at tt, ff_cold and ff_hot, three codes up from the start code, whatever the S11 minimum (7 at tt, 9 at ff). The held level at the first take was 8.5 mV below the settled level at tt. Three causes were found and fixed:
+- The quiet switch kick above. With it fixed (commit 87a5bfb) the search at tt ended on code 9 (error 2) with -1.0 mV at the first take, and at ss_cold on code 9 against 6 (error 3).
+- The tone check compares the held start level with the quiet level, several mV lower, and each input swap of the comparator (120 fF against the 0.70 pF hold capacitor) pulls the start level about 11% of that difference toward it. The logic now holds the start level again for two clocks after a passed tone check.
+- The bank's off nodes float, and during start-up they took up about 0.55 V from the gate through their MIMs, so each unit switched on kicked the M1 gate by up to 13 mV at ss_cold (bank_step bench). The logic now applies code 15 until the first settle clock, so every off node starts at the DC potential of S. A keeper transistor on each off node (W 0.15u L 6u) was tried first and rejected: it raised the bank floor from 80 to 117 fF, made the S11 minimum -19.5 dB and added 0.2 dB of NF at tt.
 
-## Tone check passes without a tone
-With the tone off the tone check passed even after a 4-step trim margin was added (doc/calibration_runs.md). The quiet switch lowers the detector level by more than about 0.9 mV. It is listed in signoff/pending.
+## Tone check passed without a tone
+With the tone off the tone check passed even after a 4-step trim margin was added (commit 3582d89, doc/calibration_runs.md), because the quiet switch lowered the detector level by far more than the margin. With the quiet node fixed (commit 87a5bfb), the tone-off and -45 dBm runs end on the typical code 7 with CAL_OK low after 13.0 clocks.
 
 ## Calibration transients longer than the bench limit
 The CI run on commit 3582d89 stopped the calibration transients at ss_cold and ss_hot after the bench's 60-minute limit, because the tone held the step near 7 ps for 2.15 us of a 300-transistor circuit. The limit is now 110 minutes. Starting the tone at reset release instead of at time zero, and letting the step grow to 100 ps during the ramp, had already cut the run from over 90 minutes.
@@ -39,8 +49,8 @@ The CI run on commit 3582d89 stopped the calibration transients at ss_cold and s
 
 ## Detector and sample-and-hold
 - A transmission gate from the rectifier gate to its bias left 70 to 90% of the tone on the gate in the quiet state. The gate is now grounded for RF through a 1 pF MIM and an nMOS, with the DC still on the 5 kohm feed.
-- A code step kicked the rectifier gate by 5 to 17 mV and left 30 to 60 uV after 60 ns, because floating off-bit nodes kept switch charge. A 5 kohm feed from a stiff stack and rppd holding bits 2 and 3 at 0 V fixed it, without dummies.
-- rppd pull-downs on every bit broke the binary weighting (bit 0 fell to 35% of its step) because a long resistor carries its own capacitance. Only bits 2 and 3 have pull-downs, and their units are enlarged to match.
+- A code step kicked the rectifier gate by 5 to 17 mV and left 30 to 60 uV after 60 ns, because floating off-bit nodes kept switch charge. A 5 kohm feed from a stiff stack and rppd holding bits 2 and 3 at 0 V fixed it, without dummies. (This was the shunt divider, since replaced by the series-switched one, whose off units float at VDD.)
+- rppd pull-downs on every bit broke the binary weighting (bit 0 fell to 35% of its step) because a long resistor carries its own capacitance. Only bits 2 and 3 had pull-downs, with enlarged units (shunt divider, since replaced).
 - Tone leaking through the feed was rectified by the replica on the bias node and cancelled a third of the DC change. The bias node got 0.1 pF, and the follower current has its own reference.
 - With a 0.5 pF hold capacitor the output ladder had a 14 ns slow mode. The RC values were retuned and the follower current raised to 12 uA.
 - Hold droop was 0.25 mV over 2 us at ff_hot, from gate tunnelling in the nMOS dummy and pMOS junction leakage. Smaller switches and a 0.70 pF capacitor give 0.099 mV.
