@@ -29,7 +29,7 @@ Faults found in the plan
      - Ripple of the tone on the detector output, strobed at a fixed RF phase in a deck whose tone is a multiple of the clock.
      - serious
      - Two RC poles after the rectifier; the calibration bench runs the tone at 2.4403 GHz.
-     - detector bench (ripple_pct); calibration bench.
+     - detector bench (ripple_pct); calibration bench; the 90-degree run on commit d49415d ends on the same code 7 as phase 0 (doc/calibration_runs.md).
    * - R4
      - In a two-clock step ``take`` stores the next code's level.
      - moderate
@@ -71,7 +71,7 @@ Cases from the second review
    * - C2
      - The one-code allowance is spent twice, by the detector maximum and by a search that stops one code short.
      - serious
-     - *open* for the statistics. At the five corners the ac bench shows where the detector peak sits against the S11 minimum, and the calibration bench checks the total. The 81-case sweep with the search needs the model.
+     - *open* for the statistics. The series-switched divider puts the detector peak on the S11-minimum code at tt, ss_cold and ss_hot and one code above at ff_cold and ff_hot (ac bench), and the calibration bench checks the total at each corner: in the CI run on commit d49415d the search met it at four corners and stopped two codes short at ff_cold. The 81-case sweep with the search needs the model.
      - ac and calibration benches; model sweep listed in signoff/pending.
    * - C3
      - The comparator is trimmed at the quiet level and decides 60 mV higher.

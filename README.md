@@ -19,11 +19,11 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 | lna_core | xschem/lna_core.sch | M1 and M2 (70u each), 4 pF DC block, 30 kohm rppd gate feed, 0.79 pF tank capacitor |
 | cap_bank | xschem/cap_bank.sch, written by cap_bank.py | 15 unit branches of 21.7 fF MIM with a 6u switch to S, binary-grouped, kit buffers as drivers |
 | bias | xschem/bias.sch | beta multiplier with rppd and start-up, replica for M1, feed short, cascode gate filter |
-| detector | xschem/detector.sch, written by detector.py | code-switched capacitive divider, source-follower rectifier, RC filter, quiet switch |
+| detector | xschem/detector.sch, written by detector.py | capacitive divider with code-switched series units, source-follower rectifier, RC filter, quiet switch |
 | sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 0.70 pF with complementary switches and dummies |
 | comparator | xschem/comparator.sch, written by comparator.py | swap switches, pMOS preamplifier, StrongARM latch, NOR latch, 4-bit capacitive trim |
 | ampcal | spice/ampcal.spice | top level: the cells, the bridges to the logic, output buffers |
-| cal_search | logic/cal_search.sv | settle, trim, tone check, three-clock hill-climb |
+| cal_search | logic/cal_search.sv | bank precharge, settle, trim, tone check, three-clock hill-climb |
 
 ## Ports
 
@@ -42,21 +42,21 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn yet, and the model is not built yet), from the CI run `signoff run signoff/ampcal.toml` on commit 3582d89, at tt. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -25 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams and startup benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list.
+Every figure below is from a schematic simulation (no layout is drawn yet, and the model is not built yet), from the CI run `bash .ci/run` on a clean clone of commit d49415d, at tt. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -25 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams and startup benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; that run ended SIGNOFF FAIL only on cal_code at ff_cold (code 7 against 9), which is now listed there.
 
 | figure | limit | tt |
 |---|---|---|
-| S11 after calibration at 2.44 GHz (dB) | at most -8 | -14.0 (code 10) |
-| calibration code against the S11 minimum (codes) | at most 1 | 3 (code 10 against 7), not met |
-| calibration clocks from reset release | at most 40 | 25.0 |
-| test-tone gain after calibration (dB) | at least 12 | 19.3 |
-| supply power, larger of calibration and receive (mW) | at most 11 | 3.24 |
-| gain, worst code within one of the S11 minimum (dB) | at least 12 | 20.1 |
-| NF from .noise, same codes (dB) | at most 4 | 1.76 |
+| S11 after calibration at 2.44 GHz (dB) | at most -8 | -26.5 (code 7) |
+| calibration code against the S11 minimum (codes) | at most 1 | 0 (code 7 against 7) |
+| calibration clocks from reset release | at most 40 | 21.0 |
+| test-tone gain after calibration (dB) | at least 12 | 20.5 |
+| supply power, larger of calibration and receive (mW) | at most 11 | 3.26 |
+| gain, worst code within one of the S11 minimum (dB) | at least 12 | 20.2 |
+| NF from .noise, same codes (dB) | at most 4 | 1.78 |
 | least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 12.6 |
-| largest abs(Delta), same range | below 1 | 0.942 |
+| largest abs(Delta), same range | below 1 | 0.941 |
 | bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
-| detector peak code against the S11 minimum (codes) | at most 1 (plan) | 3, not met |
+| detector peak code against the S11 minimum (codes) | at most 1 (plan) | 0 |
 
 ## Use
 
@@ -70,7 +70,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) a whole CI run takes about 60 to 75 minutes, most of it in the five calibration transients, which run side by side and take 55 to 65 minutes each. That is over the 30 minutes aimed at.
+`make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit d49415d took 52 minutes, most of it in the five calibration transients, which run side by side and take 50 to 55 minutes each. That is over the 30 minutes aimed at; on a 2-core machine the transients alone would take over two hours.
 
 ## Layout of the repository
 

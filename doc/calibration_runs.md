@@ -11,7 +11,11 @@ With the quiet node of the detector held at 0 V, both runs end as R6 asks: the t
 | tone off | 7 | 0 | 13.0 | -26.5 dB | (no tone) |
 | tone at -45 dBm | 7 | 0 | 13.0 | -26.5 dB | 20.5 dB |
 
-Commit 457d13a changed the logic after a passed tone check only (the start level is held again) and the bank's start-up (code 15 until the first settle clock); these two cases were not rerun on it.
+Commit 457d13a (and d49415d, the same circuit and logic) changed the logic after a passed tone check only (the start level is held again) and the bank's start-up (code 15 until the first settle clock); these two cases were not rerun on it.
+
+## Tone phase shifted by 90 degrees (R3), commit d49415d
+
+With `tone_phase=90` the run ends exactly as the CI run with phase 0: code 7, the S11 minimum, after 21.0 clocks, CAL_OK high, S11 -26.5 dB, test-tone gain 20.5 dB. The tone phase does not change the outcome, as R3 requires.
 
 # Earlier records, commit 3582d89
 

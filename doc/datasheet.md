@@ -1,6 +1,6 @@
 # AMPCAL datasheet
 
-AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page is from a schematic simulation in ngspice (no layout is drawn yet), from the CI run `signoff run signoff/ampcal.toml` on commit 3582d89, in the run folders under build/signoff/ampcal/spec/BENCH/CORNER. Nothing here comes from the model, which is not built yet.
+AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page is from a schematic simulation in ngspice (no layout is drawn yet), from the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit d49415d, in the run folders under build/signoff/ampcal/spec/BENCH/CORNER, unless a line names another run. Nothing here comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -21,11 +21,13 @@ Gain and NF are the worst over the codes within one of the S11 minimum (ac bench
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S11 minimum, code | | 7 | 6 | 6 | 9 | 9 |
-| S11 at that code (dB) | | -25.6 | -18.6 | -17.1 | -30.2 | -36.2 |
-| voltage gain (dB) | at least 12 | 20.1 | 19.1 | 18.8 | 20.3 | 20.1 |
-| NF from .noise (dB) | at most 4 | 1.76 | 1.71 | 2.53 | 1.27 | 1.94 |
-| least Rollett K | above 1 | 12.6 | 17.5 | 14.9 | 11.4 | 10.1 |
-| largest abs(Delta) | below 1 | 0.942 | 0.948 | 0.948 | 0.935 | 0.933 |
+| S11 at that code (dB) | | -26.5 | -18.9 | -17.4 | -29.0 | -32.9 |
+| detector peak, code (R1) | within 1 of the S11 minimum | 7 | 6 | 6 | 10 | 10 |
+| largest distance with the pad plate at 24 or 36 fF (codes) | | 0 | 0 | 1 | 2 | 2 |
+| voltage gain (dB) | at least 12 | 20.2 | 18.9 | 18.6 | 20.7 | 20.5 |
+| NF from .noise (dB) | at most 4 | 1.78 | 1.72 | 2.56 | 1.29 | 1.96 |
+| least Rollett K | above 1 | 12.6 | 17.3 | 14.9 | 11.4 | 10.1 |
+| largest abs(Delta) | below 1 | 0.941 | 0.947 | 0.946 | 0.934 | 0.933 |
 | LNA current (mA) | | 2.28 | 1.37 | 1.66 | 2.96 | 3.51 |
 | bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 0.994 |
 
@@ -39,29 +41,40 @@ Gain and NF are the worst over the codes within one of the S11 minimum (ac bench
 
 ## Calibration
 
-The calibration bench starts from a 1 us supply ramp with RST_N released at its end and the tone (-25 dBm available, 2.4403 GHz) applied at the same moment, with CAL_EN tied high. In the CI run the calibration transients at ss_cold and ss_hot did not finish within the bench's 60-minute limit of that commit (now 110 minutes). Their figures below come from reruns of the same bench with `signoff sim signoff/ampcal.toml calibration --corner ss_cold` (and ss_hot) on commit e2b3688, whose circuit and logic are those of 3582d89.
+The calibration bench starts from a 1 us supply ramp with RST_N released at its end and the tone (-25 dBm available, 2.4403 GHz) applied at the same moment, with CAL_EN tied high. The search starts at code 7.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S11 minimum code (same deck) | | 7 | 6 | 6 | 9 | 9 |
-| final code | | 10 | 11 | 10 | 10 | 10 |
-| code error (codes) | at most 1 | 3 | 5 | 4 | 1 | 1 |
-| clocks from reset release | at most 40 | 25.0 | 28.0 | 25.0 | 25.0 | 25.0 |
-| S11 after calibration (dB) | at most -8 | -14.0 | -8.48 | -9.29 | -23.9 | -23.4 |
+| final code | | 7 | 7 | 7 | 7 | 9 |
+| code error (codes) | at most 1 | 0 | 1 | 1 | 2, not met | 0 |
+| clocks from reset release | at most 40 | 21.0 | 21.0 | 21.0 | 21.0 | 24.0 |
+| S11 after calibration (dB) | at most -8 | -26.5 | -16.4 | -15.2 | -18.9 | -32.9 |
 | CAL_OK | | 1 | 1 | 1 | 1 | 1 |
-| test-tone gain after calibration (dB) | at least 12 | 19.3 | 17.1 | 17.3 | 20.3 | 20.1 |
-| supply power (mW) | at most 11 at tt | 3.24 | 1.74 | 2.11 | 4.66 | 5.44 |
-| largest held minus settled level at a take (mV) | | -8.5 | -18.7 | -12.4 | -3.5 | -1.7 |
+| test-tone gain after calibration (dB) | at least 12 | 20.5 | 18.7 | 18.5 | 21.6 | 20.8 |
+| supply power (mW) | at most 11 at tt | 3.26 | 1.76 | 2.13 | 4.67 | 5.46 |
+| largest held minus settled level at a take (mV) | | no take | no take | no take | no take | 1.62 |
 
-S11 before calibration, at the stored typical code 7, is -25.6 dB at tt, -16.2 dB at ss_cold, -15.0 dB at ss_hot, -18.6 dB at ff_cold and -19.8 dB at ff_hot (ac bench, every code in its log). The search ends on code 10 or 11 at every corner, because the detector level drifts up for several hundred ns after the gate-feed short and the quiet switch are released, so each later challenger wins. This is listed in signoff/pending.
+At ff_cold code 8 lost against code 7 although it drives the detector about 0.8% harder, so the search turned and ended two codes from the S11 minimum; this is listed in signoff/pending. With the tone off or at -45 dBm the tone check fails and the logic applies code 7 with CAL_OK low (doc/calibration_runs.md). The largest blocker allowed during calibration is not stated yet: the blocker case is not run.
+
+## Detector
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| DC change for 100 mV at its input, code 7 (mV) | 11.3 | 12.6 | 11.3 | 10.8 | 9.0 |
+| change for a one-code step (mV) | 1.00 | 1.08 | 0.87 | 1.01 | 0.88 |
+| tone ripple at the comparator input (%) | 0.018 | 0.009 | 0.006 | 0.025 | 0.027 |
+| level 75 ns after a bank step minus settled (mV) | 0.24 | 0.74 | 0.42 | 0.05 | 0.09 |
+
+The plan's first-cut target of 60 mV of DC change is not met; it is listed in signoff/pending.
 
 ## Comparator
 
-The comparator's offset sigma is not measured yet: it needs the mismatch run, which is listed in signoff/pending. An estimate from the input pair and latch sizes (Pelgrom coefficients of the kit's lv devices) gives 1.1 mV, and a 20-seed trial with the kit's mismatch models during design gave 1.5 mV. The trim step and the noise estimate below are from the comparator bench at tt, ss_cold and ff_hot, run once during design.
+The comparator's offset sigma is not measured yet: it needs the mismatch run, which is listed in signoff/pending. An estimate from the input pair and latch sizes (Pelgrom coefficients of the kit's lv devices) gives 1.1 mV, and a 20-seed trial with the kit's mismatch models during design gave 1.5 mV. The trim step, the decision time and the noise estimate below are from the comparator bench in the same CI run.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| trim step (mV) | 0.232 | 0.140 | 0.292 |
-| trim range, code 0 to 15 (mV) | 3.48 | 2.10 | 4.38 |
-| decision time, 0.1 mV (ns) | 0.94 | 1.74 | 0.72 |
-| input noise, estimate from .noise (mV rms) | 0.25 | 0.19 | 0.30 |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trim step (mV) | 0.232 | 0.140 | 0.192 | 0.252 | 0.292 |
+| trim range, code 0 to 15 (mV) | 3.48 | 2.10 | 2.88 | 3.78 | 4.38 |
+| decision time, 0.1 mV (ns) | 0.94 | 1.74 | 1.53 | 0.64 | 0.72 |
+| input noise, estimate from .noise (mV rms) | 0.25 | 0.18 | 0.27 | 0.22 | 0.30 |

@@ -33,6 +33,9 @@ In the CI run on commit 3582d89 the calibration ended on code 10 at tt, ff_cold 
 - The tone check compares the held start level with the quiet level, several mV lower, and each input swap of the comparator (120 fF against the 0.70 pF hold capacitor) pulls the start level about 11% of that difference toward it. The logic now holds the start level again for two clocks after a passed tone check.
 - The bank's off nodes float, and during start-up they took up about 0.55 V from the gate through their MIMs, so each unit switched on kicked the M1 gate by up to 13 mV at ss_cold (bank_step bench). The logic now applies code 15 until the first settle clock, so every off node starts at the DC potential of S. A keeper transistor on each off node (W 0.15u L 6u) was tried first and rejected: it raised the bank floor from 80 to 117 fF, made the S11 minimum -19.5 dB and added 0.2 dB of NF at tt.
 
+## Search stops short at ff_cold
+In the CI run on commit d49415d the search at ff_cold ended on code 7 against the S11 minimum at code 9: code 8 drives the detector about 0.8% harder than code 7 (ac bench), yet it lost the two swapped votes, and the search turned down. The step between neighbouring codes there is about 1 mV at the detector for 100 mV at its input, and the tone gives less; the offset left after trim, the input-swap charge sharing and the held level's settling are of the same order. Not fixed yet; it is listed in signoff/pending with the second-review case on the decision budget.
+
 ## Tone check passed without a tone
 With the tone off the tone check passed even after a 4-step trim margin was added (commit 3582d89, doc/calibration_runs.md), because the quiet switch lowered the detector level by far more than the margin. With the quiet node fixed (commit 87a5bfb), the tone-off and -45 dBm runs end on the typical code 7 with CAL_OK low after 13.0 clocks.
 
