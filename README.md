@@ -37,7 +37,7 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 | RST_N | in | asynchronous reset, low active |
 | CAL_EN | in | high at reset release, or a later rise, runs a calibration; must stay high to keep the result; low selects CODE_EXT |
 | CODE_EXT[3:0] | in | bank code when CAL_EN is low |
-| CODE[3:0], DONE | out | code in use, calibration finished |
+| CODE[3:0], DONE | out | code in use (15 during reset and the first settle clock, so the bank starts discharged), calibration finished |
 | CAL_OK | out | high when the tone check passed; low with DONE means the stored typical code (7) is in use |
 
 ## Results
