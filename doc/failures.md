@@ -11,6 +11,9 @@ The first ac bench read the input-referred noise as a power density. ngspice giv
 ## Shallow S11 minimum between two codes
 With Lg 12 nH and Ls 1.0 nH the S11 minimum fell between codes 4 and 5 and reached only -14.3 dB, because the real part of the input impedance, after the pad capacitance transforms it, was too low. Ls was raised to 1.4 nH and Lg lowered to 11 nH, which moved the minimum to code 7 at -25 dB and kept it at codes 6 to 9 over the five corners (ac bench, stub detector).
 
+## Pad-plate sweep that read nothing
+The first version of the ac bench's pad-plate sweep (R1) printed S11-minimum code 0 and detector-peak code 15 for both plates at tt. Its vectors were created after the first analyses, so each per-code value went into the analysis plot that `destroy` then removed, and the first `alterparam` wrote the value with a unit suffix ngspice could not read. The vectors are now created with the others at the top of the deck, and the plate is set from a number; the sweep then gave code 7 for both at tt.
+
 ## Figures that signoff never read
 The first benches printed names such as `ac.s11_min_code`. signoff takes the bench name from the configuration and reads only a bare name before the equals sign, so every bench now prints `s11_min_code = ...`.
 
