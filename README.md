@@ -70,7 +70,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit d49415d took 52 minutes, most of it in the five calibration transients, which run side by side and take 50 to 55 minutes each. That is over the 30 minutes aimed at; on a 2-core machine the transients alone would take over two hours.
+`make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI runs on commits d49415d and 1a70264 took 52 and 43 minutes, most of it in the five calibration transients, which run side by side and take 50 to 55 minutes each. That is over the 30 minutes aimed at; on a 2-core machine the transients alone would take over two hours.
 
 ## Layout of the repository
 
