@@ -6,7 +6,7 @@ CELLS := lna_core cap_bank bias detector sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ampcal.toml
 
-.PHONY: all netlist logic test calibrate signoff clean
+.PHONY: all netlist logic test calibrate rulecheck signoff clean
 
 all: netlist logic
 
@@ -28,6 +28,12 @@ build/logic/cal_search.vvp: logic/cal_search.sv logic/cal_search_cosim.sv
 
 test:
 	python3 -m pytest -q tests
+
+# Latch-up and wide-line spacing on the drawn cells
+LAYOUTS := build/layout/lna_core.gds build/layout/bias.gds build/layout/cap_bank.gds
+
+rulecheck:
+	python3 scripts/rule_check.py $(LAYOUTS)
 
 # Whole-circuit calibration at typical
 calibrate: all
