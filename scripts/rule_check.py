@@ -90,8 +90,7 @@ def latchup_markers(regions, dbu):
     ties = (regions["Activ"] & regions["pSD"]) - not_pwell
 
     # Grow every tie by the rule distance
-    # Decompose to convex parts first, so a tie ring keeps its hole when it is wider than the reach.
-    reach = ties.decompose_convex_to_region().minkowski_sum(disc(LATCHUP_DISTANCE, dbu)).merged()
+    reach = ties.minkowski_sum(disc(LATCHUP_DISTANCE, dbu)).merged()
     return [polygon.bbox() for polygon in (n_active - reach).each()]
 
 

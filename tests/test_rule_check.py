@@ -176,11 +176,13 @@ def test_missing_file(tmp_path):
     expect_unreadable(tmp_path / "absent.gds", "no such file")
 
 
-def test_garbled_file(tmp_path):
-    print("GDS of random bytes must fail")
+@pytest.mark.parametrize("header, message", [(b"", "not a GDSII file"),
+                                             (b"\x00\x06\x00\x02\x02\x58", "cannot be read")])
+def test_garbled_file(tmp_path, header, message):
+    print(f"GDS of random bytes after a {len(header)}-byte header must fail")
     path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(2440).randbytes(4096))
-    expect_unreadable(path, "not a GDSII file")
+    path.write_bytes(header + random.Random(2440).randbytes(4096))
+    expect_unreadable(path, message)
 
 
 def test_truncated_file(tmp_path):
@@ -188,6 +190,13 @@ def test_truncated_file(tmp_path):
     path = write_layout(tmp_path / "cut.gds", tie() + [("Metal1", 0, 0, 5, 1)])
     path.write_bytes(path.read_bytes()[:150])
     expect_unreadable(path, "cannot be read")
+
+
+def test_no_top_cell(tmp_path):
+    print("GDS without any cell must fail")
+    path = tmp_path / "nocell.gds"
+    db.Layout().write(str(path))
+    expect_unreadable(path, "no top cell")
 
 
 def test_empty_top_cell(tmp_path):
