@@ -66,19 +66,19 @@ C {lab_pin.sym} 20 -1200 0 0 {name=l20 lab=VDD}
 T {W 2u L 1u: 4 uA reference, long for matching} -60 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 -1200 0 0 {name=M2
 l=1u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.76e-12 as=1.36e-12 pd=4.76u ps=9.36u
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 370 -1170 0 0 {name=l21 lab=VB}
 C {lab_pin.sym} 370 -1230 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 330 -1200 0 0 {name=l23 lab=VP}
 C {lab_pin.sym} 370 -1200 0 0 {name=l24 lab=VDD}
-T {2x M1: 8 uA keeps VB stiff} 290 -1150 0 0 0.2 0.2 {}
+T {copies M1: 4 uA into the replica} 290 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1200 0 0 {name=M11
 l=1u
 w=2u
@@ -150,34 +150,31 @@ C {lab_pin.sym} 1920 -1200 0 0 {name=l40 lab=VSS}
 T {W 1u: cuts the reference} 1840 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=M5
 l=0.13u
-w=16u
-ng=8
+w=7u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
+ad=1.33e-12 as=1.855e-12 pd=8.52u ps=12.62u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 20 -930 0 0 {name=l41 lab=VB}
 C {lab_pin.sym} 20 -870 0 0 {name=l42 lab=VM}
 C {lab_pin.sym} -20 -900 0 0 {name=l43 lab=VB}
 C {lab_pin.sym} 20 -900 0 0 {name=l44 lab=VSS}
-T {W 16u: M20 density, DET quiet at VM} -60 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -900 0 0 {name=M6
-l=1u
-w=16u
-ng=8
-m=1
-model=sg13_lv_nmos
+T {W 7u at 4 uA: M20 density, DET quiet at VM} -60 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 350 -900 0 0 {name=R9
+w=0.5e-6
+l=48.38e-6
+model=rppd
+body=VSS
 spiceprefix=X
-ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+b=0
+m=1
 }
-C {lab_pin.sym} 370 -930 0 0 {name=l45 lab=VM}
-C {lab_pin.sym} 370 -870 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 330 -900 0 0 {name=l47 lab=VM}
-C {lab_pin.sym} 370 -900 0 0 {name=l48 lab=VSS}
-T {W 16u L 1u: sets the quiet level} 290 -850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 350 -930 0 0 {name=l45 lab=VM}
+C {lab_pin.sym} 350 -870 0 0 {name=l46 lab=VSS}
+T {25 kohm: quiet level near 0.1 V, low for the hold switches} 290 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -900 0 0 {name=M12
 l=1u
 w=8u
@@ -188,10 +185,10 @@ spiceprefix=X
 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 720 -930 0 0 {name=l49 lab=VN}
-C {lab_pin.sym} 720 -870 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 680 -900 0 0 {name=l51 lab=VN}
-C {lab_pin.sym} 720 -900 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 720 -930 0 0 {name=l47 lab=VN}
+C {lab_pin.sym} 720 -870 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 680 -900 0 0 {name=l49 lab=VN}
+C {lab_pin.sym} 720 -900 0 0 {name=l50 lab=VSS}
 T {W 8u L 1u: sink reference kept off VB} 640 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1050 -900 0 0 {name=C9
 model=cap_cmim
@@ -200,19 +197,19 @@ l=14e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1050 -930 0 0 {name=l53 lab=VN}
-C {lab_pin.sym} 1050 -870 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 1050 -930 0 0 {name=l51 lab=VN}
+C {lab_pin.sym} 1050 -870 0 0 {name=l52 lab=VSS}
 T {0.29 pF: quiet sink gate} 990 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -900 0 0 {name=C10
 model=cap_cmim
-w=8.16e-6
-l=8.16e-6
+w=14.14e-6
+l=14.14e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -930 0 0 {name=l55 lab=VB}
-C {lab_pin.sym} 1300 -870 0 0 {name=l56 lab=VSS}
-T {0.1 pF: keeps the tone off M5} 1240 -850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 -930 0 0 {name=l53 lab=VB}
+C {lab_pin.sym} 1300 -870 0 0 {name=l54 lab=VSS}
+T {0.3 pF: keeps the tone off M5} 1240 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -900 0 0 {name=M7
 l=0.13u
 w=0.5u
@@ -223,10 +220,10 @@ spiceprefix=X
 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1570 -930 0 0 {name=l57 lab=VB}
-C {lab_pin.sym} 1570 -870 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1530 -900 0 0 {name=l59 lab=ENB}
-C {lab_pin.sym} 1570 -900 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 1570 -930 0 0 {name=l55 lab=VB}
+C {lab_pin.sym} 1570 -870 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 1530 -900 0 0 {name=l57 lab=ENB}
+C {lab_pin.sym} 1570 -900 0 0 {name=l58 lab=VSS}
 T {W 0.5u: gate bias off} 1490 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -900 0 0 {name=M8
 l=0.13u
@@ -238,10 +235,10 @@ spiceprefix=X
 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1870 -930 0 0 {name=l61 lab=VM}
-C {lab_pin.sym} 1870 -870 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 1830 -900 0 0 {name=l63 lab=ENB}
-C {lab_pin.sym} 1870 -900 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1870 -930 0 0 {name=l59 lab=VM}
+C {lab_pin.sym} 1870 -870 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 1830 -900 0 0 {name=l61 lab=ENB}
+C {lab_pin.sym} 1870 -900 0 0 {name=l62 lab=VSS}
 T {W 0.5u: stack off} 1790 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 -900 0 0 {name=M13
 l=0.13u
@@ -253,10 +250,10 @@ spiceprefix=X
 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2170 -930 0 0 {name=l65 lab=VN}
-C {lab_pin.sym} 2170 -870 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 2130 -900 0 0 {name=l67 lab=ENB}
-C {lab_pin.sym} 2170 -900 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 2170 -930 0 0 {name=l63 lab=VN}
+C {lab_pin.sym} 2170 -870 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 2130 -900 0 0 {name=l65 lab=ENB}
+C {lab_pin.sym} 2170 -900 0 0 {name=l66 lab=VSS}
 T {W 0.5u: sink off} 2090 -850 0 0 0.2 0.2 {}
 T {Gate bias and quiet short} 0 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R3
@@ -268,8 +265,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -630 0 0 {name=l69 lab=VB}
-C {lab_pin.sym} 0 -570 0 0 {name=l70 lab=G}
+C {lab_pin.sym} 0 -630 0 0 {name=l67 lab=VB}
+C {lab_pin.sym} 0 -570 0 0 {name=l68 lab=G}
 T {5 kohm: gate recovers from bank kicks fast} -60 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1
 model=cap_cmim
@@ -278,8 +275,8 @@ l=26e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 300 -630 0 0 {name=l71 lab=G}
-C {lab_pin.sym} 300 -570 0 0 {name=l72 lab=Y}
+C {lab_pin.sym} 300 -630 0 0 {name=l69 lab=G}
+C {lab_pin.sym} 300 -570 0 0 {name=l70 lab=Y}
 T {1 pF: AC ground for the quiet short} 240 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=M9
 l=0.13u
@@ -291,34 +288,34 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 -630 0 0 {name=l73 lab=Y}
-C {lab_pin.sym} 620 -570 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 580 -600 0 0 {name=l75 lab=QI}
-C {lab_pin.sym} 620 -600 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 620 -630 0 0 {name=l71 lab=Y}
+C {lab_pin.sym} 620 -570 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 580 -600 0 0 {name=l73 lab=QI}
+C {lab_pin.sym} 620 -600 0 0 {name=l74 lab=VSS}
 T {W 6u: 70 ohm, tone at G drops to 30%} 540 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -600 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -630 0 0 {name=l77 lab=Y}
-C {lab_pin.sym} 900 -570 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 900 -630 0 0 {name=l75 lab=Y}
+C {lab_pin.sym} 900 -570 0 0 {name=l76 lab=VSS}
 T {bottom plate of C1} 840 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -600 0 0 {name=R8
 w=0.5e-6
-l=97.04e-6
+l=19.19e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1500 -630 0 0 {name=l79 lab=Y}
-C {lab_pin.sym} 1500 -570 0 0 {name=l80 lab=VSS}
-T {50 kohm: Y stays at 0 V, no kick when M9 closes} 1440 -550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 -630 0 0 {name=l77 lab=Y}
+C {lab_pin.sym} 1500 -570 0 0 {name=l78 lab=VSS}
+T {10 kohm: Y at 0 V, no kick when M9 closes; Y rectifies the tone on its junction, so it must recover within 10 ns} 1440 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 -600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 -630 0 0 {name=l81 lab=G}
-C {lab_pin.sym} 1100 -570 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 1100 -630 0 0 {name=l79 lab=G}
+C {lab_pin.sym} 1100 -570 0 0 {name=l80 lab=VSS}
 T {gate net} 1040 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -600 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 -630 0 0 {name=l83 lab=IN}
-C {lab_pin.sym} 1300 -570 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 1300 -630 0 0 {name=l81 lab=IN}
+C {lab_pin.sym} 1300 -570 0 0 {name=l82 lab=VSS}
 T {input route} 1240 -550 0 0 0.2 0.2 {}
 T {Input divider: code switches series units, gain near the square root of the code capacitance} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C11
@@ -328,8 +325,8 @@ l=3.16e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -330 0 0 {name=l85 lab=G}
-C {lab_pin.sym} 0 -270 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 0 -330 0 0 {name=l83 lab=G}
+C {lab_pin.sym} 0 -270 0 0 {name=l84 lab=VSS}
 T {15 fF: shunt with the gate, sets the law} -60 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M30
 l=0.13u
@@ -341,11 +338,11 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 -120 0 0 {name=l87 lab=XF}
-C {lab_pin.sym} 20 -180 0 0 {name=l88 lab=IN}
-C {lab_pin.sym} -20 -150 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 20 -150 0 0 {name=l90 lab=VDD}
-T {W 2u: 1 kohm, a tenth of the unit; off unit floats at VDD} -60 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -120 0 0 {name=l85 lab=XF}
+C {lab_pin.sym} 20 -180 0 0 {name=l86 lab=IN}
+C {lab_pin.sym} -20 -150 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 20 -150 0 0 {name=l88 lab=VDD}
+T {W 2u: 1 kohm, a tenth of the unit} -60 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C40
 model=cap_cmim
 w=2e-6
@@ -353,8 +350,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 70 0 0 {name=l91 lab=XF}
-C {lab_pin.sym} 0 130 0 0 {name=l92 lab=G}
+C {lab_pin.sym} 0 70 0 0 {name=l89 lab=XF}
+C {lab_pin.sym} 0 130 0 0 {name=l90 lab=G}
 T {fixed unit, all units matched} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M31
 l=0.13u
@@ -366,10 +363,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 320 -120 0 0 {name=l93 lab=XF}
-C {lab_pin.sym} 320 -180 0 0 {name=l94 lab=IN}
-C {lab_pin.sym} 280 -150 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 320 -150 0 0 {name=l96 lab=VDD}
+C {lab_pin.sym} 320 -120 0 0 {name=l91 lab=XF}
+C {lab_pin.sym} 320 -180 0 0 {name=l92 lab=IN}
+C {lab_pin.sym} 280 -150 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 320 -150 0 0 {name=l94 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C41
 model=cap_cmim
 w=2e-6
@@ -377,8 +374,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 300 70 0 0 {name=l97 lab=XF}
-C {lab_pin.sym} 300 130 0 0 {name=l98 lab=G}
+C {lab_pin.sym} 300 70 0 0 {name=l95 lab=XF}
+C {lab_pin.sym} 300 130 0 0 {name=l96 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=M32
 l=0.13u
 w=2u
@@ -389,10 +386,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 -120 0 0 {name=l99 lab=XF}
-C {lab_pin.sym} 620 -180 0 0 {name=l100 lab=IN}
-C {lab_pin.sym} 580 -150 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} 620 -150 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 620 -120 0 0 {name=l97 lab=XF}
+C {lab_pin.sym} 620 -180 0 0 {name=l98 lab=IN}
+C {lab_pin.sym} 580 -150 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 620 -150 0 0 {name=l100 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C42
 model=cap_cmim
 w=2e-6
@@ -400,8 +397,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 600 70 0 0 {name=l103 lab=XF}
-C {lab_pin.sym} 600 130 0 0 {name=l104 lab=G}
+C {lab_pin.sym} 600 70 0 0 {name=l101 lab=XF}
+C {lab_pin.sym} 600 130 0 0 {name=l102 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=M33
 l=0.13u
 w=2u
@@ -412,10 +409,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 920 -120 0 0 {name=l105 lab=XF}
-C {lab_pin.sym} 920 -180 0 0 {name=l106 lab=IN}
-C {lab_pin.sym} 880 -150 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 920 -150 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 920 -120 0 0 {name=l103 lab=XF}
+C {lab_pin.sym} 920 -180 0 0 {name=l104 lab=IN}
+C {lab_pin.sym} 880 -150 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 920 -150 0 0 {name=l106 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C43
 model=cap_cmim
 w=2e-6
@@ -423,8 +420,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 900 70 0 0 {name=l109 lab=XF}
-C {lab_pin.sym} 900 130 0 0 {name=l110 lab=G}
+C {lab_pin.sym} 900 70 0 0 {name=l107 lab=XF}
+C {lab_pin.sym} 900 130 0 0 {name=l108 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=M34
 l=0.13u
 w=2u
@@ -435,10 +432,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1220 -120 0 0 {name=l111 lab=XF}
-C {lab_pin.sym} 1220 -180 0 0 {name=l112 lab=IN}
-C {lab_pin.sym} 1180 -150 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 1220 -150 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 1220 -120 0 0 {name=l109 lab=XF}
+C {lab_pin.sym} 1220 -180 0 0 {name=l110 lab=IN}
+C {lab_pin.sym} 1180 -150 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1220 -150 0 0 {name=l112 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C44
 model=cap_cmim
 w=2e-6
@@ -446,8 +443,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 70 0 0 {name=l115 lab=XF}
-C {lab_pin.sym} 1200 130 0 0 {name=l116 lab=G}
+C {lab_pin.sym} 1200 70 0 0 {name=l113 lab=XF}
+C {lab_pin.sym} 1200 130 0 0 {name=l114 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=M35
 l=0.13u
 w=2u
@@ -458,10 +455,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1520 -120 0 0 {name=l117 lab=X0}
-C {lab_pin.sym} 1520 -180 0 0 {name=l118 lab=IN}
-C {lab_pin.sym} 1480 -150 0 0 {name=l119 lab=CB0}
-C {lab_pin.sym} 1520 -150 0 0 {name=l120 lab=VDD}
+C {lab_pin.sym} 1520 -120 0 0 {name=l115 lab=X0}
+C {lab_pin.sym} 1520 -180 0 0 {name=l116 lab=IN}
+C {lab_pin.sym} 1480 -150 0 0 {name=l117 lab=CB0}
+C {lab_pin.sym} 1520 -150 0 0 {name=l118 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=C45
 model=cap_cmim
 w=2e-6
@@ -469,8 +466,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 70 0 0 {name=l121 lab=X0}
-C {lab_pin.sym} 1500 130 0 0 {name=l122 lab=G}
+C {lab_pin.sym} 1500 70 0 0 {name=l119 lab=X0}
+C {lab_pin.sym} 1500 130 0 0 {name=l120 lab=G}
 T {bit 0 unit, all units matched} 1440 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=M36
 l=0.13u
@@ -482,10 +479,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1820 -120 0 0 {name=l123 lab=X1}
-C {lab_pin.sym} 1820 -180 0 0 {name=l124 lab=IN}
-C {lab_pin.sym} 1780 -150 0 0 {name=l125 lab=CB1}
-C {lab_pin.sym} 1820 -150 0 0 {name=l126 lab=VDD}
+C {lab_pin.sym} 1820 -120 0 0 {name=l121 lab=X1}
+C {lab_pin.sym} 1820 -180 0 0 {name=l122 lab=IN}
+C {lab_pin.sym} 1780 -150 0 0 {name=l123 lab=CB1}
+C {lab_pin.sym} 1820 -150 0 0 {name=l124 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C46
 model=cap_cmim
 w=2e-6
@@ -493,8 +490,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1800 70 0 0 {name=l127 lab=X1}
-C {lab_pin.sym} 1800 130 0 0 {name=l128 lab=G}
+C {lab_pin.sym} 1800 70 0 0 {name=l125 lab=X1}
+C {lab_pin.sym} 1800 130 0 0 {name=l126 lab=G}
 T {bit 1 unit, all units matched} 1740 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=M37
 l=0.13u
@@ -506,10 +503,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2120 -120 0 0 {name=l129 lab=X1}
-C {lab_pin.sym} 2120 -180 0 0 {name=l130 lab=IN}
-C {lab_pin.sym} 2080 -150 0 0 {name=l131 lab=CB1}
-C {lab_pin.sym} 2120 -150 0 0 {name=l132 lab=VDD}
+C {lab_pin.sym} 2120 -120 0 0 {name=l127 lab=X1}
+C {lab_pin.sym} 2120 -180 0 0 {name=l128 lab=IN}
+C {lab_pin.sym} 2080 -150 0 0 {name=l129 lab=CB1}
+C {lab_pin.sym} 2120 -150 0 0 {name=l130 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=C47
 model=cap_cmim
 w=2e-6
@@ -517,8 +514,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 70 0 0 {name=l133 lab=X1}
-C {lab_pin.sym} 2100 130 0 0 {name=l134 lab=G}
+C {lab_pin.sym} 2100 70 0 0 {name=l131 lab=X1}
+C {lab_pin.sym} 2100 130 0 0 {name=l132 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -150 0 0 {name=M38
 l=0.13u
 w=2u
@@ -529,10 +526,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2420 -120 0 0 {name=l135 lab=X2}
-C {lab_pin.sym} 2420 -180 0 0 {name=l136 lab=IN}
-C {lab_pin.sym} 2380 -150 0 0 {name=l137 lab=CB2}
-C {lab_pin.sym} 2420 -150 0 0 {name=l138 lab=VDD}
+C {lab_pin.sym} 2420 -120 0 0 {name=l133 lab=X2}
+C {lab_pin.sym} 2420 -180 0 0 {name=l134 lab=IN}
+C {lab_pin.sym} 2380 -150 0 0 {name=l135 lab=CB2}
+C {lab_pin.sym} 2420 -150 0 0 {name=l136 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2400 100 0 0 {name=C48
 model=cap_cmim
 w=2e-6
@@ -540,8 +537,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 70 0 0 {name=l139 lab=X2}
-C {lab_pin.sym} 2400 130 0 0 {name=l140 lab=G}
+C {lab_pin.sym} 2400 70 0 0 {name=l137 lab=X2}
+C {lab_pin.sym} 2400 130 0 0 {name=l138 lab=G}
 T {bit 2 unit, all units matched} 2340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -150 0 0 {name=M39
 l=0.13u
@@ -553,10 +550,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2720 -120 0 0 {name=l141 lab=X2}
-C {lab_pin.sym} 2720 -180 0 0 {name=l142 lab=IN}
-C {lab_pin.sym} 2680 -150 0 0 {name=l143 lab=CB2}
-C {lab_pin.sym} 2720 -150 0 0 {name=l144 lab=VDD}
+C {lab_pin.sym} 2720 -120 0 0 {name=l139 lab=X2}
+C {lab_pin.sym} 2720 -180 0 0 {name=l140 lab=IN}
+C {lab_pin.sym} 2680 -150 0 0 {name=l141 lab=CB2}
+C {lab_pin.sym} 2720 -150 0 0 {name=l142 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 100 0 0 {name=C49
 model=cap_cmim
 w=2e-6
@@ -564,8 +561,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 70 0 0 {name=l145 lab=X2}
-C {lab_pin.sym} 2700 130 0 0 {name=l146 lab=G}
+C {lab_pin.sym} 2700 70 0 0 {name=l143 lab=X2}
+C {lab_pin.sym} 2700 130 0 0 {name=l144 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -150 0 0 {name=M40
 l=0.13u
 w=2u
@@ -576,10 +573,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3020 -120 0 0 {name=l147 lab=X2}
-C {lab_pin.sym} 3020 -180 0 0 {name=l148 lab=IN}
-C {lab_pin.sym} 2980 -150 0 0 {name=l149 lab=CB2}
-C {lab_pin.sym} 3020 -150 0 0 {name=l150 lab=VDD}
+C {lab_pin.sym} 3020 -120 0 0 {name=l145 lab=X2}
+C {lab_pin.sym} 3020 -180 0 0 {name=l146 lab=IN}
+C {lab_pin.sym} 2980 -150 0 0 {name=l147 lab=CB2}
+C {lab_pin.sym} 3020 -150 0 0 {name=l148 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3000 100 0 0 {name=C50
 model=cap_cmim
 w=2e-6
@@ -587,8 +584,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3000 70 0 0 {name=l151 lab=X2}
-C {lab_pin.sym} 3000 130 0 0 {name=l152 lab=G}
+C {lab_pin.sym} 3000 70 0 0 {name=l149 lab=X2}
+C {lab_pin.sym} 3000 130 0 0 {name=l150 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=M41
 l=0.13u
 w=2u
@@ -599,10 +596,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3320 -120 0 0 {name=l153 lab=X2}
-C {lab_pin.sym} 3320 -180 0 0 {name=l154 lab=IN}
-C {lab_pin.sym} 3280 -150 0 0 {name=l155 lab=CB2}
-C {lab_pin.sym} 3320 -150 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} 3320 -120 0 0 {name=l151 lab=X2}
+C {lab_pin.sym} 3320 -180 0 0 {name=l152 lab=IN}
+C {lab_pin.sym} 3280 -150 0 0 {name=l153 lab=CB2}
+C {lab_pin.sym} 3320 -150 0 0 {name=l154 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3300 100 0 0 {name=C51
 model=cap_cmim
 w=2e-6
@@ -610,8 +607,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3300 70 0 0 {name=l157 lab=X2}
-C {lab_pin.sym} 3300 130 0 0 {name=l158 lab=G}
+C {lab_pin.sym} 3300 70 0 0 {name=l155 lab=X2}
+C {lab_pin.sym} 3300 130 0 0 {name=l156 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -150 0 0 {name=M42
 l=0.13u
 w=2u
@@ -622,10 +619,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3620 -120 0 0 {name=l159 lab=X3}
-C {lab_pin.sym} 3620 -180 0 0 {name=l160 lab=IN}
-C {lab_pin.sym} 3580 -150 0 0 {name=l161 lab=CB3}
-C {lab_pin.sym} 3620 -150 0 0 {name=l162 lab=VDD}
+C {lab_pin.sym} 3620 -120 0 0 {name=l157 lab=X3}
+C {lab_pin.sym} 3620 -180 0 0 {name=l158 lab=IN}
+C {lab_pin.sym} 3580 -150 0 0 {name=l159 lab=CB3}
+C {lab_pin.sym} 3620 -150 0 0 {name=l160 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3600 100 0 0 {name=C52
 model=cap_cmim
 w=2e-6
@@ -633,8 +630,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 70 0 0 {name=l163 lab=X3}
-C {lab_pin.sym} 3600 130 0 0 {name=l164 lab=G}
+C {lab_pin.sym} 3600 70 0 0 {name=l161 lab=X3}
+C {lab_pin.sym} 3600 130 0 0 {name=l162 lab=G}
 T {bit 3 unit, all units matched} 3540 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -150 0 0 {name=M43
 l=0.13u
@@ -646,10 +643,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3920 -120 0 0 {name=l165 lab=X3}
-C {lab_pin.sym} 3920 -180 0 0 {name=l166 lab=IN}
-C {lab_pin.sym} 3880 -150 0 0 {name=l167 lab=CB3}
-C {lab_pin.sym} 3920 -150 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 3920 -120 0 0 {name=l163 lab=X3}
+C {lab_pin.sym} 3920 -180 0 0 {name=l164 lab=IN}
+C {lab_pin.sym} 3880 -150 0 0 {name=l165 lab=CB3}
+C {lab_pin.sym} 3920 -150 0 0 {name=l166 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3900 100 0 0 {name=C53
 model=cap_cmim
 w=2e-6
@@ -657,8 +654,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3900 70 0 0 {name=l169 lab=X3}
-C {lab_pin.sym} 3900 130 0 0 {name=l170 lab=G}
+C {lab_pin.sym} 3900 70 0 0 {name=l167 lab=X3}
+C {lab_pin.sym} 3900 130 0 0 {name=l168 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -150 0 0 {name=M44
 l=0.13u
 w=2u
@@ -669,10 +666,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 4220 -120 0 0 {name=l171 lab=X3}
-C {lab_pin.sym} 4220 -180 0 0 {name=l172 lab=IN}
-C {lab_pin.sym} 4180 -150 0 0 {name=l173 lab=CB3}
-C {lab_pin.sym} 4220 -150 0 0 {name=l174 lab=VDD}
+C {lab_pin.sym} 4220 -120 0 0 {name=l169 lab=X3}
+C {lab_pin.sym} 4220 -180 0 0 {name=l170 lab=IN}
+C {lab_pin.sym} 4180 -150 0 0 {name=l171 lab=CB3}
+C {lab_pin.sym} 4220 -150 0 0 {name=l172 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 4200 100 0 0 {name=C54
 model=cap_cmim
 w=2e-6
@@ -680,8 +677,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4200 70 0 0 {name=l175 lab=X3}
-C {lab_pin.sym} 4200 130 0 0 {name=l176 lab=G}
+C {lab_pin.sym} 4200 70 0 0 {name=l173 lab=X3}
+C {lab_pin.sym} 4200 130 0 0 {name=l174 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -150 0 0 {name=M45
 l=0.13u
 w=2u
@@ -692,10 +689,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 4520 -120 0 0 {name=l177 lab=X3}
-C {lab_pin.sym} 4520 -180 0 0 {name=l178 lab=IN}
-C {lab_pin.sym} 4480 -150 0 0 {name=l179 lab=CB3}
-C {lab_pin.sym} 4520 -150 0 0 {name=l180 lab=VDD}
+C {lab_pin.sym} 4520 -120 0 0 {name=l175 lab=X3}
+C {lab_pin.sym} 4520 -180 0 0 {name=l176 lab=IN}
+C {lab_pin.sym} 4480 -150 0 0 {name=l177 lab=CB3}
+C {lab_pin.sym} 4520 -150 0 0 {name=l178 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 4500 100 0 0 {name=C55
 model=cap_cmim
 w=2e-6
@@ -703,8 +700,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4500 70 0 0 {name=l181 lab=X3}
-C {lab_pin.sym} 4500 130 0 0 {name=l182 lab=G}
+C {lab_pin.sym} 4500 70 0 0 {name=l179 lab=X3}
+C {lab_pin.sym} 4500 130 0 0 {name=l180 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -150 0 0 {name=M46
 l=0.13u
 w=2u
@@ -715,10 +712,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 4820 -120 0 0 {name=l183 lab=X3}
-C {lab_pin.sym} 4820 -180 0 0 {name=l184 lab=IN}
-C {lab_pin.sym} 4780 -150 0 0 {name=l185 lab=CB3}
-C {lab_pin.sym} 4820 -150 0 0 {name=l186 lab=VDD}
+C {lab_pin.sym} 4820 -120 0 0 {name=l181 lab=X3}
+C {lab_pin.sym} 4820 -180 0 0 {name=l182 lab=IN}
+C {lab_pin.sym} 4780 -150 0 0 {name=l183 lab=CB3}
+C {lab_pin.sym} 4820 -150 0 0 {name=l184 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 4800 100 0 0 {name=C56
 model=cap_cmim
 w=2e-6
@@ -726,8 +723,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4800 70 0 0 {name=l187 lab=X3}
-C {lab_pin.sym} 4800 130 0 0 {name=l188 lab=G}
+C {lab_pin.sym} 4800 70 0 0 {name=l185 lab=X3}
+C {lab_pin.sym} 4800 130 0 0 {name=l186 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -150 0 0 {name=M47
 l=0.13u
 w=2u
@@ -738,10 +735,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 5120 -120 0 0 {name=l189 lab=X3}
-C {lab_pin.sym} 5120 -180 0 0 {name=l190 lab=IN}
-C {lab_pin.sym} 5080 -150 0 0 {name=l191 lab=CB3}
-C {lab_pin.sym} 5120 -150 0 0 {name=l192 lab=VDD}
+C {lab_pin.sym} 5120 -120 0 0 {name=l187 lab=X3}
+C {lab_pin.sym} 5120 -180 0 0 {name=l188 lab=IN}
+C {lab_pin.sym} 5080 -150 0 0 {name=l189 lab=CB3}
+C {lab_pin.sym} 5120 -150 0 0 {name=l190 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 5100 100 0 0 {name=C57
 model=cap_cmim
 w=2e-6
@@ -749,8 +746,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 5100 70 0 0 {name=l193 lab=X3}
-C {lab_pin.sym} 5100 130 0 0 {name=l194 lab=G}
+C {lab_pin.sym} 5100 70 0 0 {name=l191 lab=X3}
+C {lab_pin.sym} 5100 130 0 0 {name=l192 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -150 0 0 {name=M48
 l=0.13u
 w=2u
@@ -761,10 +758,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 5420 -120 0 0 {name=l195 lab=X3}
-C {lab_pin.sym} 5420 -180 0 0 {name=l196 lab=IN}
-C {lab_pin.sym} 5380 -150 0 0 {name=l197 lab=CB3}
-C {lab_pin.sym} 5420 -150 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 5420 -120 0 0 {name=l193 lab=X3}
+C {lab_pin.sym} 5420 -180 0 0 {name=l194 lab=IN}
+C {lab_pin.sym} 5380 -150 0 0 {name=l195 lab=CB3}
+C {lab_pin.sym} 5420 -150 0 0 {name=l196 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 5400 100 0 0 {name=C58
 model=cap_cmim
 w=2e-6
@@ -772,8 +769,8 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 5400 70 0 0 {name=l199 lab=X3}
-C {lab_pin.sym} 5400 130 0 0 {name=l200 lab=G}
+C {lab_pin.sym} 5400 70 0 0 {name=l197 lab=X3}
+C {lab_pin.sym} 5400 130 0 0 {name=l198 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -150 0 0 {name=M49
 l=0.13u
 w=2u
@@ -784,10 +781,10 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 5720 -120 0 0 {name=l201 lab=X3}
-C {lab_pin.sym} 5720 -180 0 0 {name=l202 lab=IN}
-C {lab_pin.sym} 5680 -150 0 0 {name=l203 lab=CB3}
-C {lab_pin.sym} 5720 -150 0 0 {name=l204 lab=VDD}
+C {lab_pin.sym} 5720 -120 0 0 {name=l199 lab=X3}
+C {lab_pin.sym} 5720 -180 0 0 {name=l200 lab=IN}
+C {lab_pin.sym} 5680 -150 0 0 {name=l201 lab=CB3}
+C {lab_pin.sym} 5720 -150 0 0 {name=l202 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 5700 100 0 0 {name=C59
 model=cap_cmim
 w=2e-6
@@ -795,8 +792,65 @@ l=2e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 5700 70 0 0 {name=l205 lab=X3}
-C {lab_pin.sym} 5700 130 0 0 {name=l206 lab=G}
+C {lab_pin.sym} 5700 70 0 0 {name=l203 lab=X3}
+C {lab_pin.sym} 5700 130 0 0 {name=l204 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M60
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 330 0 0 {name=l205 lab=X0}
+C {lab_pin.sym} 20 270 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} -20 300 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 20 300 0 0 {name=l208 lab=VDD}
+T {W 0.15u L 1u: keeps an off unit at VDD, 1 fF} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M61
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 320 330 0 0 {name=l209 lab=X1}
+C {lab_pin.sym} 320 270 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 280 300 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 320 300 0 0 {name=l212 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M62
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 330 0 0 {name=l213 lab=X2}
+C {lab_pin.sym} 620 270 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 580 300 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 620 300 0 0 {name=l216 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M63
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 920 330 0 0 {name=l217 lab=X3}
+C {lab_pin.sym} 920 270 0 0 {name=l218 lab=VDD}
+C {lab_pin.sym} 880 300 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 920 300 0 0 {name=l220 lab=VDD}
 T {Rectifier and ripple filter} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M20
 l=0.13u
@@ -808,26 +862,26 @@ spiceprefix=X
 ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 520 0 0 {name=l207 lab=VDD}
-C {lab_pin.sym} 20 580 0 0 {name=l208 lab=S1}
-C {lab_pin.sym} -20 550 0 0 {name=l209 lab=G}
-C {lab_pin.sym} 20 550 0 0 {name=l210 lab=VSS}
-T {W 16u: weak inversion at 12 uA} -60 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 520 0 0 {name=l221 lab=VDD}
+C {lab_pin.sym} 20 580 0 0 {name=l222 lab=S1}
+C {lab_pin.sym} -20 550 0 0 {name=l223 lab=G}
+C {lab_pin.sym} 20 550 0 0 {name=l224 lab=VSS}
+T {W 16u: weak inversion at 9 uA, a peak rectifier} -60 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 550 0 0 {name=M21
 l=1u
-w=24u
-ng=12
+w=18u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=4.56e-12 as=5.16e-12 pd=28.56u ps=33.16u
+ad=3.72e-12 as=3.72e-12 pd=23.72u ps=23.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 370 520 0 0 {name=l211 lab=S1}
-C {lab_pin.sym} 370 580 0 0 {name=l212 lab=VSS}
-C {lab_pin.sym} 330 550 0 0 {name=l213 lab=VN}
-C {lab_pin.sym} 370 550 0 0 {name=l214 lab=VSS}
-T {3x M12: 12 uA, fast follower} 290 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 370 520 0 0 {name=l225 lab=S1}
+C {lab_pin.sym} 370 580 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 330 550 0 0 {name=l227 lab=VN}
+C {lab_pin.sym} 370 550 0 0 {name=l228 lab=VSS}
+T {2.25x M12: 9 uA, near cut-off yet settles the hold in 75 ns} 290 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C2
 model=cap_cmim
 w=16.33e-6
@@ -835,8 +889,8 @@ l=16.33e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 700 520 0 0 {name=l215 lab=S1}
-C {lab_pin.sym} 700 580 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} 700 520 0 0 {name=l229 lab=S1}
+C {lab_pin.sym} 700 580 0 0 {name=l230 lab=VSS}
 T {0.4 pF: peak hold, first pole} 640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 950 550 0 0 {name=R6
 w=0.5e-6
@@ -847,8 +901,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 950 520 0 0 {name=l217 lab=S1}
-C {lab_pin.sym} 950 580 0 0 {name=l218 lab=N2}
+C {lab_pin.sym} 950 520 0 0 {name=l231 lab=S1}
+C {lab_pin.sym} 950 580 0 0 {name=l232 lab=N2}
 T {2 kohm: ripple pole 0.8 ns} 890 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=C3
 model=cap_cmim
@@ -857,8 +911,8 @@ l=16.33e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 520 0 0 {name=l219 lab=N2}
-C {lab_pin.sym} 1200 580 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 1200 520 0 0 {name=l233 lab=N2}
+C {lab_pin.sym} 1200 580 0 0 {name=l234 lab=VSS}
 T {0.4 pF: ripple pole} 1140 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 550 0 0 {name=R7
 w=0.5e-6
@@ -869,8 +923,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1450 520 0 0 {name=l221 lab=N2}
-C {lab_pin.sym} 1450 580 0 0 {name=l222 lab=DET}
+C {lab_pin.sym} 1450 520 0 0 {name=l235 lab=N2}
+C {lab_pin.sym} 1450 580 0 0 {name=l236 lab=DET}
 T {3 kohm: pole with C4 and the hold cap} 1390 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 550 0 0 {name=C4
 model=cap_cmim
@@ -879,8 +933,8 @@ l=11.55e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 520 0 0 {name=l223 lab=DET}
-C {lab_pin.sym} 1700 580 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 1700 520 0 0 {name=l237 lab=DET}
+C {lab_pin.sym} 1700 580 0 0 {name=l238 lab=VSS}
 T {0.2 pF: pole when no branch tracks} 1640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 550 0 0 {name=M22
 l=0.13u
@@ -892,12 +946,12 @@ spiceprefix=X
 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1970 520 0 0 {name=l225 lab=DET}
-C {lab_pin.sym} 1970 580 0 0 {name=l226 lab=VSS}
-C {lab_pin.sym} 1930 550 0 0 {name=l227 lab=ENB}
-C {lab_pin.sym} 1970 550 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 1970 520 0 0 {name=l239 lab=DET}
+C {lab_pin.sym} 1970 580 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 1930 550 0 0 {name=l241 lab=ENB}
+C {lab_pin.sym} 1970 550 0 0 {name=l242 lab=VSS}
 T {W 0.5u: DET at 0 V when off} 1890 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 550 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2250 520 0 0 {name=l229 lab=DET}
-C {lab_pin.sym} 2250 580 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 2250 520 0 0 {name=l243 lab=DET}
+C {lab_pin.sym} 2250 580 0 0 {name=l244 lab=VSS}
 T {route to the hold} 2190 600 0 0 0.2 0.2 {}
