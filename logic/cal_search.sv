@@ -23,7 +23,7 @@ module cal_search #(
     output logic       trk_b,
     output logic       strobe,
     output logic       swap,
-    output logic [3:0] trim,
+    output logic [4:0] trim,
     output logic       take
 );
 
@@ -37,8 +37,8 @@ module cal_search #(
     logic [3:0] trial, best;
     logic up, won_once, held_is_a, first_vote, tone_ok;
     logic challenger_wins, held_wins, stepping, trimming, freeze;
-    logic [3:0] trim_code;
-    logic [4:0] trim_margin;
+    logic [4:0] trim_code;
+    logic [5:0] trim_margin;
 
     // Synchronise reset release and enable
     always_ff @(posedge clk or negedge rst_n)
@@ -55,7 +55,7 @@ module cal_search #(
     assign challenger_wins = held_is_a ? !first_vote && cmp : first_vote && !cmp;
     assign held_wins = held_is_a ? first_vote && !cmp : !first_vote && cmp;
     assign stepping = state == TONE || state == SEARCH;
-    assign trimming = state == SETTLE && count >= 3'd2 && count <= 3'd5;
+    assign trimming = state == SETTLE && count >= 3'd1 && count <= 3'd5;
 
     // Sequence and hill-climb
     always_ff @(posedge clk or negedge rst_n)
@@ -70,7 +70,7 @@ module cal_search #(
             held_is_a <= 1'b1;
             first_vote <= 1'b0;
             tone_ok <= 1'b0;
-            trim_code <= 4'd8;
+            trim_code <= 5'd16;
             take <= 1'b0;
         end else if (reset) begin
             state <= SETTLE;
@@ -97,7 +97,7 @@ module cal_search #(
                     tone_ok <= 1'b0;
 
                     // Trim by successive approximation, both inputs on the live level
-                    if (count == 3'd1) trim_code <= 4'd8;
+                    if (count == 3'd0) trim_code <= 5'd16;
                     if (trimming) begin
                         if (cmp != TRIM_RAISES_THRESHOLD) trim_code[3'd5 - count] <= 1'b0;
                         if (count != 3'd5) trim_code[3'd4 - count] <= 1'b1;
@@ -153,9 +153,10 @@ module cal_search #(
         else freeze <= stepping && phase != 2'd0 || state == ACQUIRE && count == 3'd1;
 
     // Outputs
-    assign trk_a = state == SETTLE || state == ACQUIRE && !freeze
+    // Both branches follow the detector, which is held at 0 V while it is off, so no hold node floats in receive
+    assign trk_a = state == SETTLE || state == ACQUIRE && !freeze || !det_en
                    || stepping && !held_is_a && !(freeze && phase != 2'd0);
-    assign trk_b = state == SETTLE || state == ACQUIRE
+    assign trk_b = state == SETTLE || state == ACQUIRE || !det_en
                    || stepping && held_is_a && !(freeze && phase != 2'd0);
     assign strobe = (stepping && phase != 2'd0 || trimming) && !clk;
     assign swap = stepping && phase == 2'd2;
@@ -171,9 +172,9 @@ module cal_search #(
                   : state == SETTLE && count == 3'd0 ? 4'd15 : best;
 
     // Demand a clear win in the tone check: move the threshold against the start level by a few trim steps
-    assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 5'(TONE_MARGIN_LSB)
-                                               : {1'b0, trim_code} - 5'(TONE_MARGIN_LSB);
+    assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 6'(TONE_MARGIN_LSB)
+                                               : {1'b0, trim_code} - 6'(TONE_MARGIN_LSB);
     assign trim = state != TONE ? trim_code
-                  : trim_margin[4] ? (TRIM_RAISES_THRESHOLD ? 4'd15 : 4'd0) : trim_margin[3:0];
+                  : trim_margin[5] ? (TRIM_RAISES_THRESHOLD ? 5'd31 : 5'd0) : trim_margin[4:0];
 
 endmodule

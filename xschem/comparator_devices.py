@@ -1,12 +1,12 @@
 """Comparator device list."""
 P = dict(
-    w_in=24, l_in=0.5, ng_in=4,
+    w_in=24, l_in=0.26, ng_in=4,
     w_tail=48, l_tail=0.26, ng_tail=8,
     w_ref=2, l_ref=0.26,
     w_lp=2, l_lp=0.13, ng_lp=2,
     w_ln=2, l_ln=0.3, ng_ln=2,
     w_rst=4, w_tgn=1, w_tgp=2,
-    w_u=0.15, l_u=0.14,
+    w_u=0.4, l_u=0.14,
     r_l=160, r_w=0.5, cb=18, lp_bs=0,
     w_mi=8, l_mi=1.0, ng_mi=2, w_rp=1,
 )
@@ -14,7 +14,7 @@ import os
 P.update({k: type(P[k])(v) for k, v in (kv.split("=") for kv in os.environ.get("COMP_P", "").split(",") if kv)})
 
 PORTS = [("INA", "in"), ("INB", "in"), ("STROBE", "in"), ("SWAP", "in"),
-         ("TRIM0", "in"), ("TRIM1", "in"), ("TRIM2", "in"), ("TRIM3", "in"),
+         ("TRIM0", "in"), ("TRIM1", "in"), ("TRIM2", "in"), ("TRIM3", "in"), ("TRIM4", "in"),
          ("EN", "in"), ("OUT", "out"), ("VDD", "io"), ("VSS", "io")]
 
 DEVICES = []
@@ -22,7 +22,8 @@ NOTES = [
     ("comparator (written by comparator.py from comparator_devices.py, do not edit by hand)", -1800, -700, 0.6),
     ("The tail stays on through reset, so the input pair and its gate charge are settled when STROBE rises.", 0, -320, 0.25),
     ("ST and CR never overlap, so INA and INB are never joined through GA or GB.", -1500, 1650, 0.25),
-    ("DB gets the code in binary units and DA carries the code 8 set, so the threshold rises with the code and code 8 is the centre.", 0, 2050, 0.25),
+    ("Both are off from STROBE rising until a delay cell after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.", -1500, 1700, 0.25),
+    ("DB gets the code in binary units and DA carries the code 16 set, so the threshold rises with the code and code 16 is the centre.", 0, 2050, 0.25),
 ]
 GROUP_TITLES = []
 def add(kind, name, x, y, pins, why="", **kw):
@@ -34,8 +35,8 @@ def mos(kind, name, x, y, d, g, s, b, w, l, ng=1, why=""):
 # preamplifier
 GROUP_TITLES.append(("Preamplifier", 0, -150))
 mos("pmos", "MT", 300, 0, "TAIL", "VB", "VDD", "VDD", P["w_tail"], P["l_tail"], P["ng_tail"], "W 48u: 24 times MB, 160 uA at tt")
-mos("pmos", "M1", 0, 250, "DA", "GA", "TAIL", "TAIL", P["w_in"], P["l_in"], P["ng_in"], "W 24u L 0.5u: 0.9 mV offset sigma for 120 fF at the input")
-mos("pmos", "M2", 600, 250, "DB", "GB", "TAIL", "TAIL", P["w_in"], P["l_in"], P["ng_in"], "W 24u L 0.5u: matched to M1")
+mos("pmos", "M1", 0, 250, "DA", "GA", "TAIL", "TAIL", P["w_in"], P["l_in"], P["ng_in"], "W 24u L 0.26u: 1.3 mV offset sigma, half the gate area so a swap shares less")
+mos("pmos", "M2", 600, 250, "DB", "GB", "TAIL", "TAIL", P["w_in"], P["l_in"], P["ng_in"], "W 24u L 0.26u: matched to M1")
 mos("nmos", "MR1", 1100, 250, "DA", "RST", "VSS", "VSS", P["w_rst"], 0.13, 1, "W 4u: sinks the tail current in reset with 15 mV left")
 mos("nmos", "MR2", 1500, 250, "DB", "RST", "VSS", "VSS", P["w_rst"], 0.13, 1, "W 4u: matched to MR1")
 
@@ -51,14 +52,14 @@ for i, n in enumerate(["OA", "OB", "SA", "SB"]):
     mos("pmos", f"MRP{i+1}", 1100 + 400 * (i % 2), 650 + 250 * (i // 2), n, "EVAL", "VDD", "VDD", P["w_rp"], 0.13, 1,
         "W 1u: precharge well inside the reset phase" if i == 0 else "")
 
-# offset trim: binary units on DB, the code 8 set on DA
+# offset trim: binary units on DB, the code 16 set on DA
 GROUP_TITLES.append(("Offset trim", 0, 1400))
-for bit in range(4):
+for bit in range(5):
     mos("nmos", f"MCB{bit}", 400 * bit, 1550, "DB", f"TRIM{bit}", "DB", "VSS", P["w_u"] * 2 ** bit, P["l_u"], 1,
-        "W 0.15u L 0.14u: LSB 0.14 to 0.29 mV over the corners" if bit == 0 else "")
-for j, (units, gate) in enumerate(((1, "VSS"), (2, "VSS"), (4, "VSS"), (8, "VDD"))):
+        "W 0.4u L 0.14u: LSB 0.4 to 0.8 mV over the corners, 4 sigma of offset in 31 steps" if bit == 0 else "")
+for j, (units, gate) in enumerate(((1, "VSS"), (2, "VSS"), (4, "VSS"), (8, "VSS"), (16, "VDD"))):
     mos("nmos", f"MCA{j}", 400 * j, 1800, "DA", gate, "DA", "VSS", P["w_u"] * units, P["l_u"], 1,
-        "copy of code 8 on DA" if j == 0 else "")
+        "copy of code 16 on DA" if j == 0 else "")
 
 # tail bias
 XB, YB = 2300, 0
@@ -72,7 +73,11 @@ mos("pmos", "MBU", XB + 400, YB + 450, "VB", "EN", "VDD", "VDD", 1, 0.13, 1, "W 
 # strobe and enable
 XL, YL = -1500, 0
 GROUP_TITLES.append(("Strobe and enable", XL, YL - 150))
-add("nand2_2", "x_strobe", XL, YL + 50, dict(A="STROBE", B="EN", Y="RST"), "x2: drives both reset gates")
+add("buf_1", "x_sd", XL, YL - 100, dict(A="STROBE", X="SD"), "the inputs open before evaluation")
+add("dlygate4sd3_1", "x_sr", XL + 300, YL - 100, dict(A="SD", X="SR"), "the inputs close after reset")
+add("nor2_1", "x_isob", XL + 450, YL + 250, dict(A="STROBE", B="SR", Y="ISOB"))
+add("inv_1", "x_iso", XL + 600, YL + 250, dict(A="ISOB", Y="ISO"))
+add("nand2_2", "x_strobe", XL, YL + 50, dict(A="SD", B="EN", Y="RST"), "x2: drives both reset gates")
 add("inv_2", "x_eval", XL + 300, YL + 50, dict(A="RST", Y="EVAL"), "x2: drives four precharge gates")
 add("inv_1", "x_enb", XL + 300, YL + 250, dict(A="EN", Y="ENB"))
 
@@ -80,10 +85,10 @@ add("inv_1", "x_enb", XL + 300, YL + 250, dict(A="EN", Y="ENB"))
 XS, YS = -1500, 600
 GROUP_TITLES.append(("Input swap", XS, YS - 150))
 add("inv_1", "x_swapb", XS, YS, dict(A="SWAP", Y="SWAPB"))
-add("nor2_1", "x_st", XS + 250, YS + 150, dict(A="SWAP", B="CRX", Y="ST"))
+add("nor3_1", "x_st", XS + 250, YS + 150, dict(A="SWAP", B="CRX", C="ISO", Y="ST"), "both paths open while ISO is high")
 add("inv_1", "x_stb", XS + 500, YS + 150, dict(A="ST", Y="STB"))
 add("inv_1", "x_stx", XS + 750, YS + 150, dict(A="STB", Y="STX"))
-add("nor2_1", "x_cr", XS + 250, YS + 350, dict(A="SWAPB", B="STX", Y="CR"))
+add("nor3_1", "x_cr", XS + 250, YS + 350, dict(A="SWAPB", B="STX", C="ISO", Y="CR"))
 add("inv_1", "x_crb", XS + 500, YS + 350, dict(A="CR", Y="CRB"))
 add("inv_1", "x_crx", XS + 750, YS + 350, dict(A="CRB", Y="CRX"))
 for i, (a, g, en, enb) in enumerate([("INA", "GA", "ST", "STB"), ("INB", "GB", "ST", "STB"),

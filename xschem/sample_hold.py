@@ -3,7 +3,7 @@
 import sys
 from schematic_writer import Sheet
 
-HOLD = 21.6
+HOLD = 25.8
 s = Sheet()
 s.text(-1000, -600, 'sample_hold (written by sample_hold.py, do not edit by hand)', 0.5)
 for i, (kind, net) in enumerate([('ipin', 'DET'), ('ipin', 'TRKA'), ('ipin', 'TRKB'), ('opin', 'HA'), ('opin', 'HB'),
@@ -25,7 +25,7 @@ for b, (trk, hold, y) in enumerate([('TRKA', 'HA', -500), ('TRKB', 'HB', 0)]):
           note='half of M%d: cancels its charge' % (n + 1))
     s.mos(1050, y, 'pmos', 'M%d' % (n + 4), hold, 'T%s' % br, hold, 'VDD', 0.15, 0.13,
           note='half of M%d' % (n + 2))
-    s.cap(1400, y, 'C%d' % (n + 1), hold, 'VSS', HOLD, HOLD, note='%.2f pF: droop under 0.1 mV in 2 us' % (cap / 1000))
+    s.cap(1400, y, 'C%d' % (n + 1), hold, 'VSS', HOLD, HOLD, note='%.2f pF: a swap moves it by 6%% of the difference' % (cap / 1000))
     s.cpar(1650, y, 'C%d' % (n + 2), hold, 'VSS', '5f', note='route to the comparator')
 s.write(str(__import__('pathlib').Path(__file__).with_name('sample_hold.sch')))
 print('wrote sample_hold.sch')

@@ -87,14 +87,14 @@ C {lab_pin.sym} 1070 -500 0 0 {name=l22 lab=VDD}
 T {half of M2} 990 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=C1
 model=cap_cmim
-w=21.6e-6
-l=21.6e-6
+w=25.8e-6
+l=25.8e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1400 -530 0 0 {name=l23 lab=HA}
 C {lab_pin.sym} 1400 -470 0 0 {name=l24 lab=VSS}
-T {0.70 pF: droop under 0.1 mV in 2 us} 1340 -450 0 0 0.2 0.2 {}
+T {1.00 pF: a swap moves it by 6% of the difference} 1340 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1650 -500 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1650 -530 0 0 {name=l25 lab=HA}
 C {lab_pin.sym} 1650 -470 0 0 {name=l26 lab=VSS}
@@ -174,14 +174,14 @@ C {lab_pin.sym} 1070 0 0 0 {name=l48 lab=VDD}
 T {half of M12} 990 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C11
 model=cap_cmim
-w=21.6e-6
-l=21.6e-6
+w=25.8e-6
+l=25.8e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=HB}
 C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=VSS}
-T {0.70 pF: droop under 0.1 mV in 2 us} 1340 50 0 0 0.2 0.2 {}
+T {1.00 pF: a swap moves it by 6% of the difference} 1340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1650 0 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1650 -30 0 0 {name=l51 lab=HB}
 C {lab_pin.sym} 1650 30 0 0 {name=l52 lab=VSS}

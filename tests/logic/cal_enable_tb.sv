@@ -5,7 +5,8 @@ module cal_enable_tb;
 
     logic clk = 1'b0, rst_n = 1'b0, cal_en = 1'b0, cmp = 1'b0;
     logic [3:0] code_ext = 4'd3;
-    logic [3:0] code, trim;
+    logic [3:0] code;
+    logic [4:0] trim;
     logic done, cal_ok, feed_short, det_en, quiet, cmp_en, trk_a, trk_b, strobe, swap, take;
     real level_a = 0.0, level_b = 0.0, tone = 1.0;
     int failures = 0;
