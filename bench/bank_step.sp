@@ -1,14 +1,14 @@
 AMPCAL bank_step: detector level 75 ns after a one-code step against its settled value
 .include ../spice/ampcal.spice
 .include ../spice/bench_parts.spice
-.param tone_dbm=-25
+.param tone_dbm=-16
 .param toneamp={2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
 
 * Tone, IP in its search state, code 15, 7, 8, then 7
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50
 xin port rfin vdd 0 input_network
-xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 vdd 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input

@@ -2,7 +2,7 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .include ../spice/ampcal.spice
 .include ../spice/bench_parts.spice
 .param mode=1
-.param tone_dbm=-25 tone_on=1 tone_phase=0
+.param tone_dbm=-16 tone_on=1 tone_phase=0
 .param toneamp={tone_on * 2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
 .param b0=0 b1=0 b2=0 b3=0
 
@@ -33,7 +33,7 @@ clk calok 0 10f
 .else
 * Receive state at one code for the S11 sweep
 vdd vdd 0 {vdd}
-xdut rfin srcn out c0 c1 c2 c3 0 0 0 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 vc0 c0 0 {b0*vdd}
 vc1 c1 0 {b1*vdd}
 vc2 c2 0 {b2*vdd}
@@ -75,7 +75,17 @@ save v(rst_n) v(done) v(calok) v(code0) v(code1) v(code2) v(code3) v(out) v(vdd)
 save v(xdut.take) v(xdut.trka) v(xdut.det) v(xdut.xanalog.ha) v(xdut.xanalog.hb)
 alterparam mode = 0
 reset
-tran 100p 3.15u
+
+* Run past reset release, then to DONE, then a short receive window
+stop when time > 1.2u
+tran 100p 4u
+delete all
+stop when v(done) > 0.6
+resume
+let t_window = time[length(time) - 1] + 150n
+delete all
+stop when time > $&t_window
+resume
 
 * Read the end of the run
 let last = length(time) - 1
@@ -102,15 +112,17 @@ let clocks = (t_done - t_rst) / 50e-9
 * Supply power, calibration and receive windows
 let power = -v(vdd) * i(vdd)
 meas tran p_cal avg power from=$&t_rst to=$&t_done
-meas tran p_rx avg power from=3.05u to=3.15u
+let rx_from = t_done + 50n
+let rx_to = t_done + 140n
+meas tran p_rx avg power from=$&rx_from to=$&rx_to
 let power_mw = p_cal * 1e3
 if p_rx gt p_cal
   let power_mw = p_rx * 1e3
 end
 
 * Test-tone gain after calibration
-meas tran out_avg avg v(out) from=3.05u to=3.15u
-meas tran out_rms rms v(out) from=3.05u to=3.15u
+meas tran out_avg avg v(out) from=$&rx_from to=$&rx_to
+meas tran out_rms rms v(out) from=$&rx_from to=$&rx_to
 let vinc = v(tref)[last] / 2
 let rx_gain = 0
 if vinc gt 0

@@ -2,15 +2,15 @@ AMPCAL comparator testbench
 
 * Set the strobe timing and input common mode
 .param tper=50n thigh=25n t0=400n khalf=22n
-.param vcm=0.45
+.param vcm=0.25
 
 * Plan the strobes
 * Strobes 0 to 3 alternate 1 mV, 4 to 7 alternate 0.1 mV, then each segment k, n, d, s is a ramp
 * of n strobes from d in steps of s.
 .param k1=8 n1=20 d1=-0.2m s1=20u
 .param k2={k1+n1} n2=20 d2=-0.2m s2=20u
-.param k3={k2+n2} n3=40 d3=-3.0m s3=60u
-.param k4={k3+n3} n4=40 d4=0.6m s4=60u
+.param k3={k2+n2} n3=40 d3=-16m s3=0.4m
+.param k4={k3+n3} n4=40 d4=0.2m s4=0.4m
 .param k5={k4+n4} n5=4 d5=5m
 .param tstop={t0+(k5+n5)*tper}
 .csparam vsup={vdd} tper={tper} t0={t0} khalf={khalf} tstop={tstop}
@@ -29,8 +29,9 @@ xstrobe strobe strobe_src vdd 0 sg13g2_buf_1
 * Hold enable low for the idle window
 Ven en 0 PWL(0 0 150n 0 150.1n {vdd})
 
-* Step the trim code from 8 to 0 to 15
-Vtrim3 trim3 0 PWL(0 {vdd} {t0+k3*tper-khalf} {vdd} {t0+k3*tper-khalf+0.1n} 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
+* Step the trim code from 16 to 0 to 31
+Vtrim4 trim4 0 PWL(0 {vdd} {t0+k3*tper-khalf} {vdd} {t0+k3*tper-khalf+0.1n} 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
+Vtrim3 trim3 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
 Vtrim2 trim2 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
 Vtrim1 trim1 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
 Vtrim0 trim0 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
@@ -72,7 +73,7 @@ Sb srcb inb track 0 holdsw
 Cha ina 0 1p
 Chb inb 0 1p
 
-xdut ina inb strobe swap trim0 trim1 trim2 trim3 en out vdut 0 comparator
+xdut ina inb strobe swap trim0 trim1 trim2 trim3 trim4 en out vdut 0 comparator
 
 * Copy the preamplifier for the noise estimate
 * ngspice devices are silent in transient, so the noise comes from .noise on this copy of the
@@ -82,8 +83,8 @@ Vnv nvdd 0 {vdd}
 XNMB nvb nvb nvdd nvdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
 XNRB nvb nnb 0 rppd w=0.5u l=160u m=1 b=0
 XNMT ntail nvb nvdd nvdd sg13_lv_pmos w=48u l=0.26u ng=8 ad=9.12e-12 as=1.092e-11 pd=51.04u ps=63.64u
-XNM1 npa nga ntail ntail sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56e-12 as=6.36e-12 pd=25.52u ps=38.12u
-XNM2 npb ngb ntail ntail sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.56e-12 as=6.36e-12 pd=25.52u ps=38.12u
+XNM1 npa nga ntail ntail sg13_lv_pmos w=24u l=0.26u ng=4 ad=4.56e-12 as=6.36e-12 pd=25.52u ps=38.12u
+XNM2 npb ngb ntail ntail sg13_lv_pmos w=24u l=0.26u ng=4 ad=4.56e-12 as=6.36e-12 pd=25.52u ps=38.12u
 Vnb nnb 0 0
 Vncm ngb 0 {vcm}
 Vnin nga ngb dc 0 ac 1
@@ -186,7 +187,7 @@ meas tran dfb find dheld at=$&tb
 let c_delay = delay*1e9
 let c_delay_fine = delay_fine*1e9
 let c_tint = tint*1e9
-let c_lsb = abs(thr[3] - thr[2])/15*1e3
+let c_lsb = abs(thr[3] - thr[2])/31*1e3
 let c_range = (thr[3] - thr[2])*1e3
 let c_offset = (thr[0] - thr[1])/2*1e3
 let c_swap = (thr[0] + thr[1])*1e3
