@@ -8,7 +8,6 @@ T {bias} -400 -560 0 0 0.5 0.5 {}
 T {pMOS mirror L 0.5u: output resistance and matching at 71 uA} 0 -360 0 0 0.2 0.2 {}
 T {MN1 2u, MN2 4 x 2u: beta multiplier with K 4, gm of MN1 set by R1} 0 -80 0 0 0.2 0.2 {}
 T {R1 1.4 kohm: 71 uA in MN1 at tt, the density of M1 at 2.5 mA} 0 140 0 0 0.2 0.2 {}
-T {MN3 2u: one finger of M1, so M1 carries 35 times its current} 400 -80 0 0 0.2 0.2 {}
 T {C1 2 pF: holds VB while the feed short charges the DC block} 400 140 0 0 0.2 0.2 {}
 T {start-up: MPW 0.5u/10u pulls ST up near 1 uA until MN1 conducts} 800 -80 0 0 0.2 0.2 {}
 T {feed short: transmission gate near 1 kohm across the 30 kohm feed} 1200 -80 0 0 0.2 0.2 {}
@@ -100,20 +99,6 @@ m=1
 }
 C {lab_pin.sym} 0 170 0 0 {name=l21 lab=RS}
 C {lab_pin.sym} 0 230 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN3
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-}
-C {lab_pin.sym} 420 -30 0 0 {name=l23 lab=VB}
-C {lab_pin.sym} 380 0 0 0 {name=l24 lab=VB}
-C {lab_pin.sym} 420 30 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1
 model=cap_cmim
 w=36e-6

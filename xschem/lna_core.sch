@@ -10,6 +10,7 @@ T {W 70u: same as M1, so its source node stays low-ohmic} 60 -260 0 0 0.2 0.2 {}
 T {4 pF: 16 ohm at 2.44 GHz, a small part of the input reactance} -380 -120 0 0 0.2 0.2 {}
 T {30 kohm: feed noise far below the 50 ohm source (at least 27 kohm)} -380 80 0 0 0.2 0.2 {}
 T {0.79 pF: tunes Ld of the load to 2.44 GHz} 300 -330 0 0 0.2 0.2 {}
+T {MN3 2u: replica of one M1 finger, so M1 carries 35 times its current} 160 60 0 0 0.2 0.2 {}
 T {estimated wire loads} 300 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -440 0 0 {name=p1 lab=IN}
 C {iopin.sym} -560 -410 0 0 {name=p2 lab=G}
@@ -74,6 +75,20 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 200 -270 0 0 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MN3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 180 -30 0 0 {name=l23 lab=VB}
+C {lab_pin.sym} 140 0 0 0 {name=l24 lab=VB}
+C {lab_pin.sym} 180 30 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 180 0 0 0 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C3
 model=cparasitic
 C=12f
