@@ -199,22 +199,3 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l53 lab=VCAS}
 C {lab_pin.sym} 1700 30 0 0 {name=l54 lab=VSS}
-T {estimated wire loads} 1900 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C3
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l55 lab=VB}
-C {lab_pin.sym} 1900 30 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1980 0 0 0 {name=C4
-model=cparasitic
-C=3f
-spiceprefix=X}
-C {lab_pin.sym} 1980 -30 0 0 {name=l57 lab=PB}
-C {lab_pin.sym} 1980 30 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2060 0 0 0 {name=C5
-model=cparasitic
-C=3f
-spiceprefix=X}
-C {lab_pin.sym} 2060 -30 0 0 {name=l59 lab=NB}
-C {lab_pin.sym} 2060 30 0 0 {name=l60 lab=VSS}

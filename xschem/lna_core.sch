@@ -11,7 +11,6 @@ T {4 pF: 16 ohm at 2.44 GHz, a small part of the input reactance} -380 -120 0 0 
 T {30 kohm: feed noise far below the 50 ohm source (at least 27 kohm)} -380 80 0 0 0.2 0.2 {}
 T {0.79 pF: tunes Ld of the load to 2.44 GHz} 300 -330 0 0 0.2 0.2 {}
 T {MN3 2u: replica of one M1 finger, so M1 carries 35 times its current} 160 60 0 0 0.2 0.2 {}
-T {estimated wire loads} 300 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -440 0 0 {name=p1 lab=IN}
 C {iopin.sym} -560 -410 0 0 {name=p2 lab=G}
 C {iopin.sym} -560 -380 0 0 {name=p3 lab=S}
@@ -89,27 +88,3 @@ C {lab_pin.sym} 180 -30 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 140 0 0 0 {name=l24 lab=VB}
 C {lab_pin.sym} 180 30 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C3
-model=cparasitic
-C=12f
-spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l15 lab=G}
-C {lab_pin.sym} 300 30 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 380 0 0 0 {name=C4
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 0 {name=l17 lab=S}
-C {lab_pin.sym} 380 30 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 0 0 0 {name=C5
-model=cparasitic
-C=15f
-spiceprefix=X}
-C {lab_pin.sym} 460 -30 0 0 {name=l19 lab=OUT}
-C {lab_pin.sym} 460 30 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 540 0 0 0 {name=C6
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l21 lab=D1}
-C {lab_pin.sym} 540 30 0 0 {name=l22 lab=VSS}
