@@ -2,13 +2,16 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := lna_core cap_bank bias detector sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := lna_core bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/ampcal.toml
 
-.PHONY: all netlist logic test calibrate signoff clean
+.PHONY: all netlist layout logic test calibrate signoff clean
 
-all: netlist logic
+all: netlist layout logic
 
 # Netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -18,6 +21,14 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/$(@D) -N $(@F) $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# Draw the core cells
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
 
 # Compile the calibration logic for d_cosim
 logic: build/logic/cal_search.vvp
@@ -35,6 +46,7 @@ calibrate: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build

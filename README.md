@@ -77,6 +77,7 @@ Run the tests:
 | folder | what it holds |
 |---|---|
 | xschem/ | leaf schematics, and the scripts that write the regular ones |
+| layout/ | Magic Tcl scripts that draw lna_core and bias into build/layout/ (`make layout`) |
 | spice/ | top level and bench parts |
 | logic/ | calibration search and its d_cosim wrapper |
 | bench/ | ngspice benches named in signoff/ampcal.toml |
