@@ -17,7 +17,7 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
     if {$port} {port make}
 }
 
-# Place a kit device with its own origin at x y
+# Place a kit device by its origin
 proc device {name type x y args} {
     box 0 0 0 0
     magic::gencell sg13g2::$type $name {*}$args
@@ -28,7 +28,10 @@ proc device {name type x y args} {
     identify $name
 }
 
-# Tracks on metal3 by centre, each grown to cover what touches it
+# Metal3 tracks by centre
+#
+# Each net runs on a metal3 track below, between or above the two rows, and each
+# track is drawn at the end just long enough to cover every drop that reaches it.
 array set track {
     A_PB -2.0 A_RS -2.8 A_VSS -3.6 A_NB -4.4 A_ST -5.2 A_VB -6.0 A_G -6.8
     B_NB 2.0 B_ST 2.8 B_SHORT 3.6 B_VDD 4.4 B_PB 5.2 B_VB 6.0 B_G 6.8 B_NB2 7.6 B_ST2 8.4
@@ -41,7 +44,7 @@ proc touch {name x} {
     lappend reach($name) $x
 }
 
-# Drop a metal2 line from a terminal at x y to a track, with its via2
+# Drop a terminal to a track
 proc drop {name x y} {
     global track
     set level $track($name)
@@ -50,13 +53,13 @@ proc drop {name x y} {
     touch $name $x
 }
 
-# Join the tracks of one net in the channel left of the rows
+# Join a net in the channel
 proc channel {x low high names} {
     rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
     foreach name $names {drop $name $x $low}
 }
 
-# Place a MOS with one finger and drop its drain, gate and source
+# Place and drop one finger
 proc mos {name type x y w l drain gate source {rows {A B}}} {
     device $name $type $x $y w $w l $l nf 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
     set column [expr {$l / 2.0 + 0.19}]
@@ -66,7 +69,7 @@ proc mos {name type x y w l drain gate source {rows {A B}}} {
     drop [lindex $rows 1]_$gate $x [expr {$y + $w / 2.0 + 0.125}]
 }
 
-# nMOS row: beta-multiplier pair interdigitated, start-up, feed short
+# Place the nMOS row
 mos MN2a sg13_lv_nmos 0.0 0 2 0.13 PB NB RS
 mos MN2b sg13_lv_nmos 1.2 0 2 0.13 PB NB RS
 mos MN1 sg13_lv_nmos 2.4 0 2 0.13 NB NB VSS
@@ -76,7 +79,7 @@ mos MSN sg13_lv_nmos 6.6 0 2 0.13 ST NB VSS
 mos MST sg13_lv_nmos 7.8 0 1 0.13 PB ST VSS
 mos MNS sg13_lv_nmos 9.6 0 2 0.13 VB SHORT G
 
-# pMOS row: mirror in the order MP2 MP1 MP3 MP3 MP1 MP2, feed short, weak pull-up
+# Place the pMOS row
 mos MP2a sg13_lv_pmos 0.0 12 4 0.5 NB2 PB VDD {B C}
 mos MP1a sg13_lv_pmos 1.6 12 4 0.5 PB PB VDD {B C}
 mos MP3a sg13_lv_pmos 3.2 12 4 0.5 VB PB VDD {B C}
@@ -86,7 +89,7 @@ mos MP2b sg13_lv_pmos 8.0 12 4 0.5 NB2 PB VDD {B C}
 mos MPS sg13_lv_pmos 10.0 12 4 0.13 VB SHORTB G {B C}
 mos MPW sg13_lv_pmos 17.0 12 0.5 10 ST2 VSS VDD {B C}
 
-# Well and ties
+# Draw the well and ties
 rect nwell -1.4 8.9 23.2 14.9
 rect nsubdiffcont -1.0 9.2 22.8 9.5
 rect metal1 -5.9 9.2 -1.0 9.5
@@ -94,7 +97,7 @@ rect via1 -5.7 9.2 -5.5 9.5
 rect psubdiffcont -7.5 -9.6 11.0 -9.3
 rect via1 -5.1 -9.6 -4.9 -9.3
 
-# Channel
+# Join the rows
 channel -2.0 -2.2 15.2 {A_PB B_PB C_PB}
 channel -2.6 -4.6 7.8 {A_NB B_NB B_NB2}
 channel -3.2 -5.4 8.6 {A_ST B_ST B_ST2}
@@ -103,17 +106,17 @@ channel -4.4 -7.0 7.0 {A_G B_G}
 channel -5.0 -9.6 16.0 {A_VSS C_VSS}
 channel -5.6 4.2 18.2 {B_VDD}
 
-# Reference resistor, RS to VSS
+# Place R1
 device R1 rppd -7.0 -5.63 w 1 l 5.1 bar 0 guard 0
 rect metal2 -7.3 -3.0 -6.7 -2.6
 drop A_RS -7.0 -2.8
 rect metal1 -7.2 -9.45 -6.8 -8.4
 
-# Cascode gate filter resistor, VDD to VCAS
+# Place R2
 device R2 rppd 4.18 18.0 w 0.5 l 19 bar 0 guard 0 turn 90
 rect metal2 13.7 17.8 14.6 18.2
 
-# Inverter for the pMOS feed short
+# Place the kit inverter
 getcell sg13g2_inv_1 child 0 0 parent 24.5 2.0
 rect via1 24.82 3.54 25.115 3.83
 rect metal2 24.0 3.5 25.125 3.85
@@ -129,7 +132,9 @@ rect via1 26.5 1.82 26.9 2.18
 drop B_VDD 26.7 5.96
 drop A_VSS 26.7 2.18
 
-# Hold capacitor C1, VB on top and VSS below
+# Place C1 and climb to it
+#
+# C1 is 37 um long, past the generator's 30 um limit, which is raised for it.
 device C1 cap_cmim 50 2 w 36 l 37 wmax 60 lmax 60
 touch B_VB 27.5
 rect via3 27.0 5.8 27.5 6.2
@@ -144,7 +149,7 @@ rect metal4 29.0 -3.8 30.2 -3.4
 rect via4 29.7 -3.8 30.2 -3.4
 rect metal5 29.6 -4.0 31.6 -3.2
 
-# Cascode gate capacitor C2, VCAS on top and VSS below
+# Place C2 and climb to it
 device C2 cap_cmim 8 34 w 26 l 26
 rect via2 14.2 17.8 14.6 18.2
 rect metal3 14.2 17.8 15.4 18.2
@@ -166,7 +171,7 @@ foreach name [array names reach] {
     rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$track($name) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$track($name) + 0.2}]
 }
 
-# Ports and probed nets
+# Label ports and probed nets
 pin SHORT metal3 20.0 3.4 21.0 3.8
 pin G metal3 -4.4 6.6 -3.4 7.0
 pin VB metal3 20.0 5.8 21.0 6.2

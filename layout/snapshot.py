@@ -3,7 +3,7 @@ import os
 
 import pya
 
-# klayout -zz -rd gds=... -rd png=... -r layout/snapshot.py
+# Read the arguments of klayout -rd
 gds = globals()["gds"]
 png = globals()["png"]
 width = int(globals().get("width", "900"))
@@ -17,7 +17,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# Keep the picture's aspect that of the cell
+# Keep the cell's aspect
 box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)
