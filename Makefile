@@ -9,7 +9,7 @@ DRAWN := lna_core bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/ampcal.toml
 
-.PHONY: all netlist layout logic test calibrate signoff clean
+.PHONY: all netlist layout pictures logic test calibrate signoff clean
 
 all: netlist layout logic
 
@@ -29,6 +29,13 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
+
+# Write the layout pictures
+pictures: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/$$cell.gds \
+	        -rd png=doc/layout_$$cell.png -r layout/snapshot.py || exit 1; \
+	done
 
 # Compile the calibration logic for d_cosim
 logic: build/logic/cal_search.vvp

@@ -42,7 +42,7 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn yet, and the model is not built yet), from the CI run `bash .ci/run` on a clean clone of commit d49415d, at tt. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -25 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams and startup benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; that run ended SIGNOFF FAIL only on cal_code at ff_cold (code 7 against 9), which is now listed there.
+Every figure below is from a schematic simulation made before lna_core and bias were drawn (the model is not built yet), from the CI run `bash .ci/run` on a clean clone of commit d49415d, at tt. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -25 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams and startup benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; that run ended SIGNOFF FAIL only on cal_code at ff_cold (code 7 against 9), which is now listed there.
 
 | figure | limit | tt |
 |---|---|---|
@@ -71,6 +71,21 @@ Run the tests:
     python3 -m pytest -q tests
 
 `make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI runs on commits d49415d and 1a70264 took 52 and 43 minutes, most of it in the five calibration transients, which run side by side and take 50 to 55 minutes each. That is over the 30 minutes aimed at; on a 2-core machine the transients alone would take over two hours.
+
+## Layout
+
+lna_core and bias are drawn by Magic Tcl scripts with the kit's device generators, and `make layout` (part of `make all`) writes their GDS to build/layout/. M1 and M2 are 35-finger devices, M1 has a substrate guard ring, and the VB replica MN3 sits beside M1. In bias the beta-multiplier pair and the pMOS mirror are interdigitated. Lg, Ls and Ld stay off chip. cap_bank is not drawn yet and is still simulated as its schematic.
+
+signoff/core.toml judges the two cells alone: DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench.
+
+| cell | area (um2) | figure at tt, extracted | worst of five corners |
+|---|---|---|---|
+| lna_core | 9132 | gain 18.1 dB with a fixed 150 fF MIM as Cext (at least 12) | 17.1 dB at ss_hot |
+| bias | 4937 | current after a ramp over a started run 1.000 (0.95 to 1.05) | 1.000 |
+
+With the extracted cells the ac bench at tt (`signoff sim signoff/ampcal.toml ac --corner tt`) puts the S11 minimum at code 4 (-13.6 dB) and the detector peak at code 6, against code 7 (-26.5 dB) for both on the schematics. Most of the shift comes from simulating M1 and M2 finger by finger, as the extracted netlist does: the same schematic with 35 single-finger devices in place of each gives code 5 (-20.2 dB). The rest is wiring capacitance, mainly 24 fF between the sources of M1 and D1 and 39 fF from G to VSS, of which about 26 fF is the bottom plate of the DC block.
+
+The pictures doc/layout_lna_core.png and doc/layout_bias.png are written by layout/snapshot.py (`make pictures`).
 
 ## Layout of the repository
 
