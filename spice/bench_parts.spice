@@ -1,7 +1,7 @@
 * AMPCAL bench parts
 
 * Off-chip Lg (Q 30) and the pad: bondpad, 2 kV ESD pair, plate estimate
-.subckt input_network PORT RFIN VDD VSS lg=11n cplate=30f
+.subckt input_network PORT RFIN VDD VSS lg=10.2n cplate=30f
 .param rlg={6.283185*2.44e9*lg/30}
 lg PORT lgq {lg}
 rlg lgq RFIN {rlg}
@@ -12,7 +12,7 @@ cplate RFIN VSS {cplate}
 .ends input_network
 
 * Source degeneration Ls (Q 10)
-.subckt source_inductor SRC VSS ls=1.4n
+.subckt source_inductor SRC VSS ls=2.2n
 .param rls={6.283185*2.44e9*ls/10}
 ls SRC lsq {ls}
 rls lsq VSS {rls}
