@@ -20,7 +20,7 @@ C {iopin.sym} -3800 80 0 0 {name=p13 lab=VSS}
 T {comparator (written by comparator.py from comparator_devices.py, do not edit by hand)} -3600 -700 0 0 0.6 0.6 {}
 T {The tail stays on through reset, so the input pair and its gate charge are settled when STROBE rises.} 0 -320 0 0 0.25 0.25 {}
 T {ST and CR never overlap, so INA and INB are never joined through GA or GB.} -3000 1650 0 0 0.25 0.25 {}
-T {Both are off from STROBE rising until a delay cell after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.} -3000 1700 0 0 0.25 0.25 {}
+T {Both are off from STROBE rising until two buffers after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.} -3000 1700 0 0 0.25 0.25 {}
 T {DB gets the code in binary units and DA carries the code 16 set, so the threshold rises with the code and code 16 is the centre.} 0 2050 0 0 0.25 0.25 {}
 T {Preamplifier} 0 -150 0 0 0.35 0.35 {}
 T {Latch} 0 500 0 0 0.35 0.35 {}
@@ -463,7 +463,7 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} -3000 -100 0 0 {name=x_sd VDD=VDD VSS=VSS p
 C {lab_pin.sym} -3040 -100 0 0 {name=l117 lab=STROBE}
 C {lab_pin.sym} -2960 -100 0 0 {name=l118 lab=SD}
 T {the inputs open before evaluation} -2940 -150 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -2400 -100 0 0 {name=x_sr VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_buf_1.sym} -2400 -100 0 0 {name=x_sr VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -2440 -100 0 0 {name=l119 lab=SD}
 C {lab_pin.sym} -2360 -100 0 0 {name=l120 lab=SR}
 T {the inputs close after reset} -2340 -150 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ NOTES = [
     ("comparator (written by comparator.py from comparator_devices.py, do not edit by hand)", -1800, -700, 0.6),
     ("The tail stays on through reset, so the input pair and its gate charge are settled when STROBE rises.", 0, -320, 0.25),
     ("ST and CR never overlap, so INA and INB are never joined through GA or GB.", -1500, 1650, 0.25),
-    ("Both are off from STROBE rising until a delay cell after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.", -1500, 1700, 0.25),
+    ("Both are off from STROBE rising until two buffers after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.", -1500, 1700, 0.25),
     ("DB gets the code in binary units and DA carries the code 16 set, so the threshold rises with the code and code 16 is the centre.", 0, 2050, 0.25),
 ]
 GROUP_TITLES = []
@@ -74,7 +74,7 @@ mos("pmos", "MBU", XB + 400, YB + 450, "VB", "EN", "VDD", "VDD", 1, 0.13, 1, "W 
 XL, YL = -1500, 0
 GROUP_TITLES.append(("Strobe and enable", XL, YL - 150))
 add("buf_1", "x_sd", XL, YL - 100, dict(A="STROBE", X="SD"), "the inputs open before evaluation")
-add("dlygate4sd3_1", "x_sr", XL + 300, YL - 100, dict(A="SD", X="SR"), "the inputs close after reset")
+add("buf_1", "x_sr", XL + 300, YL - 100, dict(A="SD", X="SR"), "the inputs close after reset")
 add("nor2_1", "x_isob", XL + 450, YL + 250, dict(A="STROBE", B="SR", Y="ISOB"))
 add("inv_1", "x_iso", XL + 600, YL + 250, dict(A="ISOB", Y="ISO"))
 add("nand2_2", "x_strobe", XL, YL + 50, dict(A="SD", B="EN", Y="RST"), "x2: drives both reset gates")
