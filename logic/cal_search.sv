@@ -3,7 +3,7 @@
 
 module cal_search #(
     parameter logic [3:0] START_CODE = 4'd7,
-    parameter int SETTLE_CLOCKS = 7,
+    parameter int SETTLE_CLOCKS = 6,
     parameter bit TRIM_RAISES_THRESHOLD = 1'b1,
     parameter int TONE_MARGIN_LSB = 4
 ) (
@@ -108,11 +108,11 @@ module cal_search #(
                     end
                 end
 
-                // Hold the start level; again after the tone check, whose swaps against the quiet level disturb it
+                // Hold the start level; again after the tone check, one clock longer, since the detector climbs back from its quiet level
                 ACQUIRE: begin
                     count <= count + 3'd1;
-                    if (count == 3'd1 && tone_ok) state <= SEARCH;
-                    else if (count == 3'd1) state <= TONE;
+                    if (count == 3'd2 && tone_ok) state <= SEARCH;
+                    else if (count == 3'd1 && !tone_ok) state <= TONE;
                 end
 
                 TONE, SEARCH: begin
@@ -150,7 +150,7 @@ module cal_search #(
     // Freeze the tracking capacitor from the falling edge 75 ns into a step
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) freeze <= 1'b0;
-        else freeze <= stepping && phase != 2'd0 || state == ACQUIRE && count == 3'd1;
+        else freeze <= stepping && phase != 2'd0 || state == ACQUIRE && count == (tone_ok ? 3'd2 : 3'd1);
 
     // Outputs
     // Both branches follow the detector, which is held at 0 V while it is off, so no hold node floats in receive
