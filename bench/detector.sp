@@ -6,8 +6,8 @@ vhold vdds 0 {vdd}
 vlogic vddl 0 {vdd}
 
 * Drive IN like the LNA tank: a tone on VDD through 50 ohm, off the 20 MHz clock grid
-vamp amp 0 pwl(0 0.1 180n 0.1 180.1n 0.101 300n 0.101 300.1n 0.1
-+ 540n 0.1 540.1n 0.2 700n 0.2 700.1n 0)
+vamp amp 0 pwl(0 0.3 180n 0.3 180.1n 0.303 300n 0.303 300.1n 0.3
++ 540n 0.3 540.1n 0.45 700n 0.45 700.1n 0)
 btone tone 0 v = {vdd} + v(amp)*sin(2*3.14159265358979*2.4403e9*time)
 rport tone in 50
 
@@ -39,7 +39,7 @@ xhold det trka trkb ha hb vdds 0 sample_hold
 .save v(det) v(ha) v(hb) v(xdet.g) i(vdet)
 .tran 30p 1230n
 
-* Measure the quiet level and the level with the tone, code 7, 100 mV
+* Measure the quiet level and the level with the tone, code 7, 300 mV
 .meas tran quiet_v avg v(det) from=40n to=60n
 .meas tran tone_v avg v(det) from=150n to=180n
 .meas tran dc_change_mv param='(tone_v-quiet_v)*1e3'
@@ -66,13 +66,12 @@ xhold det trka trkb ha hb vdds 0 sample_hold
 .meas tran gate15_pp pp v(xdet.g) from=520n to=540n
 .meas tran gain_ratio param='gate15_pp/gate0_pp'
 .meas tran gate7_pp pp v(xdet.g) from=160n to=180n
-.meas tran divider_gain7 param='gate7_pp/0.2'
+.meas tran divider_gain7 param='gate7_pp/0.6'
 
-* Find the highest level (code 15, 200 mV) and the tone needed for 60 mV at code 7
+* Find the highest level (code 15, 450 mV) and the change at 450 mV, code 7
 .meas tran det_max_v avg v(det) from=580n to=600n
-.meas tran tone200_v avg v(det) from=660n to=680n
-.meas tran dc_change_200_mv param='(tone200_v-quiet_v)*1e3'
-.meas tran tone_for_60mv_mv param='100+100*(60-dc_change_mv)/(dc_change_200_mv-dc_change_mv)'
+.meas tran tone450_v avg v(det) from=660n to=680n
+.meas tran dc_change_450_mv param='(tone450_v-quiet_v)*1e3'
 
 * Open both branches together at 680 ns, then stop the tone.
 * The droop is read over 490 ns and scaled to 2 us, since the leakage is steady.

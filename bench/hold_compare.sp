@@ -5,69 +5,97 @@ AMPCAL hold_compare: the decision chain around the detector peak, and its residu
 .param tone_dbm=-16
 .param toneamp={tone_on * 2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
 .param b0=0 b1=0 b2=0 b3=0
-.param q3b0=0 q3b1=0 q3b2=0 q3b3=0 q4b0=0 q4b1=0 q4b2=0 q4b3=0
-.param q5b0=0 q5b1=0 q5b2=0 q5b3=0 q6b0=0 q6b1=0 q6b2=0 q6b3=0
+.param c0b0=0 c0b1=0 c0b2=0 c0b3=0 c1b0=0 c1b1=0 c1b2=0 c1b3=0 c2b0=0 c2b1=0 c2b2=0 c2b3=0
+.param c3b0=0 c3b1=0 c3b2=0 c3b3=0 c4b0=0 c4b1=0 c4b2=0 c4b3=0 c5b0=0 c5b1=0 c5b2=0 c5b3=0
+.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0
 .param vdiff=0 vcm=0.25 tb0=0 tb1=0 tb2=0 tb3=0 tb4=1
+vdd vdd 0 {vdd}
+vref tref 0 {toneamp}
+rref tref 0 1meg
 
-* Port with the test tone, input network, IP, loads
-vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9)
+.if (mode == 0)
+* Whole path with the tone: code 15, then 7 held on A, then the all-bits step to 8 on B with its two votes
+vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50
 xin port rfin vdd 0 input_network
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input
-vdd vdd 0 {vdd}
+xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 trka trkb strobe swap 0 0 0 0 vdd cen cmp det vdd 0 ampcal_analog
+vc0 c0 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+vc1 c1 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+vc2 c2 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+vc3 c3 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 150n 0 150.1n {vdd})
+vfsh fsh 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 150n 0 150.1n {vdd} 175n {vdd} 175.1n 0)
+vcen cen 0 pwl(0 0 5n 0 5.1n {vdd})
+vtrka trka 0 pwl(0 {vdd} 125n {vdd} 125.1n 0)
+vtrkb trkb 0 pwl(0 {vdd} 225n {vdd} 225.1n 0)
+vstrobe strobe 0 pwl(0 0 225n 0 225.1n {vdd} 249.9n {vdd} 250n 0 275n 0 275.1n {vdd} 299.9n {vdd} 300n 0)
+vswap swap 0 pwl(0 0 250n 0 250.1n {vdd})
 
-.if (mode == 0)
-* Search steps of 150 ns, as the logic makes them: code 15, 7 (A holds it), 8, 8, then the two codes
-* on each side of the detector peak, then 7 again; B tracks the first 75 ns of every step
-xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 trka trkb strobe swap 0 0 0 0 vdd vdd cmp det vdd 0 ampcal_analog
-vc0 c0 0 pwl(0 {vdd} 100n {vdd} 100.1n {vdd} 250n {vdd} 250.1n 0 550n 0 550.1n {q3b0*vdd} 700n {q3b0*vdd}
-+ 700.1n {q4b0*vdd} 850n {q4b0*vdd} 850.1n {q5b0*vdd} 1000n {q5b0*vdd} 1000.1n {q6b0*vdd} 1150n {q6b0*vdd} 1150.1n {vdd})
-vc1 c1 0 pwl(0 {vdd} 100n {vdd} 100.1n {vdd} 250n {vdd} 250.1n 0 550n 0 550.1n {q3b1*vdd} 700n {q3b1*vdd}
-+ 700.1n {q4b1*vdd} 850n {q4b1*vdd} 850.1n {q5b1*vdd} 1000n {q5b1*vdd} 1000.1n {q6b1*vdd} 1150n {q6b1*vdd} 1150.1n {vdd})
-vc2 c2 0 pwl(0 {vdd} 100n {vdd} 100.1n {vdd} 250n {vdd} 250.1n 0 550n 0 550.1n {q3b2*vdd} 700n {q3b2*vdd}
-+ 700.1n {q4b2*vdd} 850n {q4b2*vdd} 850.1n {q5b2*vdd} 1000n {q5b2*vdd} 1000.1n {q6b2*vdd} 1150n {q6b2*vdd} 1150.1n {vdd})
-vc3 c3 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 250n 0 250.1n {vdd} 550n {vdd} 550.1n {q3b3*vdd} 700n {q3b3*vdd}
-+ 700.1n {q4b3*vdd} 850n {q4b3*vdd} 850.1n {q5b3*vdd} 1000n {q5b3*vdd} 1000.1n {q6b3*vdd} 1150n {q6b3*vdd} 1150.1n 0)
-vfsh fsh 0 pulse(0 {vdd} 100n 0.1n 0.1n 25n 150n)
-vtrka trka 0 pwl(0 {vdd} 175n {vdd} 175.1n 0)
-vtrkb trkb 0 pwl(0 {vdd} 325n {vdd} 325.1n 0 400n 0 400.1n {vdd} 475n {vdd} 475.1n 0 550n 0 550.1n {vdd} 625n
-+ {vdd} 625.1n 0 700n 0 700.1n {vdd} 775n {vdd} 775.1n 0 850n 0 850.1n {vdd} 925n {vdd} 925.1n 0 1000n 0
-+ 1000.1n {vdd} 1075n {vdd} 1075.1n 0 1150n 0 1150.1n {vdd} 1225n {vdd} 1225.1n 0)
-vstrobe strobe 0 pwl(0 0 325n 0 325.1n {vdd} 350n {vdd} 350.1n 0 375n 0 375.1n {vdd} 400n {vdd} 400.1n 0 475n
-+ 0 475.1n {vdd} 500n {vdd} 500.1n 0 525n 0 525.1n {vdd} 550n {vdd} 550.1n 0 625n 0 625.1n {vdd} 650n {vdd}
-+ 650.1n 0 675n 0 675.1n {vdd} 700n {vdd} 700.1n 0 775n 0 775.1n {vdd} 800n {vdd} 800.1n 0 825n 0 825.1n {vdd}
-+ 850n {vdd} 850.1n 0 925n 0 925.1n {vdd} 950n {vdd} 950.1n 0 975n 0 975.1n {vdd} 1000n {vdd} 1000.1n 0 1075n
-+ 0 1075.1n {vdd} 1100n {vdd} 1100.1n 0 1125n 0 1125.1n {vdd} 1150n {vdd} 1150.1n 0 1225n 0 1225.1n {vdd}
-+ 1250n {vdd} 1250.1n 0 1275n 0 1275.1n {vdd} 1300n {vdd} 1300.1n 0)
-vswap swap 0 pwl(0 0 350n 0 350.1n {vdd} 399.8n {vdd} 399.9n 0 500n 0 500.1n {vdd} 549.8n {vdd} 549.9n 0 650n
-+ 0 650.1n {vdd} 699.8n {vdd} 699.9n 0 800n 0 800.1n {vdd} 849.8n {vdd} 849.9n 0 950n 0 950.1n {vdd} 999.8n
-+ {vdd} 999.9n 0 1100n 0 1100.1n {vdd} 1149.8n {vdd} 1149.9n 0 1250n 0 1250.1n {vdd} 1299.8n {vdd} 1299.9n 0)
-.else
-* Receive path at one code for the detector drive; a comparator copy alone for its trim step
+.elseif (mode == 1)
+* Receive path at one code, detector on, for the drive at each code
+vs src 0 dc 0 ac 2
+rs src port 50
+xin port rfin vdd 0 input_network
+xls srcn 0 source_inductor
+xld out vdd load_tank
+xmix out 0 mixer_input
 xdut rfin srcn out c0 c1 c2 c3 0 vdd 0 vdd vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 vc0 c0 0 {b0*vdd}
 vc1 c1 0 {b1*vdd}
 vc2 c2 0 {b2*vdd}
 vc3 c3 0 {b3*vdd}
-.endif
 
-* Comparator copy with stiff inputs, one strobe at 20 ns
+.elseif (mode == 2)
+* Detector, hold and comparator, driven at each code with the LNA output amplitude that the ac run
+* gave for that code; steps of 150 ns: the peak code held on A, two codes on each side on B, then the
+* peak code again on B
+btone tone 0 v = {vdd} + v(amp) * sin(2 * 3.14159265358979 * 2.4403e9 * time)
+rtone tone in 50
+vd0 d0 0 pwl(0 {c0b0*vdd} 200n {c0b0*vdd} 200.1n {c1b0*vdd} 350n {c1b0*vdd} 350.1n {c2b0*vdd} 500n {c2b0*vdd}
++ 500.1n {c3b0*vdd} 650n {c3b0*vdd} 650.1n {c4b0*vdd} 800n {c4b0*vdd} 800.1n {c5b0*vdd})
+vd1 d1 0 pwl(0 {c0b1*vdd} 200n {c0b1*vdd} 200.1n {c1b1*vdd} 350n {c1b1*vdd} 350.1n {c2b1*vdd} 500n {c2b1*vdd}
++ 500.1n {c3b1*vdd} 650n {c3b1*vdd} 650.1n {c4b1*vdd} 800n {c4b1*vdd} 800.1n {c5b1*vdd})
+vd2 d2 0 pwl(0 {c0b2*vdd} 200n {c0b2*vdd} 200.1n {c1b2*vdd} 350n {c1b2*vdd} 350.1n {c2b2*vdd} 500n {c2b2*vdd}
++ 500.1n {c3b2*vdd} 650n {c3b2*vdd} 650.1n {c4b2*vdd} 800n {c4b2*vdd} 800.1n {c5b2*vdd})
+vd3 d3 0 pwl(0 {c0b3*vdd} 200n {c0b3*vdd} 200.1n {c1b3*vdd} 350n {c1b3*vdd} 350.1n {c2b3*vdd} 500n {c2b3*vdd}
++ 500.1n {c3b3*vdd} 650n {c3b3*vdd} 650.1n {c4b3*vdd} 800n {c4b3*vdd} 800.1n {c5b3*vdd})
+vamp amp 0 pwl(0 {a0} 200n {a0} 200.1n {a1} 350n {a1} 350.1n {a2} 500n {a2} 500.1n {a3} 650n {a3} 650.1n {a4}
++ 800n {a4} 800.1n {a5})
+xdet in d0 d1 d2 d3 vdd 0 det vdd 0 detector
+xhold det ta tb ha hb vdd 0 sample_hold
+xcmp ha hb st sw 0 0 0 0 vdd cen cmp vdd 0 comparator
+vcen cen 0 pwl(0 0 5n 0 5.1n {vdd})
+vta ta 0 pwl(0 {vdd} 125n {vdd} 125.1n 0)
+vtb tb 0 pwl(0 {vdd} 200n {vdd} 200.1n {vdd} 275n {vdd} 275.1n 0 350n 0 350.1n {vdd} 425n {vdd} 425.1n 0 500n
++ 0 500.1n {vdd} 575n {vdd} 575.1n 0 650n 0 650.1n {vdd} 725n {vdd} 725.1n 0 800n 0 800.1n {vdd} 875n {vdd}
++ 875.1n 0)
+vst st 0 pwl(0 0 275n 0 275.1n {vdd} 299.9n {vdd} 300n 0 325n 0 325.1n {vdd} 349.9n {vdd} 350n 0 425n 0 425.1n
++ {vdd} 449.9n {vdd} 450n 0 475n 0 475.1n {vdd} 499.9n {vdd} 500n 0 575n 0 575.1n {vdd} 599.9n {vdd} 600n 0
++ 625n 0 625.1n {vdd} 649.9n {vdd} 650n 0 725n 0 725.1n {vdd} 749.9n {vdd} 750n 0 775n 0 775.1n {vdd} 799.9n
++ {vdd} 800n 0 875n 0 875.1n {vdd} 899.9n {vdd} 900n 0 925n 0 925.1n {vdd} 949.9n {vdd} 950n 0)
+vsw sw 0 pwl(0 0 300n 0 300.1n {vdd} 349.8n {vdd} 349.9n 0 450n 0 450.1n {vdd} 499.8n {vdd} 499.9n 0 600n 0
++ 600.1n {vdd} 649.8n {vdd} 649.9n 0 750n 0 750.1n {vdd} 799.8n {vdd} 799.9n 0 900n 0 900.1n {vdd} 949.8n
++ {vdd} 949.9n 0)
+
+.else
+* Comparator copy alone with stiff inputs, enabled after the operating point, one strobe at 40 ns
 vcma cma 0 {vcm + vdiff / 2}
 vcmb cmb 0 {vcm - vdiff / 2}
 rcma cma ina 10k
 rcmb cmb inb 10k
 ccma ina 0 1p
 ccmb inb 0 1p
-vst2 st2raw 0 pulse(0 {vdd} 20n 0.1n 0.1n 25n 200n)
+vst2 st2raw 0 pulse(0 {vdd} 40n 0.1n 0.1n 15n 200n)
 xst2 st2 st2raw vdd 0 sg13g2_buf_1
 vt0 t0 0 {tb0*vdd}
 vt1 t1 0 {tb1*vdd}
 vt2 t2 0 {tb2*vdd}
 vt3 t3 0 {tb3*vdd}
 vt4 t4 0 {tb4*vdd}
-xcmp2 ina inb st2 0 t0 t1 t2 t3 t4 vdd out2 vdd 0 comparator
+ven2 en2 0 pwl(0 0 2n 0 2.1n {vdd})
+xcmp2 ina inb st2 0 t0 t1 t2 t3 t4 en2 out2 vdd 0 comparator
 
 * Preamplifier copy for the noise estimate, as in the comparator bench
 * ngspice devices are silent in transient, so the noise comes from .noise on this copy of the
@@ -84,10 +112,101 @@ Vnpa npa 0 0.2
 Vnpb npb 0 0.2
 Hna nouta 0 Vnpa 1k
 Hnb noutb 0 Vnpb 1k
+.endif
 
 .control
-* Find the detector peak from its drive over the 16 codes
+* Declare every vector before the first analysis, so each survives the later ones
 let drive = vector(16)
+let outamp = vector(16)
+let near = vector(6)
+let level = vector(6)
+let hb_end = vector(6)
+let threshold = vector(2)
+let code = 0
+let peak = 0
+let k = 0
+let c = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let vsup = 0
+let t_end = 0
+let t_from = 0
+let kick_mv = 0
+let strobe_mv = 0
+let strobe_a_mv = 0
+let carried_mv = 0
+let take_mv = 0
+let error = 0
+let step_low = 0
+let step_high = 0
+let decisive_mv = 0
+let lv = 0
+let level_top = 0
+let j = 0
+let low = 0
+let high = 0
+let n = 0
+let mid = 0
+let out_now = 0
+let lsb_mv = 0
+let offset_16_mv = 0
+let vlatch = 0
+let tint = 0
+let enbw = 0
+let noise_mv = 0
+let errors_mv = 0
+let decision_margin = 0
+let kick_fraction = 0
+let strobe_fraction = 0
+let trim_fraction = 0
+let level_now = 0
+let hb_now = 0
+let det_freeze = 0
+let det_settled = 0
+let hb_frozen = 0
+let hb_strobed = 0
+let ha_frozen = 0
+let ha_strobed = 0
+let ha_last = 0
+let hb_last = 0
+let tlatch = 0
+let scale = 0
+let amp_now = 0
+let c0b0 = 0
+let c0b1 = 0
+let c0b2 = 0
+let c0b3 = 0
+let c1b0 = 0
+let c1b1 = 0
+let c1b2 = 0
+let c1b3 = 0
+let c2b0 = 0
+let c2b1 = 0
+let c2b2 = 0
+let c2b3 = 0
+let c3b0 = 0
+let c3b1 = 0
+let c3b2 = 0
+let c3b3 = 0
+let c4b0 = 0
+let c4b1 = 0
+let c4b2 = 0
+let c4b3 = 0
+let c5b0 = 0
+let c5b1 = 0
+let c5b2 = 0
+let c5b3 = 0
+let a0 = 0
+let a1 = 0
+let a2 = 0
+let a3 = 0
+let a4 = 0
+let a5 = 0
+
+* Find the detector peak and the LNA output amplitude at every code
+echo "sweeping the codes"
 let code = 0
 while code lt 16
   let bit0 = code - 2 * floor(code / 2)
@@ -101,6 +220,7 @@ while code lt 16
   reset
   ac lin 1 2.44e9 2.44e9
   let drive[code] = mag(v(xdut.xdet.g))
+  let outamp[code] = mag(v(out))
   destroy
   let code = code + 1
 end
@@ -113,15 +233,19 @@ while code lt 16
   let code = code + 1
 end
 echo "detector_peak_code = $&peak"
+op
+let scale = v(tref) / 2
+destroy
 
-* Set the four codes around the peak, held within the range
-let near = vector(4)
-let near[0] = peak - 2
-let near[1] = peak - 1
-let near[2] = peak + 1
-let near[3] = peak + 2
+* Set the codes of the steps, held within the range, and the amplitude at each
+let near[0] = peak
+let near[1] = peak - 2
+let near[2] = peak - 1
+let near[3] = peak + 1
+let near[4] = peak + 2
+let near[5] = peak
 let k = 0
-while k lt 4
+while k lt 6
   if near[k] lt 0
     let near[k] = 0
   end
@@ -131,114 +255,149 @@ while k lt 4
   let k = k + 1
 end
 let c = near[0]
-let q3b0 = c - 2 * floor(c / 2)
-let q3b1 = floor(c / 2) - 2 * floor(c / 4)
-let q3b2 = floor(c / 4) - 2 * floor(c / 8)
-let q3b3 = floor(c / 8)
+let c0b0 = c - 2 * floor(c / 2)
+let c0b1 = floor(c / 2) - 2 * floor(c / 4)
+let c0b2 = floor(c / 4) - 2 * floor(c / 8)
+let c0b3 = floor(c / 8)
+let a0 = outamp[c] * scale
+alterparam c0b0 = $&c0b0
+alterparam c0b1 = $&c0b1
+alterparam c0b2 = $&c0b2
+alterparam c0b3 = $&c0b3
+alterparam a0 = $&a0
 let c = near[1]
-let q4b0 = c - 2 * floor(c / 2)
-let q4b1 = floor(c / 2) - 2 * floor(c / 4)
-let q4b2 = floor(c / 4) - 2 * floor(c / 8)
-let q4b3 = floor(c / 8)
+let c1b0 = c - 2 * floor(c / 2)
+let c1b1 = floor(c / 2) - 2 * floor(c / 4)
+let c1b2 = floor(c / 4) - 2 * floor(c / 8)
+let c1b3 = floor(c / 8)
+let a1 = outamp[c] * scale
+alterparam c1b0 = $&c1b0
+alterparam c1b1 = $&c1b1
+alterparam c1b2 = $&c1b2
+alterparam c1b3 = $&c1b3
+alterparam a1 = $&a1
 let c = near[2]
-let q5b0 = c - 2 * floor(c / 2)
-let q5b1 = floor(c / 2) - 2 * floor(c / 4)
-let q5b2 = floor(c / 4) - 2 * floor(c / 8)
-let q5b3 = floor(c / 8)
+let c2b0 = c - 2 * floor(c / 2)
+let c2b1 = floor(c / 2) - 2 * floor(c / 4)
+let c2b2 = floor(c / 4) - 2 * floor(c / 8)
+let c2b3 = floor(c / 8)
+let a2 = outamp[c] * scale
+alterparam c2b0 = $&c2b0
+alterparam c2b1 = $&c2b1
+alterparam c2b2 = $&c2b2
+alterparam c2b3 = $&c2b3
+alterparam a2 = $&a2
 let c = near[3]
-let q6b0 = c - 2 * floor(c / 2)
-let q6b1 = floor(c / 2) - 2 * floor(c / 4)
-let q6b2 = floor(c / 4) - 2 * floor(c / 8)
-let q6b3 = floor(c / 8)
-alterparam q3b0 = $&q3b0
-alterparam q3b1 = $&q3b1
-alterparam q3b2 = $&q3b2
-alterparam q3b3 = $&q3b3
-alterparam q4b0 = $&q4b0
-alterparam q4b1 = $&q4b1
-alterparam q4b2 = $&q4b2
-alterparam q4b3 = $&q4b3
-alterparam q5b0 = $&q5b0
-alterparam q5b1 = $&q5b1
-alterparam q5b2 = $&q5b2
-alterparam q5b3 = $&q5b3
-alterparam q6b0 = $&q6b0
-alterparam q6b1 = $&q6b1
-alterparam q6b2 = $&q6b2
-alterparam q6b3 = $&q6b3
+let c3b0 = c - 2 * floor(c / 2)
+let c3b1 = floor(c / 2) - 2 * floor(c / 4)
+let c3b2 = floor(c / 4) - 2 * floor(c / 8)
+let c3b3 = floor(c / 8)
+let a3 = outamp[c] * scale
+alterparam c3b0 = $&c3b0
+alterparam c3b1 = $&c3b1
+alterparam c3b2 = $&c3b2
+alterparam c3b3 = $&c3b3
+alterparam a3 = $&a3
+let c = near[4]
+let c4b0 = c - 2 * floor(c / 2)
+let c4b1 = floor(c / 2) - 2 * floor(c / 4)
+let c4b2 = floor(c / 4) - 2 * floor(c / 8)
+let c4b3 = floor(c / 8)
+let a4 = outamp[c] * scale
+alterparam c4b0 = $&c4b0
+alterparam c4b1 = $&c4b1
+alterparam c4b2 = $&c4b2
+alterparam c4b3 = $&c4b3
+alterparam a4 = $&a4
+let c = near[5]
+let c5b0 = c - 2 * floor(c / 2)
+let c5b1 = floor(c / 2) - 2 * floor(c / 4)
+let c5b2 = floor(c / 4) - 2 * floor(c / 8)
+let c5b3 = floor(c / 8)
+let a5 = outamp[c] * scale
+alterparam c5b0 = $&c5b0
+alterparam c5b1 = $&c5b1
+alterparam c5b2 = $&c5b2
+alterparam c5b3 = $&c5b3
+alterparam a5 = $&a5
 
-* Run the search steps with the tone
-echo "running the search steps"
-save v(det) v(xdut.ha) v(xdut.hb) v(cmp) v(out2) v(xcmp2.oa) v(xcmp2.ob)
+* Run the all-bits step on the whole path with the tone
+echo "running the all-bits step"
+save v(vdd) v(det) v(xdut.ha) v(xdut.hb)
 alterparam mode = 0
 reset
-tran 100p 1.3u
+tran 100p 300n
 let vsup = v(vdd)[0]
+meas tran det_freeze find v(det) at=225n
+meas tran det_settled avg v(det) from=292n to=298n
+meas tran hb_frozen find v(xdut.hb) at=226n
+meas tran hb_strobed find v(xdut.hb) at=299n
+meas tran ha_frozen find v(xdut.ha) at=126n
+meas tran ha_strobed find v(xdut.ha) at=299n
+let kick_mv = abs(det_freeze - det_settled) * 1e3
+let strobe_mv = abs(hb_strobed - hb_frozen) / 2 * 1e3
+let strobe_a_mv = abs(ha_strobed - ha_frozen) / 2 * 1e3
+if strobe_a_mv gt strobe_mv
+  let strobe_mv = strobe_a_mv
+end
 
-* Read the levels at each step end, B's frozen value and its value after the two strobes
-let ends = vector(8)
-let level = vector(8)
-let hb_end = vector(8)
+* Run the decisions around the peak on the detector, hold and comparator
+echo "running the decisions around the peak"
+delete all
+save v(det) v(ha) v(hb) v(cmp)
+alterparam mode = 2
+reset
+tran 100p 950n
 let k = 0
-while k lt 8
-  let t_end = 248n + 150n * k
+while k lt 6
+  let t_end = 198n + 150n * k
   let t_from = t_end - 4n
   meas tran level_now avg v(det) from=$&t_from to=$&t_end
-  meas tran hb_now find v(xdut.hb) at=$&t_end
+  meas tran hb_now find v(hb) at=$&t_end
   let level[k] = level_now
   let hb_end[k] = hb_now
   let k = k + 1
 end
-meas tran det_freeze_8 find v(det) at=325n
-meas tran hb_frozen_8 find v(xdut.hb) at=326n
-meas tran hb_strobed_8 find v(xdut.hb) at=399n
-meas tran ha_start find v(xdut.ha) at=176n
-meas tran ha_last find v(xdut.ha) at=1226n
-meas tran hb_last find v(xdut.hb) at=1226n
-meas tran level_quiet_top max v(det) from=150n to=1300n
-
-* Bank kick at the freeze of the all-bits step, 7 to 8
-let kick_mv = abs(det_freeze_8 - level[2]) * 1e3
-let strobe_mv = abs(hb_strobed_8 - hb_frozen_8) / 2 * 1e3
+meas tran ha_last find v(ha) at=876n
+meas tran hb_last find v(hb) at=876n
 let carried_mv = abs(ha_last - hb_last) * 1e3
 let take_mv = 0
 let k = 1
-while k lt 7
+while k lt 5
   let error = abs(hb_end[k] - level[k]) * 1e3
   if error gt take_mv
     let take_mv = error
   end
   let k = k + 1
 end
-
-* Decisive step: the codes two and one away from the peak, worse side
-let step_low = abs(level[4] - level[3]) * 1e3
-let step_high = abs(level[6] - level[5]) * 1e3
-let decisive_mv = step_low
-if near[0] eq near[1]
-  let decisive_mv = step_high
-end
-if step_high lt decisive_mv
-  if near[2] ne near[3]
-    let decisive_mv = step_high
-  end
-end
-let k = 3
-while k lt 7
-  let c = near[k - 3]
+let k = 0
+while k lt 6
+  let c = near[k]
   let lv = level[k]
-  echo "code $&c level_v $&lv"
+  echo "step $&k code $&c level_v $&lv"
   let k = k + 1
 end
 
-* Trim step of the comparator copy at the detector level: thresholds at trim 16 and 24 by bisection
+* Take the decisive step, the codes two and one away from the peak, worse side
+let step_low = abs(level[2] - level[1]) * 1e3
+let step_high = abs(level[4] - level[3]) * 1e3
+let decisive_mv = step_low
+if near[1] eq near[2]
+  let decisive_mv = step_high
+end
+if step_high lt decisive_mv
+  if near[3] ne near[4]
+    let decisive_mv = step_high
+  end
+end
+let level_top = level[0]
+
+* Bisect the thresholds of a comparator copy at trim 16 and 24, at the detector level
 echo "bisecting the comparator thresholds"
-alterparam mode = 1
-alterparam tone_on = 0
-let level_mid = level[4]
-alterparam vcm = $&level_mid
-let threshold = vector(2)
-let t_int = 0
+delete all
+save v(vdd) v(out2) v(xcmp2.oa) v(xcmp2.ob)
+alterparam mode = 3
+alterparam vcm = $&level_top
 let j = 0
 while j lt 2
   alterparam tb3 = $&j
@@ -249,7 +408,7 @@ while j lt 2
     let mid = (low + high) / 2
     alterparam vdiff = $&mid
     reset
-    tran 50p 44n
+    tran 50p 60n
     let out_now = v(out2)[length(time) - 1]
     if out_now gt vsup / 2
       let high = mid
@@ -265,31 +424,35 @@ let lsb_mv = abs(threshold[1] - threshold[0]) / 8 * 1e3
 let offset_16_mv = threshold[0] * 1e3
 let osum = v(xcmp2.oa) + v(xcmp2.ob)
 let vlatch = 1.8 * vsup
-meas tran tlatch when osum=$&vlatch fall=1 from=20n
-let tint = tlatch - 20.1n
+meas tran tlatch when osum=$&vlatch fall=1 from=40n
+let tint = tlatch - 40.1n
 if tint lt 0.2n
   let tint = 0.2n
 end
-alterparam tb3 = 0
 
-* Comparator noise over the integration window, an estimate from .noise
+* Estimate the comparator noise over the integration window from .noise
 let enbw = 1 / (2 * tint)
 noise v(nouta,noutb) Vnin dec 50 1meg $&enbw
 let noise_mv = inoise_total * 1e3
 
-* Decision margin with two votes per decision
-let errors_mv = lsb_mv / 2 + strobe_mv + carried_mv + take_mv + kick_mv + 3 * noise_mv / sqrt(2)
+* Sum the residual errors with two votes per decision; the trim leaves up to one step
+let errors_mv = lsb_mv + strobe_mv + carried_mv + take_mv + kick_mv + 3 * noise_mv / sqrt(2)
 let decision_margin = decisive_mv / errors_mv
-let top_v = level_quiet_top
+let kick_fraction = kick_mv / decisive_mv
+let strobe_fraction = strobe_mv / decisive_mv
+let trim_fraction = lsb_mv / decisive_mv
 echo "decisive_step_mv = $&decisive_mv"
-echo "trim_residue_mv = $&lsb_mv"
+echo "trim_step_mv = $&lsb_mv"
 echo "strobe_residue_mv = $&strobe_mv"
 echo "carried_residue_mv = $&carried_mv"
 echo "take_error_mv = $&take_mv"
 echo "kick_mv = $&kick_mv"
 echo "noise_mv = $&noise_mv"
 echo "offset_16_mv = $&offset_16_mv"
-echo "level_top_v = $&top_v"
+echo "level_top_v = $&level_top"
 echo "decision_margin = $&decision_margin"
+echo "kick_fraction = $&kick_fraction"
+echo "strobe_fraction = $&strobe_fraction"
+echo "trim_fraction = $&trim_fraction"
 .endc
 .end
