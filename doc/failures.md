@@ -60,3 +60,15 @@ The CI run on commit 3582d89 stopped the calibration transients at ss_cold and s
 - Tone leaking through the feed was rectified by the replica on the bias node and cancelled a third of the DC change. The bias node got 0.1 pF, and the follower current has its own reference.
 - With a 0.5 pF hold capacitor the output ladder had a 14 ns slow mode. The RC values were retuned and the follower current raised to 12 uA.
 - Hold droop was 0.25 mV over 2 us at ff_hot, from gate tunnelling in the nMOS dummy and pMOS junction leakage. Smaller switches and a 0.70 pF capacitor give 0.099 mV.
+
+## Detector follower too slow near cut-off
+The first peak-rectifier cut ran the follower at 2 uA (detector bench copy at ss_cold). Its DC change was large, but 60 ns after a 1.7% step in drive the output was still 30% short of its new level, because the follower charges the whole ripple ladder and both hold capacitors (about 3 pF) with a small-signal current near I/(n kT/q). At 6 uA the error was 8%, and the slow part of the response was traced to the follower's own time constant, about 28 ns at ss_cold with both branches tracking, not to the quiet capacitor's bottom node (cutting its resistor from 50 to 10 kohm left the tail unchanged). The follower now runs at 9 uA, only one branch tracks during a search step (about 2 pF), and the logic holds the start level one clock longer after the tone check, where the detector climbs back from its quiet level.
+
+## Comparator input swap shared charge between the held levels
+With the input pair at W 24u L 0.5u and 0.7 pF hold capacitors, the comparator bench read 12% of the held difference lost at every swap (tt), which moves a held best level toward each loser. The pair is now W 24u L 0.26u (half the gate area) and the hold capacitors are 1 pF; the same bench reads 6.5% at tt.
+
+## Operating point lost at ss_cold in the comparator
+After the input isolation was added, the comparator bench at ss_cold failed even ngspice's transient fallback ("timestep too small"). Bisecting the netlist showed that a chain of six kit buffers, or a kit delay cell, on the strobe path was enough to break it; two buffers converge. With the comparator enabled at time zero its output latch has two stable states, so the benches now enable it after the operating point. The remaining gmin-stepping failures at ss_cold came from internal nodes of the kit's NOR stacks, held between off pMOS devices by leakage far below a femtoampere at -40 C; with every other node given a DC level (hold branches tracking in receive, keepers on the detector's off units) a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V) lets the operating point converge. The ac bench at ss_cold then takes 86 s instead of 524 s.
+
+## S11 minimum moved after extraction
+With lna_core and bias extracted, the ac bench at tt moved the S11 minimum from code 7 (-26.5 dB) to code 4 (-13.6 dB) and the detector peak to code 6. Simulating M1 and M2 finger by finger, as the extracted netlist does, gives most of the shift (code 5 on the schematic with 35 single-finger devices); the rest is wiring capacitance (24 fF from S to D1, 39 fF from G to VSS, 26 fF of it the DC block's bottom plate). Turning the DC block round did not help.
