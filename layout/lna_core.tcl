@@ -36,12 +36,13 @@ proc strap_fingers {fingers x y both drain_right source_left source_right gate_l
         if {$i % 2 == 0} {
             rect via2 [expr {$column - 0.1}] [expr {$y + 0.05}] [expr {$column + 0.1}] [expr {$y + 0.65}]
         } else {
-            rect via2 [expr {$column - 0.1}] [expr {$y - 0.85}] [expr {$column + 0.1}] [expr {$y - 0.27}]
+            rect via2 [expr {$column - 0.1}] [expr {$y - 0.87}] [expr {$column + 0.1}] [expr {$y - 0.29}]
         }
     }
     set edge [expr {$half * $pitch + 0.28}]
     rect metal3 [expr {$x - $edge}] $y $drain_right [expr {$y + 0.7}]
-    rect metal3 $source_left [expr {$y - 0.9}] $source_right [expr {$y - 0.22}]
+    # Keep 0.24 um to the drain strap, since both straps are wide (M3.e)
+    rect metal3 $source_left [expr {$y - 0.92}] $source_right [expr {$y - 0.24}]
     set gates [expr {($half - 0.5) * $pitch}]
     rect metal1 [expr {$x - $gates - 0.215}] [expr {$y + 1.02}] [expr {$x + $gates + 0.215}] [expr {$y + 1.23}]
     rect metal2 $gate_left [expr {$y + 0.98}] [expr {$x + $gates + 0.1}] [expr {$y + 1.27}]
