@@ -14,7 +14,8 @@ vref tref 0 {toneamp}
 rref tref 0 1meg
 
 .if (mode == 0)
-* Whole path with the tone: code 15, then 7 held on A, then the all-bits step to 8 on B with its two votes
+* Whole path with the tone: code 15, then 7 held on A after it settles, then the all-bits step to 8 on B with
+* its two votes
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50
 xin port rfin vdd 0 input_network
@@ -22,16 +23,16 @@ xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input
 xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 trka trkb strobe swap 0 0 0 0 vdd cen cmp det vdd 0 ampcal_analog
-vc0 c0 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
-vc1 c1 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
-vc2 c2 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
-vc3 c3 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 150n 0 150.1n {vdd})
-vfsh fsh 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 150n 0 150.1n {vdd} 175n {vdd} 175.1n 0)
+vc0 c0 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+vc1 c1 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+vc2 c2 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+vc3 c3 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 300n 0 300.1n {vdd})
+vfsh fsh 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 300n 0 300.1n {vdd} 325n {vdd} 325.1n 0)
 vcen cen 0 pwl(0 0 5n 0 5.1n {vdd})
-vtrka trka 0 pwl(0 {vdd} 125n {vdd} 125.1n 0)
-vtrkb trkb 0 pwl(0 {vdd} 225n {vdd} 225.1n 0)
-vstrobe strobe 0 pwl(0 0 225n 0 225.1n {vdd} 249.9n {vdd} 250n 0 275n 0 275.1n {vdd} 299.9n {vdd} 300n 0)
-vswap swap 0 pwl(0 0 250n 0 250.1n {vdd})
+vtrka trka 0 pwl(0 {vdd} 225n {vdd} 225.1n 0)
+vtrkb trkb 0 pwl(0 {vdd} 375n {vdd} 375.1n 0)
+vstrobe strobe 0 pwl(0 0 375n 0 375.1n {vdd} 399.9n {vdd} 400n 0 425n 0 425.1n {vdd} 449.9n {vdd} 450n 0)
+vswap swap 0 pwl(0 0 400n 0 400.1n {vdd})
 
 .elseif (mode == 1)
 * Receive path at one code, detector on, for the drive at each code
@@ -49,35 +50,35 @@ vc3 c3 0 {b3*vdd}
 
 .elseif (mode == 2)
 * Detector, hold and comparator, driven at each code with the LNA output amplitude that the ac run
-* gave for that code; steps of 150 ns: the peak code held on A, two codes on each side on B, then the
-* peak code again on B
+* gave for that code: the peak code held on A after 275 ns, then steps of 150 ns with two codes on each
+* side on B, then the peak code again on B
 btone tone 0 v = {vdd} + v(amp) * sin(2 * 3.14159265358979 * 2.4403e9 * time)
 rtone tone in 50
-vd0 d0 0 pwl(0 {c0b0*vdd} 200n {c0b0*vdd} 200.1n {c1b0*vdd} 350n {c1b0*vdd} 350.1n {c2b0*vdd} 500n {c2b0*vdd}
-+ 500.1n {c3b0*vdd} 650n {c3b0*vdd} 650.1n {c4b0*vdd} 800n {c4b0*vdd} 800.1n {c5b0*vdd})
-vd1 d1 0 pwl(0 {c0b1*vdd} 200n {c0b1*vdd} 200.1n {c1b1*vdd} 350n {c1b1*vdd} 350.1n {c2b1*vdd} 500n {c2b1*vdd}
-+ 500.1n {c3b1*vdd} 650n {c3b1*vdd} 650.1n {c4b1*vdd} 800n {c4b1*vdd} 800.1n {c5b1*vdd})
-vd2 d2 0 pwl(0 {c0b2*vdd} 200n {c0b2*vdd} 200.1n {c1b2*vdd} 350n {c1b2*vdd} 350.1n {c2b2*vdd} 500n {c2b2*vdd}
-+ 500.1n {c3b2*vdd} 650n {c3b2*vdd} 650.1n {c4b2*vdd} 800n {c4b2*vdd} 800.1n {c5b2*vdd})
-vd3 d3 0 pwl(0 {c0b3*vdd} 200n {c0b3*vdd} 200.1n {c1b3*vdd} 350n {c1b3*vdd} 350.1n {c2b3*vdd} 500n {c2b3*vdd}
-+ 500.1n {c3b3*vdd} 650n {c3b3*vdd} 650.1n {c4b3*vdd} 800n {c4b3*vdd} 800.1n {c5b3*vdd})
-vamp amp 0 pwl(0 {a0} 200n {a0} 200.1n {a1} 350n {a1} 350.1n {a2} 500n {a2} 500.1n {a3} 650n {a3} 650.1n {a4}
-+ 800n {a4} 800.1n {a5})
+vd0 d0 0 pwl(0 {c0b0*vdd} 350n {c0b0*vdd} 350.1n {c1b0*vdd} 500n {c1b0*vdd} 500.1n {c2b0*vdd} 650n {c2b0*vdd}
++ 650.1n {c3b0*vdd} 800n {c3b0*vdd} 800.1n {c4b0*vdd} 950n {c4b0*vdd} 950.1n {c5b0*vdd})
+vd1 d1 0 pwl(0 {c0b1*vdd} 350n {c0b1*vdd} 350.1n {c1b1*vdd} 500n {c1b1*vdd} 500.1n {c2b1*vdd} 650n {c2b1*vdd}
++ 650.1n {c3b1*vdd} 800n {c3b1*vdd} 800.1n {c4b1*vdd} 950n {c4b1*vdd} 950.1n {c5b1*vdd})
+vd2 d2 0 pwl(0 {c0b2*vdd} 350n {c0b2*vdd} 350.1n {c1b2*vdd} 500n {c1b2*vdd} 500.1n {c2b2*vdd} 650n {c2b2*vdd}
++ 650.1n {c3b2*vdd} 800n {c3b2*vdd} 800.1n {c4b2*vdd} 950n {c4b2*vdd} 950.1n {c5b2*vdd})
+vd3 d3 0 pwl(0 {c0b3*vdd} 350n {c0b3*vdd} 350.1n {c1b3*vdd} 500n {c1b3*vdd} 500.1n {c2b3*vdd} 650n {c2b3*vdd}
++ 650.1n {c3b3*vdd} 800n {c3b3*vdd} 800.1n {c4b3*vdd} 950n {c4b3*vdd} 950.1n {c5b3*vdd})
+vamp amp 0 pwl(0 {a0} 350n {a0} 350.1n {a1} 500n {a1} 500.1n {a2} 650n {a2} 650.1n {a3} 800n {a3} 800.1n {a4}
++ 950n {a4} 950.1n {a5})
 xdet in d0 d1 d2 d3 vdd 0 det vdd 0 detector
 xhold det ta tb ha hb vdd 0 sample_hold
 xcmp ha hb st sw 0 0 0 0 vdd cen cmp vdd 0 comparator
 vcen cen 0 pwl(0 0 5n 0 5.1n {vdd})
-vta ta 0 pwl(0 {vdd} 125n {vdd} 125.1n 0)
-vtb tb 0 pwl(0 {vdd} 200n {vdd} 200.1n {vdd} 275n {vdd} 275.1n 0 350n 0 350.1n {vdd} 425n {vdd} 425.1n 0 500n
-+ 0 500.1n {vdd} 575n {vdd} 575.1n 0 650n 0 650.1n {vdd} 725n {vdd} 725.1n 0 800n 0 800.1n {vdd} 875n {vdd}
-+ 875.1n 0)
-vst st 0 pwl(0 0 275n 0 275.1n {vdd} 299.9n {vdd} 300n 0 325n 0 325.1n {vdd} 349.9n {vdd} 350n 0 425n 0 425.1n
-+ {vdd} 449.9n {vdd} 450n 0 475n 0 475.1n {vdd} 499.9n {vdd} 500n 0 575n 0 575.1n {vdd} 599.9n {vdd} 600n 0
-+ 625n 0 625.1n {vdd} 649.9n {vdd} 650n 0 725n 0 725.1n {vdd} 749.9n {vdd} 750n 0 775n 0 775.1n {vdd} 799.9n
-+ {vdd} 800n 0 875n 0 875.1n {vdd} 899.9n {vdd} 900n 0 925n 0 925.1n {vdd} 949.9n {vdd} 950n 0)
-vsw sw 0 pwl(0 0 300n 0 300.1n {vdd} 349.8n {vdd} 349.9n 0 450n 0 450.1n {vdd} 499.8n {vdd} 499.9n 0 600n 0
-+ 600.1n {vdd} 649.8n {vdd} 649.9n 0 750n 0 750.1n {vdd} 799.8n {vdd} 799.9n 0 900n 0 900.1n {vdd} 949.8n
-+ {vdd} 949.9n 0)
+vta ta 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
+vtb tb 0 pwl(0 {vdd} 350n {vdd} 350.1n {vdd} 425n {vdd} 425.1n 0 500n 0 500.1n {vdd} 575n {vdd} 575.1n 0 650n
++ 0 650.1n {vdd} 725n {vdd} 725.1n 0 800n 0 800.1n {vdd} 875n {vdd} 875.1n 0 950n 0 950.1n {vdd} 1025n {vdd}
++ 1025.1n 0)
+vst st 0 pwl(0 0 425n 0 425.1n {vdd} 449.9n {vdd} 450n 0 475n 0 475.1n {vdd} 499.9n {vdd} 500n 0 575n 0 575.1n
++ {vdd} 599.9n {vdd} 600n 0 625n 0 625.1n {vdd} 649.9n {vdd} 650n 0 725n 0 725.1n {vdd} 749.9n {vdd} 750n 0
++ 775n 0 775.1n {vdd} 799.9n {vdd} 800n 0 875n 0 875.1n {vdd} 899.9n {vdd} 900n 0 925n 0 925.1n {vdd} 949.9n
++ {vdd} 950n 0 1025n 0 1025.1n {vdd} 1049.9n {vdd} 1050n 0 1075n 0 1075.1n {vdd} 1099.9n {vdd} 1100n 0)
+vsw sw 0 pwl(0 0 450n 0 450.1n {vdd} 499.8n {vdd} 499.9n 0 600n 0 600.1n {vdd} 649.8n {vdd} 649.9n 0 750n 0
++ 750.1n {vdd} 799.8n {vdd} 799.9n 0 900n 0 900.1n {vdd} 949.8n {vdd} 949.9n 0 1050n 0 1050.1n {vdd} 1099.8n
++ {vdd} 1099.9n 0)
 
 .else
 * Comparator copy alone with stiff inputs, enabled after the operating point, one strobe at 40 ns
@@ -326,14 +327,14 @@ echo "running the all-bits step"
 save v(vdd) v(det) v(xdut.ha) v(xdut.hb)
 alterparam mode = 0
 reset
-tran 100p 300n
+tran 100p 450n
 let vsup = v(vdd)[0]
-meas tran det_freeze find v(det) at=225n
-meas tran det_settled avg v(det) from=292n to=298n
-meas tran hb_frozen find v(xdut.hb) at=226n
-meas tran hb_strobed find v(xdut.hb) at=299n
-meas tran ha_frozen find v(xdut.ha) at=126n
-meas tran ha_strobed find v(xdut.ha) at=299n
+meas tran det_freeze find v(det) at=375n
+meas tran det_settled avg v(det) from=442n to=448n
+meas tran hb_frozen find v(xdut.hb) at=376n
+meas tran hb_strobed find v(xdut.hb) at=449n
+meas tran ha_frozen find v(xdut.ha) at=226n
+meas tran ha_strobed find v(xdut.ha) at=449n
 let kick_mv = abs(det_freeze - det_settled) * 1e3
 let strobe_mv = abs(hb_strobed - hb_frozen) / 2 * 1e3
 let strobe_a_mv = abs(ha_strobed - ha_frozen) / 2 * 1e3
@@ -347,10 +348,10 @@ delete all
 save v(det) v(ha) v(hb) v(cmp)
 alterparam mode = 2
 reset
-tran 100p 950n
+tran 100p 1100n
 let k = 0
 while k lt 6
-  let t_end = 198n + 150n * k
+  let t_end = 348n + 150n * k
   let t_from = t_end - 4n
   meas tran level_now avg v(det) from=$&t_from to=$&t_end
   meas tran hb_now find v(hb) at=$&t_end
@@ -358,8 +359,8 @@ while k lt 6
   let hb_end[k] = hb_now
   let k = k + 1
 end
-meas tran ha_last find v(ha) at=876n
-meas tran hb_last find v(hb) at=876n
+meas tran ha_last find v(ha) at=1026n
+meas tran hb_last find v(hb) at=1026n
 let carried_mv = abs(ha_last - hb_last) * 1e3
 let take_mv = 0
 let k = 1
