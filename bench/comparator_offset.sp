@@ -33,11 +33,11 @@ let high = 0
 let mid = 0
 let n = 0
 let steps = 0
-let t0 = 0
-let t1 = 0
-let t2 = 0
-let t3 = 0
-let t4 = 0
+let bitv0 = 0
+let bitv1 = 0
+let bitv2 = 0
+let bitv3 = 0
+let bitv4 = 0
 let before_mv = 0
 let after_mv = 0
 let before_abs_mv = 0
@@ -49,16 +49,16 @@ alterparam vdiff = 0
 let trim[4] = 1
 let bit = 4
 while bit ge 0
-  let t0 = trim[0]
-  let t1 = trim[1]
-  let t2 = trim[2]
-  let t3 = trim[3]
-  let t4 = trim[4]
-  alterparam tb0 = $&t0
-  alterparam tb1 = $&t1
-  alterparam tb2 = $&t2
-  alterparam tb3 = $&t3
-  alterparam tb4 = $&t4
+  let bitv0 = trim[0]
+  let bitv1 = trim[1]
+  let bitv2 = trim[2]
+  let bitv3 = trim[3]
+  let bitv4 = trim[4]
+  alterparam tb0 = $&bitv0
+  alterparam tb1 = $&bitv1
+  alterparam tb2 = $&bitv2
+  alterparam tb3 = $&bitv3
+  alterparam tb4 = $&bitv4
   reset
   tran 50p 38n
   if v(out)[length(time) - 1] lt v(vdd)[0] / 2
@@ -82,16 +82,16 @@ while pass lt 2
     alterparam tb3 = 0
     alterparam tb4 = 1
   else
-    let t0 = trim[0]
-    let t1 = trim[1]
-    let t2 = trim[2]
-    let t3 = trim[3]
-    let t4 = trim[4]
-    alterparam tb0 = $&t0
-    alterparam tb1 = $&t1
-    alterparam tb2 = $&t2
-    alterparam tb3 = $&t3
-    alterparam tb4 = $&t4
+    let bitv0 = trim[0]
+    let bitv1 = trim[1]
+    let bitv2 = trim[2]
+    let bitv3 = trim[3]
+    let bitv4 = trim[4]
+    alterparam tb0 = $&bitv0
+    alterparam tb1 = $&bitv1
+    alterparam tb2 = $&bitv2
+    alterparam tb3 = $&bitv3
+    alterparam tb4 = $&bitv4
   end
   echo "bisecting the threshold, pass $&pass"
   let low = -0.02

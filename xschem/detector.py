@@ -82,8 +82,8 @@ for i, (bit, gate) in enumerate(units):
     s.cap(x, 100, 'C%d' % (40 + i), 'X' + bit, 'G', UNIT, UNIT,
           note=(label + ', all units matched') if first else '')
 for k in range(4):
-    s.mos(300 * k, 300, 'pmos', 'M%d' % (60 + k), 'X%d' % k, 'VSS', 'VDD', 'VDD', 0.15, 1,
-          note='W 0.15u L 1u: keeps an off unit at VDD, 1 fF' if k == 0 else '')
+    s.mos(300 * k, 300, 'pmos', 'M%d' % (60 + k), 'X%d' % k, 'VSS', 'VDD', 'VDD', 0.15 * 2 ** k, 1,
+          note='W 0.15u L 1u per unit: keeps off units at VDD, its capacitance in step with the units' if k == 0 else '')
 
 # rectifier and ripple filter
 s.text(0, 450, 'Rectifier and ripple filter', 0.3)
