@@ -14,9 +14,9 @@ def rppd_l(r, w=0.5):
     return round((r - 70e-6 / (w * 1e-6)) * (w + 0.006) / 260, 2)
 
 
-UNIT = 2.0
-FIXED = 5
-SHUNT = 15
+UNIT = 2.5
+FIXED = 4
+SHUNT = 10
 
 s = Sheet()
 s.text(-1400, -1300, 'detector (written by detector.py, do not edit by hand)', 0.5)
@@ -78,7 +78,7 @@ for i, (bit, gate) in enumerate(units):
     first = i == 0 or units[i - 1][0] != bit
     label = 'fixed unit' if bit == 'F' else 'bit %s unit' % bit
     s.mos(x, -150, 'pmos', 'M%d' % (30 + i), 'X' + bit, gate, 'IN', 'VDD', 2, 0.13,
-          note='W 2u: 1 kohm, a tenth of the unit' if i == 0 else '')
+          note='W 2u: 1 kohm, a seventh of the unit' if i == 0 else '')
     s.cap(x, 100, 'C%d' % (40 + i), 'X' + bit, 'G', UNIT, UNIT,
           note=(label + ', all units matched') if first else '')
 for k in range(4):
