@@ -23,7 +23,7 @@ xdut ina inb strobe 0 t0 t1 t2 t3 t4 en out vdd 0 comparator
 save v(out) v(vdd)
 
 * Declare every vector before the first analysis, so each survives the later ones
-let trim = vector(5)
+let trim = vector(5) * 0
 let threshold = vector(2)
 let bit = 0
 let pass = 0
