@@ -8,6 +8,9 @@ T {cap_bank (written by cap_bank.py, do not edit by hand)} -400 -560 0 0 0.5 0.5
 T {unit MIM 3.8u x 3.8u (21.7 fF): effective step near 18 fF once the off branch is taken off} -400 -500 0 0 0.2 0.2 {}
 T {switch W 6u: Q near 25 on, off node near 3.5 fF, so the off branch keeps a fifth of its MIM} -400 -470 0 0 0.2 0.2 {}
 T {no keeper: every unit is on at start-up (logic), so each off node starts at the DC potential of S} -400 -440 0 0 0.2 0.2 {}
+T {dummy on each X (W 1.75u, source and drain on X) takes back the charge the switch leaves on X when it opens} -400 -410 0 0 0.2 0.2 {}
+T {the dummy gate follows ON through an inverter, so it turns on only after the switch is off; drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}
+T {no wire loads here: the drawn layout (layout/cap_bank.tcl) carries them} -400 -350 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -400 0 0 {name=p1 lab=G}
 C {iopin.sym} -560 -370 0 0 {name=p2 lab=S}
 C {ipin.sym} -560 -340 0 0 {name=p3 lab=CODE0}
@@ -38,20 +41,28 @@ C {lab_pin.sym} 220 170 0 0 {name=l3 lab=X1}
 C {lab_pin.sym} 180 200 0 0 {name=l4 lab=ON0}
 C {lab_pin.sym} 220 230 0 0 {name=l5 lab=S}
 C {lab_pin.sym} 220 200 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 100 0 0 {name=CP1
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 280 70 0 0 {name=l7 lab=X1}
-C {lab_pin.sym} 280 130 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MD1
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 220 370 0 0 {name=l9 lab=X1}
+C {lab_pin.sym} 180 400 0 0 {name=l10 lab=OFF0}
+C {lab_pin.sym} 220 430 0 0 {name=l11 lab=X1}
+C {lab_pin.sym} 220 400 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=G}
-C {lab_pin.sym} 400 30 0 0 {name=l10 lab=X2}
+C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=G}
+C {lab_pin.sym} 400 30 0 0 {name=l14 lab=X2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M2
 l=0.13u
 w=6u
@@ -62,24 +73,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 420 170 0 0 {name=l11 lab=X2}
-C {lab_pin.sym} 380 200 0 0 {name=l12 lab=ON1}
-C {lab_pin.sym} 420 230 0 0 {name=l13 lab=S}
-C {lab_pin.sym} 420 200 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 100 0 0 {name=CP2
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 480 70 0 0 {name=l15 lab=X2}
-C {lab_pin.sym} 480 130 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 420 170 0 0 {name=l15 lab=X2}
+C {lab_pin.sym} 380 200 0 0 {name=l16 lab=ON1}
+C {lab_pin.sym} 420 230 0 0 {name=l17 lab=S}
+C {lab_pin.sym} 420 200 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MD2
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 420 370 0 0 {name=l21 lab=X2}
+C {lab_pin.sym} 380 400 0 0 {name=l22 lab=OFF1}
+C {lab_pin.sym} 420 430 0 0 {name=l23 lab=X2}
+C {lab_pin.sym} 420 400 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l17 lab=G}
-C {lab_pin.sym} 600 30 0 0 {name=l18 lab=X3}
+C {lab_pin.sym} 600 -30 0 0 {name=l25 lab=G}
+C {lab_pin.sym} 600 30 0 0 {name=l26 lab=X3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M3
 l=0.13u
 w=6u
@@ -90,24 +109,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 170 0 0 {name=l19 lab=X3}
-C {lab_pin.sym} 580 200 0 0 {name=l20 lab=ON1}
-C {lab_pin.sym} 620 230 0 0 {name=l21 lab=S}
-C {lab_pin.sym} 620 200 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 100 0 0 {name=CP3
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 680 70 0 0 {name=l23 lab=X3}
-C {lab_pin.sym} 680 130 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 620 170 0 0 {name=l27 lab=X3}
+C {lab_pin.sym} 580 200 0 0 {name=l28 lab=ON1}
+C {lab_pin.sym} 620 230 0 0 {name=l29 lab=S}
+C {lab_pin.sym} 620 200 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MD3
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 370 0 0 {name=l33 lab=X3}
+C {lab_pin.sym} 580 400 0 0 {name=l34 lab=OFF1}
+C {lab_pin.sym} 620 430 0 0 {name=l35 lab=X3}
+C {lab_pin.sym} 620 400 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C4
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l25 lab=G}
-C {lab_pin.sym} 800 30 0 0 {name=l26 lab=X4}
+C {lab_pin.sym} 800 -30 0 0 {name=l37 lab=G}
+C {lab_pin.sym} 800 30 0 0 {name=l38 lab=X4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M4
 l=0.13u
 w=6u
@@ -118,24 +145,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 820 170 0 0 {name=l27 lab=X4}
-C {lab_pin.sym} 780 200 0 0 {name=l28 lab=ON2}
-C {lab_pin.sym} 820 230 0 0 {name=l29 lab=S}
-C {lab_pin.sym} 820 200 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 100 0 0 {name=CP4
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 880 70 0 0 {name=l31 lab=X4}
-C {lab_pin.sym} 880 130 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 820 170 0 0 {name=l39 lab=X4}
+C {lab_pin.sym} 780 200 0 0 {name=l40 lab=ON2}
+C {lab_pin.sym} 820 230 0 0 {name=l41 lab=S}
+C {lab_pin.sym} 820 200 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MD4
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 820 370 0 0 {name=l45 lab=X4}
+C {lab_pin.sym} 780 400 0 0 {name=l46 lab=OFF2}
+C {lab_pin.sym} 820 430 0 0 {name=l47 lab=X4}
+C {lab_pin.sym} 820 400 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C5
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l33 lab=G}
-C {lab_pin.sym} 1000 30 0 0 {name=l34 lab=X5}
+C {lab_pin.sym} 1000 -30 0 0 {name=l49 lab=G}
+C {lab_pin.sym} 1000 30 0 0 {name=l50 lab=X5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M5
 l=0.13u
 w=6u
@@ -146,24 +181,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1020 170 0 0 {name=l35 lab=X5}
-C {lab_pin.sym} 980 200 0 0 {name=l36 lab=ON2}
-C {lab_pin.sym} 1020 230 0 0 {name=l37 lab=S}
-C {lab_pin.sym} 1020 200 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 100 0 0 {name=CP5
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 1080 70 0 0 {name=l39 lab=X5}
-C {lab_pin.sym} 1080 130 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 1020 170 0 0 {name=l51 lab=X5}
+C {lab_pin.sym} 980 200 0 0 {name=l52 lab=ON2}
+C {lab_pin.sym} 1020 230 0 0 {name=l53 lab=S}
+C {lab_pin.sym} 1020 200 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MD5
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=X5}
+C {lab_pin.sym} 980 400 0 0 {name=l58 lab=OFF2}
+C {lab_pin.sym} 1020 430 0 0 {name=l59 lab=X5}
+C {lab_pin.sym} 1020 400 0 0 {name=l60 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C6
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l41 lab=G}
-C {lab_pin.sym} 1200 30 0 0 {name=l42 lab=X6}
+C {lab_pin.sym} 1200 -30 0 0 {name=l61 lab=G}
+C {lab_pin.sym} 1200 30 0 0 {name=l62 lab=X6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M6
 l=0.13u
 w=6u
@@ -174,24 +217,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1220 170 0 0 {name=l43 lab=X6}
-C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=ON2}
-C {lab_pin.sym} 1220 230 0 0 {name=l45 lab=S}
-C {lab_pin.sym} 1220 200 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 100 0 0 {name=CP6
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 1280 70 0 0 {name=l47 lab=X6}
-C {lab_pin.sym} 1280 130 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 1220 170 0 0 {name=l63 lab=X6}
+C {lab_pin.sym} 1180 200 0 0 {name=l64 lab=ON2}
+C {lab_pin.sym} 1220 230 0 0 {name=l65 lab=S}
+C {lab_pin.sym} 1220 200 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MD6
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1220 370 0 0 {name=l69 lab=X6}
+C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=OFF2}
+C {lab_pin.sym} 1220 430 0 0 {name=l71 lab=X6}
+C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C7
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=G}
-C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=X7}
+C {lab_pin.sym} 1400 -30 0 0 {name=l73 lab=G}
+C {lab_pin.sym} 1400 30 0 0 {name=l74 lab=X7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M7
 l=0.13u
 w=6u
@@ -202,24 +253,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1420 170 0 0 {name=l51 lab=X7}
-C {lab_pin.sym} 1380 200 0 0 {name=l52 lab=ON2}
-C {lab_pin.sym} 1420 230 0 0 {name=l53 lab=S}
-C {lab_pin.sym} 1420 200 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 100 0 0 {name=CP7
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 1480 70 0 0 {name=l55 lab=X7}
-C {lab_pin.sym} 1480 130 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 1420 170 0 0 {name=l75 lab=X7}
+C {lab_pin.sym} 1380 200 0 0 {name=l76 lab=ON2}
+C {lab_pin.sym} 1420 230 0 0 {name=l77 lab=S}
+C {lab_pin.sym} 1420 200 0 0 {name=l78 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MD7
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1420 370 0 0 {name=l81 lab=X7}
+C {lab_pin.sym} 1380 400 0 0 {name=l82 lab=OFF2}
+C {lab_pin.sym} 1420 430 0 0 {name=l83 lab=X7}
+C {lab_pin.sym} 1420 400 0 0 {name=l84 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C8
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l57 lab=G}
-C {lab_pin.sym} 1600 30 0 0 {name=l58 lab=X8}
+C {lab_pin.sym} 1600 -30 0 0 {name=l85 lab=G}
+C {lab_pin.sym} 1600 30 0 0 {name=l86 lab=X8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M8
 l=0.13u
 w=6u
@@ -230,24 +289,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1620 170 0 0 {name=l59 lab=X8}
-C {lab_pin.sym} 1580 200 0 0 {name=l60 lab=ON3}
-C {lab_pin.sym} 1620 230 0 0 {name=l61 lab=S}
-C {lab_pin.sym} 1620 200 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 100 0 0 {name=CP8
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 1680 70 0 0 {name=l63 lab=X8}
-C {lab_pin.sym} 1680 130 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1620 170 0 0 {name=l87 lab=X8}
+C {lab_pin.sym} 1580 200 0 0 {name=l88 lab=ON3}
+C {lab_pin.sym} 1620 230 0 0 {name=l89 lab=S}
+C {lab_pin.sym} 1620 200 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MD8
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1620 370 0 0 {name=l93 lab=X8}
+C {lab_pin.sym} 1580 400 0 0 {name=l94 lab=OFF3}
+C {lab_pin.sym} 1620 430 0 0 {name=l95 lab=X8}
+C {lab_pin.sym} 1620 400 0 0 {name=l96 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C9
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l65 lab=G}
-C {lab_pin.sym} 1800 30 0 0 {name=l66 lab=X9}
+C {lab_pin.sym} 1800 -30 0 0 {name=l97 lab=G}
+C {lab_pin.sym} 1800 30 0 0 {name=l98 lab=X9}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M9
 l=0.13u
 w=6u
@@ -258,24 +325,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1820 170 0 0 {name=l67 lab=X9}
-C {lab_pin.sym} 1780 200 0 0 {name=l68 lab=ON3}
-C {lab_pin.sym} 1820 230 0 0 {name=l69 lab=S}
-C {lab_pin.sym} 1820 200 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1880 100 0 0 {name=CP9
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 1880 70 0 0 {name=l71 lab=X9}
-C {lab_pin.sym} 1880 130 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1820 170 0 0 {name=l99 lab=X9}
+C {lab_pin.sym} 1780 200 0 0 {name=l100 lab=ON3}
+C {lab_pin.sym} 1820 230 0 0 {name=l101 lab=S}
+C {lab_pin.sym} 1820 200 0 0 {name=l102 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MD9
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1820 370 0 0 {name=l105 lab=X9}
+C {lab_pin.sym} 1780 400 0 0 {name=l106 lab=OFF3}
+C {lab_pin.sym} 1820 430 0 0 {name=l107 lab=X9}
+C {lab_pin.sym} 1820 400 0 0 {name=l108 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C10
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l73 lab=G}
-C {lab_pin.sym} 2000 30 0 0 {name=l74 lab=X10}
+C {lab_pin.sym} 2000 -30 0 0 {name=l109 lab=G}
+C {lab_pin.sym} 2000 30 0 0 {name=l110 lab=X10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M10
 l=0.13u
 w=6u
@@ -286,24 +361,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2020 170 0 0 {name=l75 lab=X10}
-C {lab_pin.sym} 1980 200 0 0 {name=l76 lab=ON3}
-C {lab_pin.sym} 2020 230 0 0 {name=l77 lab=S}
-C {lab_pin.sym} 2020 200 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 100 0 0 {name=CP10
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 2080 70 0 0 {name=l79 lab=X10}
-C {lab_pin.sym} 2080 130 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 2020 170 0 0 {name=l111 lab=X10}
+C {lab_pin.sym} 1980 200 0 0 {name=l112 lab=ON3}
+C {lab_pin.sym} 2020 230 0 0 {name=l113 lab=S}
+C {lab_pin.sym} 2020 200 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MD10
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2020 370 0 0 {name=l117 lab=X10}
+C {lab_pin.sym} 1980 400 0 0 {name=l118 lab=OFF3}
+C {lab_pin.sym} 2020 430 0 0 {name=l119 lab=X10}
+C {lab_pin.sym} 2020 400 0 0 {name=l120 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=C11
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l81 lab=G}
-C {lab_pin.sym} 2200 30 0 0 {name=l82 lab=X11}
+C {lab_pin.sym} 2200 -30 0 0 {name=l121 lab=G}
+C {lab_pin.sym} 2200 30 0 0 {name=l122 lab=X11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M11
 l=0.13u
 w=6u
@@ -314,24 +397,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2220 170 0 0 {name=l83 lab=X11}
-C {lab_pin.sym} 2180 200 0 0 {name=l84 lab=ON3}
-C {lab_pin.sym} 2220 230 0 0 {name=l85 lab=S}
-C {lab_pin.sym} 2220 200 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2280 100 0 0 {name=CP11
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 2280 70 0 0 {name=l87 lab=X11}
-C {lab_pin.sym} 2280 130 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 2220 170 0 0 {name=l123 lab=X11}
+C {lab_pin.sym} 2180 200 0 0 {name=l124 lab=ON3}
+C {lab_pin.sym} 2220 230 0 0 {name=l125 lab=S}
+C {lab_pin.sym} 2220 200 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MD11
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2220 370 0 0 {name=l129 lab=X11}
+C {lab_pin.sym} 2180 400 0 0 {name=l130 lab=OFF3}
+C {lab_pin.sym} 2220 430 0 0 {name=l131 lab=X11}
+C {lab_pin.sym} 2220 400 0 0 {name=l132 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C12
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l89 lab=G}
-C {lab_pin.sym} 2400 30 0 0 {name=l90 lab=X12}
+C {lab_pin.sym} 2400 -30 0 0 {name=l133 lab=G}
+C {lab_pin.sym} 2400 30 0 0 {name=l134 lab=X12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M12
 l=0.13u
 w=6u
@@ -342,24 +433,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2420 170 0 0 {name=l91 lab=X12}
-C {lab_pin.sym} 2380 200 0 0 {name=l92 lab=ON3}
-C {lab_pin.sym} 2420 230 0 0 {name=l93 lab=S}
-C {lab_pin.sym} 2420 200 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2480 100 0 0 {name=CP12
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 2480 70 0 0 {name=l95 lab=X12}
-C {lab_pin.sym} 2480 130 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 2420 170 0 0 {name=l135 lab=X12}
+C {lab_pin.sym} 2380 200 0 0 {name=l136 lab=ON3}
+C {lab_pin.sym} 2420 230 0 0 {name=l137 lab=S}
+C {lab_pin.sym} 2420 200 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MD12
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2420 370 0 0 {name=l141 lab=X12}
+C {lab_pin.sym} 2380 400 0 0 {name=l142 lab=OFF3}
+C {lab_pin.sym} 2420 430 0 0 {name=l143 lab=X12}
+C {lab_pin.sym} 2420 400 0 0 {name=l144 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=C13
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 0 {name=l97 lab=G}
-C {lab_pin.sym} 2600 30 0 0 {name=l98 lab=X13}
+C {lab_pin.sym} 2600 -30 0 0 {name=l145 lab=G}
+C {lab_pin.sym} 2600 30 0 0 {name=l146 lab=X13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=M13
 l=0.13u
 w=6u
@@ -370,24 +469,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2620 170 0 0 {name=l99 lab=X13}
-C {lab_pin.sym} 2580 200 0 0 {name=l100 lab=ON3}
-C {lab_pin.sym} 2620 230 0 0 {name=l101 lab=S}
-C {lab_pin.sym} 2620 200 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2680 100 0 0 {name=CP13
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 2680 70 0 0 {name=l103 lab=X13}
-C {lab_pin.sym} 2680 130 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 2620 170 0 0 {name=l147 lab=X13}
+C {lab_pin.sym} 2580 200 0 0 {name=l148 lab=ON3}
+C {lab_pin.sym} 2620 230 0 0 {name=l149 lab=S}
+C {lab_pin.sym} 2620 200 0 0 {name=l150 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MD13
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2620 370 0 0 {name=l153 lab=X13}
+C {lab_pin.sym} 2580 400 0 0 {name=l154 lab=OFF3}
+C {lab_pin.sym} 2620 430 0 0 {name=l155 lab=X13}
+C {lab_pin.sym} 2620 400 0 0 {name=l156 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C14
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2800 -30 0 0 {name=l105 lab=G}
-C {lab_pin.sym} 2800 30 0 0 {name=l106 lab=X14}
+C {lab_pin.sym} 2800 -30 0 0 {name=l157 lab=G}
+C {lab_pin.sym} 2800 30 0 0 {name=l158 lab=X14}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=M14
 l=0.13u
 w=6u
@@ -398,24 +505,32 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2820 170 0 0 {name=l107 lab=X14}
-C {lab_pin.sym} 2780 200 0 0 {name=l108 lab=ON3}
-C {lab_pin.sym} 2820 230 0 0 {name=l109 lab=S}
-C {lab_pin.sym} 2820 200 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2880 100 0 0 {name=CP14
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 2880 70 0 0 {name=l111 lab=X14}
-C {lab_pin.sym} 2880 130 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 2820 170 0 0 {name=l159 lab=X14}
+C {lab_pin.sym} 2780 200 0 0 {name=l160 lab=ON3}
+C {lab_pin.sym} 2820 230 0 0 {name=l161 lab=S}
+C {lab_pin.sym} 2820 200 0 0 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MD14
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2820 370 0 0 {name=l165 lab=X14}
+C {lab_pin.sym} 2780 400 0 0 {name=l166 lab=OFF3}
+C {lab_pin.sym} 2820 430 0 0 {name=l167 lab=X14}
+C {lab_pin.sym} 2820 400 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C15
 model=cap_cmim
 w=3.8e-6
 l=3.8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 0 {name=l113 lab=G}
-C {lab_pin.sym} 3000 30 0 0 {name=l114 lab=X15}
+C {lab_pin.sym} 3000 -30 0 0 {name=l169 lab=G}
+C {lab_pin.sym} 3000 30 0 0 {name=l170 lab=X15}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=M15
 l=0.13u
 w=6u
@@ -426,38 +541,45 @@ spiceprefix=X
 ad=1.44e-12 as=1.44e-12 pd=9.44u ps=9.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3020 170 0 0 {name=l115 lab=X15}
-C {lab_pin.sym} 2980 200 0 0 {name=l116 lab=ON3}
-C {lab_pin.sym} 3020 230 0 0 {name=l117 lab=S}
-C {lab_pin.sym} 3020 200 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3080 100 0 0 {name=CP15
-model=cparasitic
-C=1.5f
-spiceprefix=X}
-C {lab_pin.sym} 3080 70 0 0 {name=l119 lab=X15}
-C {lab_pin.sym} 3080 130 0 0 {name=l120 lab=VSS}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} -200 400 0 0 {name=x0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -240 400 0 0 {name=l121 lab=CODE0}
-C {lab_pin.sym} -160 400 0 0 {name=l122 lab=ON0}
+C {lab_pin.sym} 3020 170 0 0 {name=l171 lab=X15}
+C {lab_pin.sym} 2980 200 0 0 {name=l172 lab=ON3}
+C {lab_pin.sym} 3020 230 0 0 {name=l173 lab=S}
+C {lab_pin.sym} 3020 200 0 0 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MD15
+l=0.13u
+w=1.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.595e-12 as=0.595e-12 pd=4.18u ps=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 3020 370 0 0 {name=l177 lab=X15}
+C {lab_pin.sym} 2980 400 0 0 {name=l178 lab=OFF3}
+C {lab_pin.sym} 3020 430 0 0 {name=l179 lab=X15}
+C {lab_pin.sym} 3020 400 0 0 {name=l180 lab=VSS}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} -200 400 0 0 {name=x0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 400 0 0 {name=l181 lab=CODE0}
+C {lab_pin.sym} -160 400 0 0 {name=l182 lab=ON0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 440 0 0 {name=xi0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 440 0 0 {name=l183 lab=ON0}
+C {lab_pin.sym} -160 440 0 0 {name=l184 lab=OFF0}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} -200 480 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -240 480 0 0 {name=l123 lab=CODE1}
-C {lab_pin.sym} -160 480 0 0 {name=l124 lab=ON1}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} -200 560 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -240 560 0 0 {name=l125 lab=CODE2}
-C {lab_pin.sym} -160 560 0 0 {name=l126 lab=ON2}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} -200 640 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -240 640 0 0 {name=l127 lab=CODE3}
-C {lab_pin.sym} -160 640 0 0 {name=l128 lab=ON3}
-T {estimated wire loads of the G and S rails} 3200 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=CW0
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 3200 -30 0 0 {name=l129 lab=G}
-C {lab_pin.sym} 3200 30 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3280 0 0 0 {name=CW1
-model=cparasitic
-C=8f
-spiceprefix=X}
-C {lab_pin.sym} 3280 -30 0 0 {name=l131 lab=S}
-C {lab_pin.sym} 3280 30 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} -240 480 0 0 {name=l185 lab=CODE1}
+C {lab_pin.sym} -160 480 0 0 {name=l186 lab=ON1}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -200 520 0 0 {name=xi1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 520 0 0 {name=l187 lab=ON1}
+C {lab_pin.sym} -160 520 0 0 {name=l188 lab=OFF1}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} -200 560 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 560 0 0 {name=l189 lab=CODE2}
+C {lab_pin.sym} -160 560 0 0 {name=l190 lab=ON2}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -200 600 0 0 {name=xi2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 600 0 0 {name=l191 lab=ON2}
+C {lab_pin.sym} -160 600 0 0 {name=l192 lab=OFF2}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} -200 640 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 640 0 0 {name=l193 lab=CODE3}
+C {lab_pin.sym} -160 640 0 0 {name=l194 lab=ON3}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} -200 680 0 0 {name=xi3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -240 680 0 0 {name=l195 lab=ON3}
+C {lab_pin.sym} -160 680 0 0 {name=l196 lab=OFF3}
