@@ -6,7 +6,7 @@ CELLS := lna_core cap_bank bias detector sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ampcal.toml
 
-.PHONY: all netlist logic test calibrate signoff clean
+.PHONY: all netlist logic test calibrate signoff layout-bank clean
 
 all: netlist logic
 
@@ -25,6 +25,17 @@ logic: build/logic/cal_search.vvp
 build/logic/cal_search.vvp: logic/cal_search.sv logic/cal_search_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s cal_search_cosim $^
+
+# Draw the bank in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout-bank: build/layout/cap_bank.gds
+
+build/layout/cap_bank.gds: layout/cap_bank.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_bank.tcl > build/layout/cap_bank.log 2>&1
+	@grep -q '^wrote ' build/layout/cap_bank.log || { echo "magic did not write cap_bank.gds, see build/layout/cap_bank.log"; exit 1; }
+	@grep 'cap_bank drc' build/layout/cap_bank.log
 
 test:
 	python3 -m pytest -q tests
