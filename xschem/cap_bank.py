@@ -5,11 +5,10 @@ import pathlib
 
 from schematic_writer import g, junctions
 
-UNIT_MIM_UM = 3.8
+UNIT_MIM_UM = 3.9
 SWITCH_W_UM = 6
 SWITCH_FINGERS = 3
-DUMMY_W_UM = 1.75
-DUMMY_FINGERS = 1
+TAIL_W_UM = 0.15
 DRIVE = (1, 2, 4, 8)
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 
@@ -17,11 +16,11 @@ MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=
 def header():
     return ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
             "T {cap_bank (written by cap_bank.py, do not edit by hand)} -400 -560 0 0 0.5 0.5 {}",
-            "T {unit MIM 3.8u x 3.8u (21.7 fF): effective step near 18 fF once the off branch is taken off} -400 -500 0 0 0.2 0.2 {}",
+            "T {unit MIM 3.9u x 3.9u (22.8 fF): effective step near 17.5 fF drawn, once the off branch and its wiring are taken off} -400 -500 0 0 0.2 0.2 {}",
             "T {switch W 6u: Q near 25 on, off node near 3.5 fF, so the off branch keeps a fifth of its MIM} -400 -470 0 0 0.2 0.2 {}",
             "T {no keeper: every unit is on at start-up (logic), so each off node starts at the DC potential of S} -400 -440 0 0 0.2 0.2 {}",
-            "T {dummy on each X (W 1.75u, source and drain on X) takes back the charge the switch leaves on X when it opens} -400 -410 0 0 0.2 0.2 {}",
-            "T {the dummy gate follows ON through an inverter, so it turns on only after the switch is off; drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}",
+            "T {tail switch (W 0.15u) beside each switch opens about 0.3 ns later through a kit delay cell, so X stays on S while the big switch opens} -400 -410 0 0 0.2 0.2 {}",
+            "T {only the tail's own charge is left on X (about 6 mV at ss_cold against 70 to 100 mV without it); drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}",
             "T {no wire loads here: the drawn layout (layout/cap_bank.tcl) carries them} -400 -350 0 0 0.2 0.2 {}"]
 
 
@@ -52,9 +51,9 @@ def unit(index, bit, serial):
     lines.append(mos(f"M{index}", x, 200, SWITCH_W_UM, SWITCH_FINGERS))
     lines += [label(x + 20, 170, node, serial + 2), label(x - 20, 200, f"ON{bit}", serial + 3),
               label(x + 20, 230, "S", serial + 4), label(x + 20, 200, "VSS", serial + 5)]
-    lines.append(mos(f"MD{index}", x, 400, DUMMY_W_UM, DUMMY_FINGERS))
-    lines += [label(x + 20, 370, node, serial + 8), label(x - 20, 400, f"OFF{bit}", serial + 9),
-              label(x + 20, 430, node, serial + 10), label(x + 20, 400, "VSS", serial + 11)]
+    lines.append(mos(f"MT{index}", x, 400, TAIL_W_UM, 1))
+    lines += [label(x + 20, 370, node, serial + 8), label(x - 20, 400, f"TAIL{bit}", serial + 9),
+              label(x + 20, 430, "S", serial + 10), label(x + 20, 400, "VSS", serial + 11)]
     return lines
 
 
@@ -62,8 +61,8 @@ def driver(bit, serial):
     y, size = 400 + 80 * bit, DRIVE[bit]
     return [f"C {{sg13g2_stdcells/sg13g2_buf_{size}.sym}} -200 {y} 0 0 {{name=x{bit} VDD=VDD VSS=VSS prefix=sg13g2_ }}",
             label(-240, y, f"CODE{bit}", serial), label(-160, y, f"ON{bit}", serial + 1),
-            f"C {{sg13g2_stdcells/sg13g2_inv_{size}.sym}} -200 {y + 40} 0 0 {{name=xi{bit} VDD=VDD VSS=VSS prefix=sg13g2_ }}",
-            label(-240, y + 40, f"ON{bit}", serial + 2), label(-160, y + 40, f"OFF{bit}", serial + 3)]
+            f"C {{sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym}} -200 {y + 40} 0 0 {{name=xd{bit} VDD=VDD VSS=VSS prefix=sg13g2_ }}",
+            label(-240, y + 40, f"ON{bit}", serial + 2), label(-160, y + 40, f"TAIL{bit}", serial + 3)]
 
 
 def main():
@@ -76,7 +75,7 @@ def main():
         serial += 4
     path = pathlib.Path(__file__).with_name("cap_bank.sch")
     path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {path.name}: 15 units with dummies, 4 drivers and 4 inverters")
+    print(f"wrote {path.name}: 15 units with tail switches, 4 drivers and 4 delay cells")
 
 
 if __name__ == "__main__":
