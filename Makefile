@@ -6,7 +6,7 @@ CELLS := lna_core cap_bank bias detector sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ampcal.toml
 
-.PHONY: all netlist logic test calibrate signoff layout-bank clean
+.PHONY: all netlist logic test calibrate signoff layout-bank layout-bank-png clean
 
 all: netlist logic
 
@@ -36,6 +36,11 @@ build/layout/cap_bank.gds: layout/cap_bank.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_bank.tcl > build/layout/cap_bank.log 2>&1
 	@grep -q '^wrote ' build/layout/cap_bank.log || { echo "magic did not write cap_bank.gds, see build/layout/cap_bank.log"; exit 1; }
 	@grep 'cap_bank drc' build/layout/cap_bank.log
+
+# Picture of the drawn bank for the documents
+layout-bank-png: build/layout/cap_bank.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	    -rd source=build/layout/cap_bank.gds -rd target=doc/cap_bank.png -rd width=700 -rd height=700
 
 test:
 	python3 -m pytest -q tests

@@ -13,7 +13,7 @@ set tile_x [expr {$plate_side + 2.0}]
 set tile_y [expr {8.4 + $plate_side + 0.6}]
 set columns 6
 set rows 6
-set tail_width 0.15
+set tail_width 0.3
 
 # Paint and label helpers
 proc rect {layer x1 y1 x2 y2} {

@@ -8,7 +8,7 @@ from schematic_writer import g, junctions
 UNIT_MIM_UM = 3.9
 SWITCH_W_UM = 6
 SWITCH_FINGERS = 3
-TAIL_W_UM = 0.15
+TAIL_W_UM = 0.3
 DRIVE = (1, 2, 4, 8)
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 
@@ -19,8 +19,8 @@ def header():
             "T {unit MIM 3.9u x 3.9u (22.8 fF): effective step near 17.5 fF drawn, once the off branch and its wiring are taken off} -400 -500 0 0 0.2 0.2 {}",
             "T {switch W 6u: Q near 25 on, off node near 3.5 fF, so the off branch keeps a fifth of its MIM} -400 -470 0 0 0.2 0.2 {}",
             "T {no keeper: every unit is on at start-up (logic), so each off node starts at the DC potential of S} -400 -440 0 0 0.2 0.2 {}",
-            "T {tail switch (W 0.15u) beside each switch opens about 0.3 ns later through a kit delay cell, so X stays on S while the big switch opens} -400 -410 0 0 0.2 0.2 {}",
-            "T {only the tail's own charge is left on X (about 6 mV at ss_cold against 70 to 100 mV without it); drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}",
+            "T {tail switch (W 0.3u) beside each switch opens about 0.3 ns later through a kit delay cell, so X stays on S while the big switch opens} -400 -410 0 0 0.2 0.2 {}",
+            "T {only the tail's own charge is left on X (about 9 mV at ss_cold against 70 to 100 mV without it); drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}",
             "T {no wire loads here: the drawn layout (layout/cap_bank.tcl) carries them} -400 -350 0 0 0.2 0.2 {}"]
 
 

@@ -8,8 +8,8 @@ T {cap_bank (written by cap_bank.py, do not edit by hand)} -400 -560 0 0 0.5 0.5
 T {unit MIM 3.9u x 3.9u (22.8 fF): effective step near 17.5 fF drawn, once the off branch and its wiring are taken off} -400 -500 0 0 0.2 0.2 {}
 T {switch W 6u: Q near 25 on, off node near 3.5 fF, so the off branch keeps a fifth of its MIM} -400 -470 0 0 0.2 0.2 {}
 T {no keeper: every unit is on at start-up (logic), so each off node starts at the DC potential of S} -400 -440 0 0 0.2 0.2 {}
-T {tail switch (W 0.15u) beside each switch opens about 0.3 ns later through a kit delay cell, so X stays on S while the big switch opens} -400 -410 0 0 0.2 0.2 {}
-T {only the tail's own charge is left on X (about 6 mV at ss_cold against 70 to 100 mV without it); drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}
+T {tail switch (W 0.3u) beside each switch opens about 0.3 ns later through a kit delay cell, so X stays on S while the big switch opens} -400 -410 0 0 0.2 0.2 {}
+T {only the tail's own charge is left on X (about 9 mV at ss_cold against 70 to 100 mV without it); drivers scale with the units driven} -400 -380 0 0 0.2 0.2 {}
 T {no wire loads here: the drawn layout (layout/cap_bank.tcl) carries them} -400 -350 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -400 0 0 {name=p1 lab=G}
 C {iopin.sym} -560 -370 0 0 {name=p2 lab=S}
@@ -43,12 +43,12 @@ C {lab_pin.sym} 220 230 0 0 {name=l5 lab=S}
 C {lab_pin.sym} 220 200 0 0 {name=l6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MT1
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 220 370 0 0 {name=l9 lab=X1}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 420 230 0 0 {name=l17 lab=S}
 C {lab_pin.sym} 420 200 0 0 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MT2
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 420 370 0 0 {name=l21 lab=X2}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 620 230 0 0 {name=l29 lab=S}
 C {lab_pin.sym} 620 200 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MT3
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 620 370 0 0 {name=l33 lab=X3}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 820 230 0 0 {name=l41 lab=S}
 C {lab_pin.sym} 820 200 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MT4
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 820 370 0 0 {name=l45 lab=X4}
@@ -187,12 +187,12 @@ C {lab_pin.sym} 1020 230 0 0 {name=l53 lab=S}
 C {lab_pin.sym} 1020 200 0 0 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MT5
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=X5}
@@ -223,12 +223,12 @@ C {lab_pin.sym} 1220 230 0 0 {name=l65 lab=S}
 C {lab_pin.sym} 1220 200 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MT6
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 1220 370 0 0 {name=l69 lab=X6}
@@ -259,12 +259,12 @@ C {lab_pin.sym} 1420 230 0 0 {name=l77 lab=S}
 C {lab_pin.sym} 1420 200 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MT7
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 1420 370 0 0 {name=l81 lab=X7}
@@ -295,12 +295,12 @@ C {lab_pin.sym} 1620 230 0 0 {name=l89 lab=S}
 C {lab_pin.sym} 1620 200 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MT8
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 1620 370 0 0 {name=l93 lab=X8}
@@ -331,12 +331,12 @@ C {lab_pin.sym} 1820 230 0 0 {name=l101 lab=S}
 C {lab_pin.sym} 1820 200 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MT9
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 1820 370 0 0 {name=l105 lab=X9}
@@ -367,12 +367,12 @@ C {lab_pin.sym} 2020 230 0 0 {name=l113 lab=S}
 C {lab_pin.sym} 2020 200 0 0 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MT10
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 2020 370 0 0 {name=l117 lab=X10}
@@ -403,12 +403,12 @@ C {lab_pin.sym} 2220 230 0 0 {name=l125 lab=S}
 C {lab_pin.sym} 2220 200 0 0 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MT11
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 2220 370 0 0 {name=l129 lab=X11}
@@ -439,12 +439,12 @@ C {lab_pin.sym} 2420 230 0 0 {name=l137 lab=S}
 C {lab_pin.sym} 2420 200 0 0 {name=l138 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MT12
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 2420 370 0 0 {name=l141 lab=X12}
@@ -475,12 +475,12 @@ C {lab_pin.sym} 2620 230 0 0 {name=l149 lab=S}
 C {lab_pin.sym} 2620 200 0 0 {name=l150 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MT13
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 2620 370 0 0 {name=l153 lab=X13}
@@ -511,12 +511,12 @@ C {lab_pin.sym} 2820 230 0 0 {name=l161 lab=S}
 C {lab_pin.sym} 2820 200 0 0 {name=l162 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MT14
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 2820 370 0 0 {name=l165 lab=X14}
@@ -547,12 +547,12 @@ C {lab_pin.sym} 3020 230 0 0 {name=l173 lab=S}
 C {lab_pin.sym} 3020 200 0 0 {name=l174 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MT15
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 3020 370 0 0 {name=l177 lab=X15}
