@@ -35,25 +35,30 @@ meas tran gate_before avg v(xdut.g) from=0.25u to=0.3u
 meas tran gate_after avg v(xdut.g) from=0.32u to=0.37u
 
 * Gate and output over whole tone cycles, 24 around the strobe and 122 settled
+* The output amplitude is the rms of the output less its window mean, which avoids subtracting two squares near 1.4 V^2.
 let period = 1 / 2.4403e9
 let near_from = 0.375e-6 - 12 * period
 let near_to = 0.375e-6 + 12 * period
 meas tran gate_up_near avg v(xdut.g) from=$&near_from to=$&near_to
 meas tran out_up_near_avg avg v(out) from=$&near_from to=$&near_to
-meas tran out_up_near_rms rms v(out) from=$&near_from to=$&near_to
+let swing = v(out) - out_up_near_avg
+meas tran out_up_near rms swing from=$&near_from to=$&near_to
 let near_from = near_from + 0.3e-6
 let near_to = near_to + 0.3e-6
 meas tran gate_down_near avg v(xdut.g) from=$&near_from to=$&near_to
 meas tran out_down_near_avg avg v(out) from=$&near_from to=$&near_to
-meas tran out_down_near_rms rms v(out) from=$&near_from to=$&near_to
+let swing = v(out) - out_down_near_avg
+meas tran out_down_near rms swing from=$&near_from to=$&near_to
 let settled_from = 0.6e-6 - 122 * period
 meas tran gate_up_settled avg v(xdut.g) from=$&settled_from to=0.6u
 meas tran out_up_settled_avg avg v(out) from=$&settled_from to=0.6u
-meas tran out_up_settled_rms rms v(out) from=$&settled_from to=0.6u
+let swing = v(out) - out_up_settled_avg
+meas tran out_up_settled rms swing from=$&settled_from to=0.6u
 let settled_from = settled_from + 0.3e-6
 meas tran gate_down_settled avg v(xdut.g) from=$&settled_from to=0.9u
 meas tran out_down_settled_avg avg v(out) from=$&settled_from to=0.9u
-meas tran out_down_settled_rms rms v(out) from=$&settled_from to=0.9u
+let swing = v(out) - out_down_settled_avg
+meas tran out_down_settled rms swing from=$&settled_from to=0.9u
 
 * Errors against the settled values
 let up_error_mv = (det_up_strobe - det_up_settled) * 1e3
@@ -67,10 +72,6 @@ let error_ratio = worst_error_mv / abs(step_mv)
 let gate_shift_mv = (gate_after - gate_before) * 1e3
 let gate_up_error_mv = (gate_up_near - gate_up_settled) * 1e3
 let gate_down_error_mv = (gate_down_near - gate_down_settled) * 1e3
-let out_up_near = sqrt(out_up_near_rms ^ 2 - out_up_near_avg ^ 2)
-let out_up_settled = sqrt(out_up_settled_rms ^ 2 - out_up_settled_avg ^ 2)
-let out_down_near = sqrt(out_down_near_rms ^ 2 - out_down_near_avg ^ 2)
-let out_down_settled = sqrt(out_down_settled_rms ^ 2 - out_down_settled_avg ^ 2)
 let out_up_error_pct = (out_up_near / out_up_settled - 1) * 100
 let out_down_error_pct = (out_down_near / out_down_settled - 1) * 100
 let out_step_pct = (out_up_settled / out_down_settled - 1) * 100

@@ -3,7 +3,11 @@
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out_dir
 cd $out_dir
+
+# Remove cells of an earlier run, since load would read them back
 foreach old [glob -nocomplain *.mag] { file delete $old }
+
+# Read the kit's standard cells as they are
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
@@ -15,7 +19,7 @@ set columns 6
 set rows 6
 set tail_width 0.3
 
-# Paint and label helpers
+# Define paint, via and label helpers
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -42,23 +46,24 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Devices from the kit generators
+# Generate the devices
 set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf 3 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
 set tail [magic::gencell_makecell sg13g2::sg13_lv_nmos w $tail_width l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 1 topc 0]
 set mim [magic::gencell_makecell sg13g2::cap_cmim w $mim_side l $mim_side]
 
-# Unit tile: switch and tail switch, bit lines, then the MIM, substrate tie along the bottom
+# Build a unit tile: switch and tail switch, bit lines, MIM, substrate tie
 proc unit_tile {name bit switch tail mim} {
     global tile_x
     load $name -force
     rect metal1 0 0 $tile_x 0.5
+    # Extend the tie diffusion past its contacts, since Magic puts the end cuts too close for Cnt.c.
     rect ptap 0.2 0.1 [expr {$tile_x - 0.2}] 0.4
     rect ptapc 0.4 0.1 [expr {$tile_x - 0.4}] 0.4
     place $switch M 0.5 0.9
     place $tail MT 3.0 0.76
     place $mim C 0.5 8.4
 
-    # Drain bar to X, source bar to S
+    # Join drains to X and sources to S
     rect metal2 0.46 1.44 4.66 1.86
     foreach x {0.52 1.54} { rect via1 [expr {$x + 0.01}] 1.5 [expr {$x + 0.25}] 1.8 }
     rect metal1 3.02 1.2 3.28 1.86
@@ -68,7 +73,8 @@ proc unit_tile {name bit switch tail mim} {
     rect metal1 3.59 1.2 3.85 2.76
     rect via1 3.6 2.4 3.84 2.7
 
-    # X riser to the bottom plate
+    # Raise X to the bottom plate
+    # Keep Via4 1.5 um below the MIM, since closer ones break MIM.i.
     via via2 4.3 1.5 4.6 1.8
     rect metal3 4.3 1.5 4.6 3.66
     via via3 4.3 3.3 4.6 3.6
@@ -76,7 +82,7 @@ proc unit_tile {name bit switch tail mim} {
     via via4 4.3 7.2 4.6 7.5
     rect metal5 4.0 7.0 5.0 8.6
 
-    # Gate stubs up to the bit lines
+    # Tap the gates to their bit lines
     set on_y [line_y [expr {2 * $bit}]]
     set tail_y [line_y [expr {2 * $bit + 1}]]
     rect metal1 0.9 3.22 1.2 3.8
@@ -91,7 +97,7 @@ proc unit_tile {name bit switch tail mim} {
     bit_lines
 }
 
-# Bit lines on Metal3 under the plates, ON and OFF of each bit
+# Run the bit lines (ON and TAIL of each bit) on Metal3 below the plates
 proc line_y {index} {
     return [expr {4.2 + 0.5 * $index}]
 }
@@ -113,7 +119,7 @@ proc check {name} {
     foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes] at [lindex $boxes 0]" }
 }
 
-# Ring and spare tiles: MIM shorted through TopVia1 and tied to VSS
+# Build the ring and spare tiles, each MIM shorted through TopVia1 to VSS
 proc ring_tile {name lines mim} {
     global tile_x
     load $name -force
@@ -138,7 +144,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 ring_tile bank_ring 0 $mim
 ring_tile bank_edge 1 $mim
 
-# Array: 4 x 4 core in common centroid (-1 is the spare), ring of dummy units
+# Place the array: 4 x 4 common-centroid core (-1 is the spare) in a ring of dummies
 set core {{2 3 3 2} {3 1 0 3} {3 -1 1 3} {2 3 3 2}}
 load cap_bank -force
 for {set row 0} {$row < $rows} {incr row} {
@@ -168,7 +174,7 @@ set height [expr {$rows * $tile_y}]
 set core_bottom $tile_y
 set core_top [expr {($rows - 1) * $tile_y}]
 
-# Gate straps on TopMetal2 and the G bus on the right
+# Strap G on TopMetal2
 for {set row 1} {$row < $rows - 1} {incr row} {
     set y [expr {$row * $tile_y}]
     set pad_y [expr {$y + 8.4 + $plate_side / 2}]
@@ -178,13 +184,13 @@ set strap_low [expr {$core_bottom + 8.4 + $plate_side / 2 - 1.2}]
 set strap_high [expr {$core_top - $tile_y + 8.4 + $plate_side / 2 + 1.2}]
 rect metal7 [expr {$width + 0.6}] $strap_low [expr {$width + 3.0}] $strap_high
 
-# Source bars joined on the right
+# Join the source bars
 rect metal2 $width [expr {$core_bottom + 2.34}] [expr {$width + 0.42}] [expr {$core_top - $tile_y + 2.76}]
 
-# VSS rails joined on the left
+# Join the VSS rails
 rect metal1 -0.5 0 0 $height
 
-# Bit line columns on Metal4, one per line
+# Bring the bit lines down to the drivers on Metal4
 proc column_x {index} {
     return [expr {-1.0 - 0.6 * $index}]
 }
@@ -201,7 +207,7 @@ for {set index 0} {$index < 8} {incr index} {
     }
 }
 
-# Drivers: buffer and delay cell of each bit
+# Place a buffer and a delay cell for each bit
 # buffer, width, output via, input pin for each size
 set buffers {
     1 {buf_1 1.92 {1.34 2.3 1.56 2.6} {0.285 1.93 0.68 2.26}}
@@ -222,7 +228,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set delay_x [expr {$x + $buffer_width}]
     place sg13g2_$delay_cell xd$bit $delay_x $row_y
 
-    # ON: buffer output up to its track, across to the delay cell input
+    # Route ON to its track and to the delay cell
     lassign $out_via x1 y1 x2 y2
     set on_track [track_y [expr {2 * $bit}]]
     via via1 [expr {$x + $x1}] [expr {$row_y + $y1}] [expr {$x + $x2}] [expr {$row_y + $y2}] metal2
@@ -234,7 +240,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect metal3 [expr {$x + $x1 - 0.06}] $on_track [expr {[column_x [expr {2 * $bit}]] + 0.36}] [expr {$on_track + 0.25}]
     rect via3 [column_x [expr {2 * $bit}]] $on_track [expr {[column_x [expr {2 * $bit}]] + 0.3}] [expr {$on_track + 0.25}]
 
-    # TAIL: delay cell output up to its track
+    # Route TAIL to its track
     lassign $delay_out x1 y1 x2 y2
     set tail_track [track_y [expr {2 * $bit + 1}]]
     via via1 [expr {$delay_x + $x1}] [expr {$row_y + $y1}] [expr {$delay_x + $x2}] [expr {$row_y + $y2}] metal2
@@ -243,7 +249,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect metal3 [expr {$delay_x + $x1 - 0.06}] $tail_track [expr {[column_x [expr {2 * $bit + 1}]] + 0.36}] [expr {$tail_track + 0.25}]
     rect via3 [column_x [expr {2 * $bit + 1}]] $tail_track [expr {[column_x [expr {2 * $bit + 1}]] + 0.3}] [expr {$tail_track + 0.25}]
 
-    # CODE input pin
+    # Label the CODE input
     lassign $buffer_in x1 y1 x2 y2
     rect metal1 [expr {$x + $x1}] [expr {$row_y + $y1}] [expr {$x + $x2}] [expr {$row_y + $y2}]
     port_label CODE$bit metal1 [expr {$x + $x1}] [expr {$row_y + $y1}] [expr {$x + $x2}] [expr {$row_y + $y2}] $port_index
@@ -251,7 +257,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set x [expr {$delay_x + $delay_width}]
 }
 
-# Driver rails: substrate tie below, VSS joined to the array
+# Tie the driver row to the substrate and to the array VSS
 set row_end $x
 rect metal1 -38.0 [expr {$row_y - 0.22}] 0 [expr {$row_y + 0.22}]
 rect metal1 -38.0 [expr {$row_y - 1.0}] $row_end [expr {$row_y - 0.22}]
@@ -261,13 +267,14 @@ rect metal1 -0.5 [expr {$row_y - 0.22}] 0 0
 set vdd_y [expr {$row_y + 3.78}]
 rect metal1 -38.0 [expr {$vdd_y - 0.22}] $row_end [expr {$vdd_y + 0.22}]
 
-# Ports
+# Label the ports
 port_label G metal7 [expr {$width + 0.6}] $strap_low [expr {$width + 3.0}] [expr {$strap_low + 2.4}] 1
 port_label S metal2 $width [expr {$core_bottom + 2.34}] [expr {$width + 0.42}] [expr {$core_bottom + 2.76}] 2
 port_label VDD metal1 -38.0 [expr {$vdd_y - 0.22}] -36.0 [expr {$vdd_y + 0.22}] 7
 port_label VSS metal1 -0.5 0 0 2.0 8
 save cap_bank
 
+# Check, then write the GDS
 check bank_unit3
 check cap_bank
 gds write cap_bank.gds

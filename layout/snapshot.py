@@ -2,6 +2,7 @@
 
 import pya
 
+# Render the whole hierarchy
 print(f"reading {source}")
 view = pya.LayoutView()
 view.load_layout(source, 0)
