@@ -17,7 +17,7 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 | cell | source | contents |
 |---|---|---|
 | lna_core | xschem/lna_core.sch | M1 and M2 (70u each), 4 pF DC block, 30 kohm rppd gate feed, 0.79 pF tank capacitor |
-| cap_bank | xschem/cap_bank.sch, written by cap_bank.py | 15 unit branches of 21.7 fF MIM with a 6u switch to S, binary-grouped, kit buffers as drivers |
+| cap_bank | xschem/cap_bank.sch, written by cap_bank.py; layout/cap_bank.tcl | 15 unit branches of 22.8 fF MIM with a 6u switch to S and a 0.3u tail switch that opens later through a kit delay cell, binary-grouped, kit buffers as drivers |
 | bias | xschem/bias.sch | beta multiplier with rppd and start-up, replica for M1, feed short, cascode gate filter |
 | detector | xschem/detector.sch, written by detector.py | capacitive divider with code-switched series units, source-follower rectifier, RC filter, quiet switch |
 | sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 0.70 pF with complementary switches and dummies |
@@ -65,6 +65,11 @@ You need the tools of the `chip` machine (xschem, ngspice 45 with OSDI and d_cos
 Run the whole-circuit calibration at typical (netlists, logic, then the transient; it prints the final code, the clocks and S11):
 
     make calibrate
+
+Draw the bank (build/layout/cap_bank.gds) and its picture (doc/cap_bank.png), and judge it alone:
+
+    make layout-bank layout-bank-png
+    signoff run signoff/core_bank.toml
 
 Run the tests:
 
