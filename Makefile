@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := lna_core cap_bank bias detector sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := lna_core bias
+DRAWN := lna_core bias cap_bank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/ampcal.toml
 

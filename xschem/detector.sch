@@ -785,15 +785,15 @@ C {lab_pin.sym} 20 330 0 0 {name=l199 lab=X0}
 C {lab_pin.sym} 20 270 0 0 {name=l200 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l201 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l202 lab=VDD}
-T {W 0.15u L 1u: keeps an off unit at VDD, 1 fF} -60 350 0 0 0.2 0.2 {}
+T {W 0.15u L 1u per unit: keeps off units at VDD, its capacitance in step with the units} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M61
 l=1u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 320 330 0 0 {name=l203 lab=X1}
@@ -802,12 +802,12 @@ C {lab_pin.sym} 280 300 0 0 {name=l205 lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l206 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M62
 l=1u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 620 330 0 0 {name=l207 lab=X2}
@@ -816,12 +816,12 @@ C {lab_pin.sym} 580 300 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l210 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M63
 l=1u
-w=0.15u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+ad=0.408e-12 as=0.408e-12 pd=3.08u ps=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {lab_pin.sym} 920 330 0 0 {name=l211 lab=X3}
