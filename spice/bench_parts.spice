@@ -1,7 +1,7 @@
 * AMPCAL bench parts
 
 * Off-chip Lg (Q 30) and the pad: bondpad, 2 kV ESD pair, plate estimate
-.subckt input_network PORT RFIN VDD VSS lg=10.2n cplate=30f
+.subckt input_network PORT RFIN VDD VSS lg=9.8n cplate=30f
 .param rlg={6.283185*2.44e9*lg/30}
 lg PORT lgq {lg}
 rlg lgq RFIN {rlg}
