@@ -1,7 +1,7 @@
 AMPCAL comparator_offset: input offset before and after the 5-bit trim, one strobe per decision
 .param vdiff=0 vcm=0.25 tb0=0 tb1=0 tb2=0 tb3=0 tb4=1
 
-* Inputs from stiff sources through the hold capacitance, enabled after the operating point, one strobe at 20 ns
+* Inputs from stiff sources through the hold capacitance, enabled after the operating point, one strobe at 80 ns, once the tail bias has settled
 vdd vdd 0 {vdd}
 vcma cma 0 {vcm + vdiff / 2}
 vcmb cmb 0 {vcm - vdiff / 2}
@@ -9,7 +9,7 @@ rcma cma ina 10k
 rcmb cmb inb 10k
 cha ina 0 1p
 chb inb 0 1p
-vstrobe straw 0 pulse(0 {vdd} 20n 0.1n 0.1n 15n 200n)
+vstrobe straw 0 pulse(0 {vdd} 80n 0.1n 0.1n 15n 200n)
 xstrobe strobe straw vdd 0 sg13g2_buf_1
 vt0 t0 0 {tb0*vdd}
 vt1 t1 0 {tb1*vdd}
@@ -60,7 +60,7 @@ while bit ge 0
   alterparam tb3 = $&bitv3
   alterparam tb4 = $&bitv4
   reset
-  tran 50p 38n
+  tran 50p 98n
   if v(out)[length(time) - 1] lt v(vdd)[0] / 2
     let trim[bit] = 0
   end
@@ -107,7 +107,7 @@ while pass lt 2
     let mid = (low + high) / 2
     alterparam vdiff = $&mid
     reset
-    tran 50p 38n
+    tran 50p 98n
     if v(out)[length(time) - 1] gt v(vdd)[0] / 2
       let high = mid
     else

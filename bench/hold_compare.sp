@@ -81,14 +81,14 @@ vsw sw 0 pwl(0 0 450n 0 450.1n {vdd} 499.8n {vdd} 499.9n 0 600n 0 600.1n {vdd} 6
 + {vdd} 1099.9n 0)
 
 .else
-* Comparator copy alone with stiff inputs, enabled after the operating point, one strobe at 40 ns
+* Comparator copy alone with stiff inputs, enabled after the operating point, one strobe at 80 ns, once the tail bias has settled
 vcma cma 0 {vcm + vdiff / 2}
 vcmb cmb 0 {vcm - vdiff / 2}
 rcma cma ina 10k
 rcmb cmb inb 10k
 ccma ina 0 1p
 ccmb inb 0 1p
-vst2 st2raw 0 pulse(0 {vdd} 40n 0.1n 0.1n 15n 200n)
+vst2 st2raw 0 pulse(0 {vdd} 80n 0.1n 0.1n 15n 200n)
 xst2 st2 st2raw vdd 0 sg13g2_buf_1
 vt0 t0 0 {tb0*vdd}
 vt1 t1 0 {tb1*vdd}
@@ -409,7 +409,7 @@ while j lt 2
     let mid = (low + high) / 2
     alterparam vdiff = $&mid
     reset
-    tran 50p 60n
+    tran 50p 98n
     let out_now = v(out2)[length(time) - 1]
     if out_now gt vsup / 2
       let high = mid
@@ -425,8 +425,8 @@ let lsb_mv = abs(threshold[1] - threshold[0]) / 8 * 1e3
 let offset_16_mv = threshold[0] * 1e3
 let osum = v(xcmp2.oa) + v(xcmp2.ob)
 let vlatch = 1.8 * vsup
-meas tran tlatch when osum=$&vlatch fall=1 from=40n
-let tint = tlatch - 40.1n
+meas tran tlatch when osum=$&vlatch fall=1 from=80n
+let tint = tlatch - 80.1n
 if tint lt 0.2n
   let tint = 0.2n
 end
