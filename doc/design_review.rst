@@ -126,3 +126,48 @@ Changes made while building
      - serious
      - Three causes, all fixed: the quiet capacitor's bottom plate floated and kicked the rectifier gate by 0.38 V when M9 closed (now held at 0 V by a 50 kohm rppd); the tone check's input swaps pulled the held start level toward the quiet level (the start level is now held again after the check); the bank's off nodes floated at about 0.55 V and kicked the M1 gate by up to 13 mV (code 15 at start-up). At tt the search now ends on code 7, the S11 minimum, after 21.0 clocks (commit 457d13a).
      - calibration bench (code_error, take_error_mv); bank_step bench.
+
+Review of the first circuit: repairs
+------------------------------------
+
+The first circuit was read from its netlists and from the calibration waveforms at ff_cold. Each finding below was repaired at its cause or is listed in ``signoff/pending`` as open, and no limit was eased. Figures are from the schematic with lna_core, bias and cap_bank extracted, in the CI run named in README.md unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The decisive step (the detector difference between the codes two and one away from its peak) is smaller than the errors at the decision. At ff_cold codes 7 and 8 settled only 0.3 mV apart and the search ended two codes short. The first comparison switches all four bank bits, and the bank kick scales like the step.
+     - serious
+     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, the largest that keeps the LNA's compression below 0.5 dB at ss_cold and ff_cold with margin (0.05 dB at -16 dBm, 0.57 dB at -12 dBm, ss_cold, code 7). The DC change is about 170 mV against 11 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. *Open*: the detector's divider law still has a shortfall at the major carry, so the codes one and two above the peak differ by only about 0.3 mV at tt, and the kick at the all-bits step is of the same order as the step; the decision margin is far below 3.
+     - decision_margin row (hold_compare bench) at every corner, gating; cal_code row.
+   * - V2
+     - Every strobe lifts both held levels by about 100 mV and leaves an unequal residue; each input swap shares charge between the held levels through the comparator's input.
+     - serious
+     - The comparator's input switches open while STROBE is high and close two buffer delays after it falls, so the latch's kickback stays on its own gates and returns there at reset. The input pair is W 24u L 0.26u (half the gate area) and the hold capacitors are 1 pF, so a swap moves a held level by 6.5% of the difference (12.4% before, comparator bench at tt).
+     - hold_compare bench (strobe_residue_mv, carried_residue_mv, take_error_mv) in the decision margin; comparator bench (share_pct).
+   * - V3
+     - At ss_cold the detector output (0.41 V) sat at the hold switches' limit (0.42 V) and near the comparator's (0.47 V).
+     - serious
+     - The detector's quiet level is set by a 25 kohm rppd near 0.08 V at ss_cold, so its highest level with the tone stays near 0.3 V. *Open*: the limits of the hold switches and of the comparator are not measured at the range ends yet.
+     - hold_compare bench (level_top_v); listed in signoff/pending.
+   * - V4
+     - The 4-bit trim covered 0.7 to 1.2 sigma of the offset, and the longest search path was already 39 of 40 clocks.
+     - serious
+     - A 5-bit trim with 0.4 um units, trimmed in the settle clocks 1 to 5; the settle is now 6 clocks (8 with the reset synchroniser, as planned), which pays for the clock added after the tone check. The offset sigma from ten fixed-seed samples is 1.48 mV at tt and 1.37 mV at ss_cold, and every sample ends within 0.31 mV after trim.
+     - comparator_offset bench with samples (comparator_offset_sigma, comparator_offset_trimmed) and its nominal row at every corner; comparator bench (trim_range_mv).
+   * - V5
+     - At ss_cold every operating point failed gmin and source stepping and was taken by ngspice's transient fallback.
+     - moderate
+     - The detector's off divider units have keepers, both hold branches track the detector (held at 0 V while off) in receive, and the benches enable the comparator after the operating point, because its output latch holds either state. The remaining failures came from internal nodes of the kit's logic stacks held between off devices by far less than a femtoampere at -40 C; a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V) stands for that leakage.
+     - no fallback note in the CI run.
+   * - V6
+     - CI cost 227 CPU-minutes, about 40 for each calibration transient.
+     - moderate
+     - The calibration transient ends 150 ns after DONE. *Open*: the larger test tone costs more per microsecond, and a calibration run still takes about 40 CPU-minutes at tt; the whole of CI is over the 150 CPU-minute aim (figure in README.md).
+     - CPU-minutes recorded from the CI run.

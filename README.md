@@ -16,14 +16,14 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 | cell | source | contents |
 |---|---|---|
-| lna_core | xschem/lna_core.sch | M1 and M2 (70u each), 4 pF DC block, 30 kohm rppd gate feed, 0.79 pF tank capacitor |
+| lna_core | xschem/lna_core.sch; layout/lna_core.tcl | M1 and M2 (70u each, 35 fingers), the VB replica beside M1, 4 pF DC block, 30 kohm rppd gate feed, 0.79 pF tank capacitor |
 | cap_bank | xschem/cap_bank.sch, written by cap_bank.py; layout/cap_bank.tcl | 15 unit branches of 22.8 fF MIM with a 6u switch to S and a 0.3u tail switch that opens later through a kit delay cell, binary-grouped, kit buffers as drivers |
-| bias | xschem/bias.sch | beta multiplier with rppd and start-up, replica for M1, feed short, cascode gate filter |
-| detector | xschem/detector.sch, written by detector.py | capacitive divider with code-switched series units, source-follower rectifier, RC filter, quiet switch |
-| sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 0.70 pF with complementary switches and dummies |
-| comparator | xschem/comparator.sch, written by comparator.py | swap switches, pMOS preamplifier, StrongARM latch, NOR latch, 4-bit capacitive trim |
+| bias | xschem/bias.sch; layout/bias.tcl | beta multiplier with rppd and start-up, mirror to the replica, feed short, cascode gate filter |
+| detector | xschem/detector.sch, written by detector.py | capacitive divider with code-switched series units, source follower at 9 uA near cut-off as a peak rectifier, RC filter, quiet switch, quiet level near 0.1 V |
+| sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 1 pF with complementary switches and dummies |
+| comparator | xschem/comparator.sch, written by comparator.py | swap switches that open during each strobe, pMOS preamplifier, StrongARM latch, NOR latch, 5-bit capacitive trim |
 | ampcal | spice/ampcal.spice | top level: the cells, the bridges to the logic, output buffers |
-| cal_search | logic/cal_search.sv | bank precharge, settle, trim, tone check, three-clock hill-climb |
+| cal_search | logic/cal_search.sv | bank precharge, 6-clock settle with a 5-bit trim, tone check, three-clock hill-climb |
 
 ## Ports
 
@@ -66,10 +66,10 @@ Run the whole-circuit calibration at typical (netlists, logic, then the transien
 
     make calibrate
 
-Draw the bank (build/layout/cap_bank.gds) and its picture (doc/cap_bank.png), and judge it alone:
+Draw the core cells (build/layout/), write their pictures, check the two measured layout rules, and judge the drawn core alone:
 
-    make layout-bank layout-bank-png
-    signoff run signoff/core_bank.toml
+    make layout pictures rulecheck
+    signoff run signoff/core.toml
 
 Run the tests:
 
@@ -79,29 +79,31 @@ Run the tests:
 
 ## Layout
 
-lna_core and bias are drawn by Magic Tcl scripts with the kit's device generators, and `make layout` (part of `make all`) writes their GDS to build/layout/. M1 and M2 are 35-finger devices, M1 has a substrate guard ring, and the VB replica MN3 sits beside M1. In bias the beta-multiplier pair and the pMOS mirror are interdigitated. Lg, Ls and Ld stay off chip. cap_bank is not drawn yet and is still simulated as its schematic.
+lna_core, bias and cap_bank are drawn by Magic Tcl scripts with the kit's device generators, and `make layout` (part of `make all`) writes their GDS to build/layout/. M1 and M2 are 35-finger devices, M1 has a substrate guard ring, and the VB replica MN3 sits beside M1. In bias the beta-multiplier pair and the pMOS mirror are interdigitated. The bank's 15 units are placed in a 4 by 4 common centroid (one place spare) inside a ring of 20 dummy MIMs tied to VSS, and every tile has its switch, its tail switch and a substrate tie. Lg, Ls and Ld stay off chip.
 
-signoff/core.toml judges the two cells alone: DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench.
+signoff/core.toml judges the three cells alone: DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp, bench/core_bank.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench. `make rulecheck` measures two of the kit's rules on the same GDS with scripts/rule_check.py: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. The kit's own deck passed a 0.22 um space between two wide Metal3 straps in lna_core that the rule as stated forbids; the straps are now 0.24 um apart, and the planted fault tests/faults/strap_spacing.patch puts the old space back.
 
-| cell | area (um2) | figure at tt, extracted | worst of five corners |
+| cell | area (um2) | figure alone, extracted | limit |
 |---|---|---|---|
-| lna_core | 9132 | gain 18.1 dB with a fixed 150 fF MIM as Cext (at least 12) | 17.1 dB at ss_hot |
-| bias | 4937 | current after a ramp over a started run 1.000 (0.95 to 1.05) | 1.000 |
+| lna_core | 9132 | gain with a fixed 150 fF MIM as Cext | at least 12 dB |
+| bias | 4937 | current after a ramp over a started run | 0.95 to 1.05 |
+| cap_bank | 7973 | effective step, and DNL | 16 to 20 fF, below 0.5 LSB |
 
-With the extracted cells the ac bench at tt (`signoff sim signoff/ampcal.toml ac --corner tt`) puts the S11 minimum at code 4 (-13.6 dB) and the detector peak at code 6, against code 7 (-26.5 dB) for both on the schematics. Most of the shift comes from simulating M1 and M2 finger by finger, as the extracted netlist does: the same schematic with 35 single-finger devices in place of each gives code 5 (-20.2 dB). The rest is wiring capacitance, mainly 24 fF between the sources of M1 and D1 and 39 fF from G to VSS, of which about 26 fF is the bottom plate of the DC block.
+The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger, as the extracted netlist does, and the drawn wiring put it at code 4 at tt, and the drawn bank's floor (115 fF against 80 fF on the schematic) moved it further. Lg 9.8 nH and Ls 2.2 nH (11 and 1.4 nH before) and a divider of four fixed 2.5 um units against a 10 fF shunt put the S11 minimum and the detector peak on code 7 at tt again.
 
-The pictures doc/layout_lna_core.png and doc/layout_bias.png are written by layout/snapshot.py (`make pictures`).
+The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_bank.png are written by layout/snapshot.py (`make pictures`).
 
 ## Layout of the repository
 
 | folder | what it holds |
 |---|---|
 | xschem/ | leaf schematics, and the scripts that write the regular ones |
-| layout/ | Magic Tcl scripts that draw lna_core and bias into build/layout/ (`make layout`) |
+| layout/ | Magic Tcl scripts that draw lna_core, bias and cap_bank into build/layout/ (`make layout`) |
 | spice/ | top level and bench parts |
 | logic/ | calibration search and its d_cosim wrapper |
 | bench/ | ngspice benches named in signoff/ampcal.toml |
-| scripts/ | measurement code (S-parameters, Rollett K) |
-| tests/ | pytest tests, their inputs in tests/cases/, the enable-sequence testbench in tests/logic/ |
-| signoff/ | configuration, the locked limits, and the pending list |
+| scripts/ | measurement code (S-parameters, Rollett K) and the own check of two layout rules |
+| tests/ | pytest tests, their inputs in tests/cases/, the enable-sequence testbench in tests/logic/, planted faults in tests/faults/ |
+| signoff/ | configurations (the whole IP, and the drawn core alone), the locked limits, and the pending list |
+| sweeps/ | the crossings configuration, run outside CI |
 | doc/ | datasheet, design review, failure log, calibration records |

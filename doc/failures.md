@@ -72,3 +72,18 @@ After the input isolation was added, the comparator bench at ss_cold failed even
 
 ## S11 minimum moved after extraction
 With lna_core and bias extracted, the ac bench at tt moved the S11 minimum from code 7 (-26.5 dB) to code 4 (-13.6 dB) and the detector peak to code 6. Simulating M1 and M2 finger by finger, as the extracted netlist does, gives most of the shift (code 5 on the schematic with 35 single-finger devices); the rest is wiring capacitance (24 fF from S to D1, 39 fF from G to VSS, 26 fF of it the DC block's bottom plate). Turning the DC block round did not help.
+
+## Charge-cancelling dummies in the bank
+Half-size dummies on each off node, driven from the code bits, turned on before the switch opened and cancelled little; on the ac bench at tt they cut the effective step to 14.3 fF and raised the floor to 128 fF. A 1.75 um dummy driven after the switch cancelled the charge but left a 14.0 fF step and a 141 fF floor once drawn. Each unit now has a 0.3 um tail switch from X to S beside its main switch, opened about 0.3 ns later through a kit delay cell, so X stays on S while the main switch opens and only the tail's own charge is left: about 9 mV on an off node at ss_cold against 70 to 100 mV before. Most of the detector error that remains 75 ns after the all-bits step comes from the gate-feed short, not the bank (bank_step bench at ss_cold with and without the short).
+
+## Bank floor after drawing
+The drawn bank's floor is 115 fF at tt against 80 fF on the schematic, because each off node carries about 4.2 fF of wiring (1.5 fF was assumed) and G about 20 fF to the substrate. The S11 minimum moved two codes down, to code 5 at tt. Lg was lowered from 10.2 to 9.8 nH, which puts the S11 minimum and the detector peak on code 7 at tt again.
+
+## Effective step of the bank at the fast corners
+The bank's effective step is 15.5 fF at ff_cold and ff_hot against the 16 to 20 fF the plan asks for, and 19.6 fF at ss. The MIM is 10% high or low at the capacitor corners, so the step spreads by 1.27 from ss to ff, wider than the 1.25 that the range 16 to 20 fF allows. It is listed in signoff/pending.
+
+## Keeper capacitance broke the divider's law at the major carry
+One keeper of the same size on each of the divider's bit nodes added more off capacitance at code 8 (three nodes off) than at code 7 (one node off), and the detector level rose only 4.9 mV from code 7 to 8 against 6.5 and 5.4 mV for the neighbouring steps (detector alone at tt, constant drive). The keepers are now sized by the units they hold. With the LNA in front, the codes one and two above the peak still differ by only about 0.4% of drive at tt, and that side sets the decisive step.
+
+## Trim search in the offset bench started from the wrong code
+The first comparator_offset bench trimmed from codes other than 16: ngspice's vector(5) holds 0 to 4, not zeros, so the lower trim bits started set, and ten mismatch samples at tt ended on codes 6 to 15 with up to 1.5 mV left. The vector now starts at zero; the same ten samples end within 0.21 mV.
