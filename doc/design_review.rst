@@ -130,7 +130,7 @@ Changes made while building
 Review of the first circuit: repairs
 ------------------------------------
 
-The first circuit was read from its netlists and from the calibration waveforms at ff_cold. Each finding below was repaired at its cause or is listed in ``signoff/pending`` as open, and no limit was eased. Figures are from the schematic with lna_core, bias and cap_bank extracted, in the CI run named in README.md unless a row names another run.
+The first circuit was read from its netlists and from the calibration waveforms at ff_cold. Each finding below was repaired at its cause or is listed in ``signoff/pending`` as open, and no limit was eased. Figures are from lna_core, bias and cap_bank extracted and the other cells as schematics, in the CI run on commit 8c6bbf5, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V1
      - The decisive step (the detector difference between the codes two and one away from its peak) is smaller than the errors at the decision. At ff_cold codes 7 and 8 settled only 0.3 mV apart and the search ended two codes short. The first comparison switches all four bank bits, and the bank kick scales like the step.
      - serious
-     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, the largest that keeps the LNA's compression below 0.5 dB at ss_cold and ff_cold with margin (0.05 dB at -16 dBm, 0.57 dB at -12 dBm, ss_cold, code 7). The DC change is about 170 mV against 11 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. *Open*: the detector's divider law still has a shortfall at the major carry, so the codes one and two above the peak differ by only about 0.3 mV at tt, and the kick at the all-bits step is of the same order as the step; the decision margin is far below 3.
+     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (on the first circuit at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. *Open*: the decisive step is 0.58 to 1.40 mV over the corners, while the kick at the freeze of the all-bits step is 0.23 to 4.6 mV (most of it from the gate-feed short, not the bank) and the held level carries up to 1 mV; the decision margin is 0.21 to 0.34, far below 3, and the search ends two codes from the S11 minimum at ss_cold and ss_hot.
      - decision_margin row (hold_compare bench) at every corner, gating; cal_code row.
    * - V2
      - Every strobe lifts both held levels by about 100 mV and leaves an unequal residue; each input swap shares charge between the held levels through the comparator's input.
@@ -159,15 +159,15 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V4
      - The 4-bit trim covered 0.7 to 1.2 sigma of the offset, and the longest search path was already 39 of 40 clocks.
      - serious
-     - A 5-bit trim with 0.4 um units, trimmed in the settle clocks 1 to 5; the settle is now 6 clocks (8 with the reset synchroniser, as planned), which pays for the clock added after the tone check. The offset sigma from ten fixed-seed samples is 1.48 mV at tt and 1.37 mV at ss_cold, and every sample ends within 0.31 mV after trim.
+     - A 5-bit trim with 0.4 um units, trimmed in the settle clocks 1 to 5; the settle is now 6 clocks (8 with the reset synchroniser, as planned), which pays for the clock added after the tone check. The offset sigma from ten fixed-seed samples is 1.63 mV at tt, 1.37 mV at ss_cold and 1.66 mV at ss_hot, and every sample ends within 0.36 mV after trim. *Open*: the range spans only 2.8 to 3.6 sigma, and the step is up to 0.75 of the decisive step.
      - comparator_offset bench with samples (comparator_offset_sigma, comparator_offset_trimmed) and its nominal row at every corner; comparator bench (trim_range_mv).
    * - V5
      - At ss_cold every operating point failed gmin and source stepping and was taken by ngspice's transient fallback.
      - moderate
-     - The detector's off divider units have keepers, both hold branches track the detector (held at 0 V while off) in receive, and the benches enable the comparator after the operating point, because its output latch holds either state. The remaining failures came from internal nodes of the kit's logic stacks held between off devices by far less than a femtoampere at -40 C; a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V) stands for that leakage.
+     - The detector's off divider units have keepers, both hold branches track the detector (held at 0 V while off) in receive, and the benches enable the comparator after the operating point, because its output latch holds either state. The remaining failures came from internal nodes of the kit's logic stacks held between off devices by far less than a femtoampere at -40 C; a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V) stands for that leakage. The CI run printed no fallback note.
      - no fallback note in the CI run.
    * - V6
      - CI cost 227 CPU-minutes, about 40 for each calibration transient.
      - moderate
-     - The calibration transient ends 150 ns after DONE. *Open*: the larger test tone costs more per microsecond, and a calibration run still takes about 40 CPU-minutes at tt; the whole of CI is over the 150 CPU-minute aim (figure in README.md).
+     - The calibration transient ends 150 ns after DONE. *Open*: the larger test tone costs more per microsecond, and a calibration run still takes 40 to 55 CPU-minutes; the CI run took 371 CPU-minutes, over the 150 aimed at.
      - CPU-minutes recorded from the CI run.

@@ -42,21 +42,22 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from a schematic simulation made before lna_core and bias were drawn (the model is not built yet), from the CI run `bash .ci/run` on a clean clone of commit d49415d, at tt. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -25 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams and startup benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; that run ended SIGNOFF FAIL only on cal_code at ff_cold (code 7 against 9), which is now listed there.
+Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 8c6bbf5, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the other cells from their schematics. The model is not built yet. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams, startup and hold_compare benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
 
 | figure | limit | tt |
 |---|---|---|
-| S11 after calibration at 2.44 GHz (dB) | at most -8 | -26.5 (code 7) |
-| calibration code against the S11 minimum (codes) | at most 1 | 0 (code 7 against 7) |
+| S11 after calibration at 2.44 GHz (dB) | at most -8 | -26.2 (code 7) |
+| calibration code against the S11 minimum (codes) | at most 1 | 0 (2 at ss_cold and ss_hot, not met) |
 | calibration clocks from reset release | at most 40 | 21.0 |
-| test-tone gain after calibration (dB) | at least 12 | 20.5 |
-| supply power, larger of calibration and receive (mW) | at most 11 | 3.26 |
-| gain, worst code within one of the S11 minimum (dB) | at least 12 | 20.2 |
-| NF from .noise, same codes (dB) | at most 4 | 1.78 |
-| least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 12.6 |
-| largest abs(Delta), same range | below 1 | 0.941 |
+| test-tone gain after calibration (dB) | at least 12 | 17.7 |
+| supply power, larger of calibration and receive (mW) | at most 11 | 3.33 |
+| gain, worst code within one of the S11 minimum (dB) | at least 12 | 17.6 |
+| NF from .noise, same codes (dB) | at most 4 | 2.20 |
+| least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 14.1 |
+| largest abs(Delta), same range | below 1 | 0.945 |
 | bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
-| detector peak code against the S11 minimum (codes) | at most 1 (plan) | 0 |
+| decision margin (project row) | at least 3 | 0.21, not met |
+| comparator offset sigma before trim, 10 samples (mV) | | 1.63 |
 
 ## Use
 
@@ -75,19 +76,21 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI runs on commits d49415d and 1a70264 took 52 and 43 minutes, most of it in the five calibration transients, which run side by side and take 50 to 55 minutes each. That is over the 30 minutes aimed at; on a 2-core machine the transients alone would take over two hours.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 8c6bbf5 took 56 minutes and 371 CPU-minutes, most of it in the five calibration transients (about 40 to 55 CPU-minutes each with the -16 dBm tone, although each now ends 150 ns after DONE) and the five hold_compare runs. That is over the 30 minutes and the 150 CPU-minutes aimed at; on a 2-core machine the run would need about three hours, over CI's 120 minutes. It is listed in signoff/pending.
+
+The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. They were not run yet.
 
 ## Layout
 
 lna_core, bias and cap_bank are drawn by Magic Tcl scripts with the kit's device generators, and `make layout` (part of `make all`) writes their GDS to build/layout/. M1 and M2 are 35-finger devices, M1 has a substrate guard ring, and the VB replica MN3 sits beside M1. In bias the beta-multiplier pair and the pMOS mirror are interdigitated. The bank's 15 units are placed in a 4 by 4 common centroid (one place spare) inside a ring of 20 dummy MIMs tied to VSS, and every tile has its switch, its tail switch and a substrate tie. Lg, Ls and Ld stay off chip.
 
-signoff/core.toml judges the three cells alone: DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp, bench/core_bank.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench. `make rulecheck` measures two of the kit's rules on the same GDS with scripts/rule_check.py: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. The kit's own deck passed a 0.22 um space between two wide Metal3 straps in lna_core that the rule as stated forbids; the straps are now 0.24 um apart, and the planted fault tests/faults/strap_spacing.patch puts the old space back.
+signoff/core.toml judges the three cells alone (figures below from the same CI run): DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp, bench/core_bank.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench. `make rulecheck` measures two of the kit's rules on the same GDS with scripts/rule_check.py: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. The kit's own deck passed a 0.22 um space between two wide Metal3 straps in lna_core that the rule as stated forbids; the straps are now 0.24 um apart, and the planted fault tests/faults/strap_spacing.patch puts the old space back.
 
 | cell | area (um2) | figure alone, extracted | limit |
 |---|---|---|---|
-| lna_core | 9132 | gain with a fixed 150 fF MIM as Cext | at least 12 dB |
-| bias | 4937 | current after a ramp over a started run | 0.95 to 1.05 |
-| cap_bank | 7973 | effective step, and DNL | 16 to 20 fF, below 0.5 LSB |
+| lna_core | 9132 | gain with a fixed 150 fF MIM as Cext: 17.0 dB at tt, 16.3 dB at ss_hot | at least 12 dB |
+| bias | 4937 | current after a ramp over a started run: 1.000 at every corner | 0.95 to 1.05 |
+| cap_bank | 7973 | effective step 17.5 fF at tt, 15.5 fF at ff (not met), 19.6 fF at ss; DNL at most 0.044 LSB | 16 to 20 fF, below 0.5 LSB |
 
 The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger, as the extracted netlist does, and the drawn wiring put it at code 4 at tt, and the drawn bank's floor (115 fF against 80 fF on the schematic) moved it further. Lg 9.8 nH and Ls 2.2 nH (11 and 1.4 nH before) and a divider of four fixed 2.5 um units against a 10 fF shunt put the S11 minimum and the detector peak on code 7 at tt again.
 

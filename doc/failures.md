@@ -68,7 +68,7 @@ The first peak-rectifier cut ran the follower at 2 uA (detector bench copy at ss
 With the input pair at W 24u L 0.5u and 0.7 pF hold capacitors, the comparator bench read 12% of the held difference lost at every swap (tt), which moves a held best level toward each loser. The pair is now W 24u L 0.26u (half the gate area) and the hold capacitors are 1 pF; the same bench reads 6.5% at tt.
 
 ## Operating point lost at ss_cold in the comparator
-After the input isolation was added, the comparator bench at ss_cold failed even ngspice's transient fallback ("timestep too small"). Bisecting the netlist showed that a chain of six kit buffers, or a kit delay cell, on the strobe path was enough to break it; two buffers converge. With the comparator enabled at time zero its output latch has two stable states, so the benches now enable it after the operating point. The remaining gmin-stepping failures at ss_cold came from internal nodes of the kit's NOR stacks, held between off pMOS devices by leakage far below a femtoampere at -40 C; with every other node given a DC level (hold branches tracking in receive, keepers on the detector's off units) a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V) lets the operating point converge. The ac bench at ss_cold then takes 86 s instead of 524 s.
+After the input isolation was added, the comparator bench at ss_cold failed even ngspice's transient fallback ("timestep too small"). Bisecting the netlist showed that a chain of six kit buffers, or a kit delay cell, on the strobe path was enough to break it; two buffers converge. With the comparator enabled at time zero its output latch has two stable states, so the benches now enable it after the operating point. The remaining gmin-stepping failures at ss_cold came from internal nodes of the kit's NOR stacks, held between off pMOS devices by leakage far below a femtoampere at -40 C; with every other node given a DC level (hold branches tracking in receive, keepers on the detector's off units) a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V) lets the operating point converge. The ac bench at ss_cold then took 86 s in a signoff sim run made while this was built, where the CI run on commit 243b1fd took 524 s.
 
 ## S11 minimum moved after extraction
 With lna_core and bias extracted, the ac bench at tt moved the S11 minimum from code 7 (-26.5 dB) to code 4 (-13.6 dB) and the detector peak to code 6. Simulating M1 and M2 finger by finger, as the extracted netlist does, gives most of the shift (code 5 on the schematic with 35 single-finger devices); the rest is wiring capacitance (24 fF from S to D1, 39 fF from G to VSS, 26 fF of it the DC block's bottom plate). Turning the DC block round did not help.
