@@ -144,7 +144,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V1
      - The decisive step (the detector difference between the codes two and one away from its peak) is smaller than the errors at the decision. At ff_cold codes 7 and 8 settled only 0.3 mV apart and the search ended two codes short. The first comparison switches all four bank bits, and the bank kick scales like the step.
      - serious
-     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (on the first circuit at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. *Open*: the decisive step is 0.58 to 1.40 mV over the corners, while the kick at the freeze of the all-bits step is 0.23 to 4.6 mV (most of it from the gate-feed short, not the bank) and the held level carries up to 1 mV; the decision margin is 0.21 to 0.34, far below 3, and the search ends two codes from the S11 minimum at ss_cold and ss_hot.
+     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. *Open*: the decisive step is 0.58 to 1.40 mV over the corners, while the kick at the freeze of the all-bits step is 0.23 to 4.6 mV (most of it from the gate-feed short, not the bank) and the held level carries up to 1 mV; the decision margin is 0.21 to 0.34, far below 3, and the search ends two codes from the S11 minimum at ss_cold and ss_hot.
      - decision_margin row (hold_compare bench) at every corner, gating; cal_code row.
    * - V2
      - Every strobe lifts both held levels by about 100 mV and leaves an unequal residue; each input swap shares charge between the held levels through the comparator's input.

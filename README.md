@@ -92,7 +92,7 @@ signoff/core.toml judges the three cells alone (figures below from the same CI r
 | bias | 4937 | current after a ramp over a started run: 1.000 at every corner | 0.95 to 1.05 |
 | cap_bank | 7973 | effective step 17.5 fF at tt, 15.5 fF at ff (not met), 19.6 fF at ss; DNL at most 0.044 LSB | 16 to 20 fF, below 0.5 LSB |
 
-The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger, as the extracted netlist does, and the drawn wiring put it at code 4 at tt, and the drawn bank's floor (115 fF against 80 fF on the schematic) moved it further. Lg 9.8 nH and Ls 2.2 nH (11 and 1.4 nH before) and a divider of four fixed 2.5 um units against a 10 fF shunt put the S11 minimum and the detector peak on code 7 at tt again.
+The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger, as the extracted netlist does, and the drawn wiring put it at code 4 at tt (ac bench, signoff sim on commit b854c4c, lna_core and bias extracted), and the drawn bank's floor (115 fF extracted against 80 fF on the schematic) moved it further. Lg 9.8 nH and Ls 2.2 nH (11 and 1.4 nH before) and a divider of four fixed 2.5 um units against a 10 fF shunt put the S11 minimum and the detector peak on code 7 at tt again (CI run on commit 8c6bbf5, all three cells extracted).
 
 The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_bank.png are written by layout/snapshot.py (`make pictures`).
 

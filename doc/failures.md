@@ -86,4 +86,4 @@ The bank's effective step is 15.5 fF at ff_cold and ff_hot against the 16 to 20 
 One keeper of the same size on each of the divider's bit nodes added more off capacitance at code 8 (three nodes off) than at code 7 (one node off), and the detector level rose only 4.9 mV from code 7 to 8 against 6.5 and 5.4 mV for the neighbouring steps (detector alone at tt, constant drive). The keepers are now sized by the units they hold. With the LNA in front, the codes one and two above the peak still differ by only about 0.4% of drive at tt, and that side sets the decisive step.
 
 ## Trim search in the offset bench started from the wrong code
-The first comparator_offset bench trimmed from codes other than 16: ngspice's vector(5) holds 0 to 4, not zeros, so the lower trim bits started set, and ten mismatch samples at tt ended on codes 6 to 15 with up to 1.5 mV left. The vector now starts at zero; the same ten samples end within 0.21 mV.
+The first comparator_offset bench trimmed from codes other than 16: ngspice's vector(5) holds 0 to 4, not zeros, so the lower trim bits started set, and ten mismatch samples at tt ended on codes 6 to 15 with up to 1.5 mV left. The vector now starts at zero; the same ten samples end within 0.21 mV. The same bench first named its trim vectors t0 to t4, like the trim nodes, and ngspice read the node voltages in their place; they are renamed.
