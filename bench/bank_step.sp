@@ -18,9 +18,9 @@ vc1 c1 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 0.6u 0 0.6001u {vdd})
 vc2 c2 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 0.6u 0 0.6001u {vdd})
 vc3 c3 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0 0.3u 0 0.3001u {vdd} 0.6u {vdd} 0.6001u 0)
 
-* Start-up as the logic drives it: every unit on, then code 7 with the feed shorted
-* Feed short for 25 ns at each code change
-vfsh fsh 0 pwl(0 {vdd} 0.25u {vdd} 0.2501u 0 0.3u 0 0.3001u {vdd} 0.325u {vdd} 0.3251u 0 0.6u 0 0.6001u {vdd} 0.625u {vdd} 0.6251u 0)
+* Start-up as the logic drives it: every unit on, then code 7
+* Feed shorted for the first 0.25 us only, as in reset; no short at a code change
+vfsh fsh 0 pwl(0 {vdd} 0.25u {vdd} 0.2501u 0)
 
 .control
 save v(det) v(xdut.g) v(out)

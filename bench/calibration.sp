@@ -41,6 +41,9 @@ vc3 c3 0 {b3*vdd}
 .endif
 
 .control
+* Keep the time-step control of the analog benches (ngspice lowers trtol to 1 where XSPICE devices are present)
+set xtrtol=7
+
 * S11 of every code in the receive state
 let s11 = vector(16)
 let index = 0

@@ -60,7 +60,7 @@ while bit ge 0
   alterparam tb3 = $&bitv3
   alterparam tb4 = $&bitv4
   reset
-  tran 50p 98n
+  tran 50p 98n 0 1n
   if v(out)[length(time) - 1] lt v(vdd)[0] / 2
     let trim[bit] = 0
   end
@@ -107,7 +107,7 @@ while pass lt 2
     let mid = (low + high) / 2
     alterparam vdiff = $&mid
     reset
-    tran 50p 98n
+    tran 50p 98n 0 1n
     if v(out)[length(time) - 1] gt v(vdd)[0] / 2
       let high = mid
     else

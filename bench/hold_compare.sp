@@ -15,7 +15,7 @@ rref tref 0 1meg
 
 .if (mode == 0)
 * Whole path with the tone: code 15, then 7 held on A after it settles, then the all-bits step to 8 on B with
-* its two votes
+* its two votes; the gate feed is not shorted after reset, as in the logic
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50
 xin port rfin vdd 0 input_network
@@ -27,7 +27,7 @@ vc0 c0 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vc1 c1 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vc2 c2 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vc3 c3 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 300n 0 300.1n {vdd})
-vfsh fsh 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 300n 0 300.1n {vdd} 325n {vdd} 325.1n 0)
+vfsh fsh 0 0
 vcen cen 0 pwl(0 0 5n 0 5.1n {vdd})
 vtrka trka 0 pwl(0 {vdd} 225n {vdd} 225.1n 0)
 vtrkb trkb 0 pwl(0 {vdd} 375n {vdd} 375.1n 0)
@@ -409,7 +409,7 @@ while j lt 2
     let mid = (low + high) / 2
     alterparam vdiff = $&mid
     reset
-    tran 50p 98n
+    tran 50p 98n 0 1n
     let out_now = v(out2)[length(time) - 1]
     if out_now gt vsup / 2
       let high = mid

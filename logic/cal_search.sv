@@ -160,8 +160,8 @@ module cal_search #(
                    || stepping && held_is_a && !(freeze && phase != 2'd0);
     assign strobe = (stepping && phase != 2'd0 || trimming) && !clk;
     assign swap = stepping && phase == 2'd2;
-    // Short the gate feed for the first half clock of every step, so the bank's switching kick is gone before the freeze
-    assign feed_short = state == SETTLE || reset || stepping && phase == 2'd0 && freeze;
+    // Short the gate feed in reset only, before the tone: with the tone on, the switch rectifies it and pulls the gate down
+    assign feed_short = !rst_n;
     assign det_en = state != IDLE && state != FINISHED;
     assign cmp_en = det_en;
     assign quiet = state == TONE;
