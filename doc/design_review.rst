@@ -144,7 +144,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V1
      - The decisive step (the detector difference between the codes two and one away from its peak) is smaller than the errors at the decision. At ff_cold codes 7 and 8 settled only 0.3 mV apart and the search ended two codes short. The first comparison switches all four bank bits, and the bank kick scales like the step.
      - serious
-     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. *Open*: the decisive step is 0.58 to 1.40 mV over the corners, while the kick at the freeze of the all-bits step is 0.23 to 4.6 mV (most of it from the gate-feed short, not the bank) and the held level carries up to 1 mV; the decision margin is 0.21 to 0.34, far below 3, and the search ends two codes from the S11 minimum at ss_cold and ss_hot.
+     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. The gate-feed short at every step rectified the tone and left the M1 gate 30 mV low for about 150 ns; the feed is now shorted only while RST_N is low, and the kick at the freeze fell from 1.52 to 0.07 mV at tt and from 4.6 to 0.08 mV at ss_cold (commit babbac0). *Open*: the decisive step is 0.58 to 1.40 mV over the corners, the held level carries about 1 mV, a take errs by up to 0.7 mV, and the trim step and the noise alone bound the margin to about 1.1 at tt and 0.6 at ff_hot; the row is out of reach after three recorded attempts (its out_of_reach records). The search now ends within one code at tt, ss_cold, ss_hot and ff_cold and two codes short at ff_hot.
      - decision_margin row (hold_compare bench) at every corner, gating; cal_code row.
    * - V2
      - Every strobe lifts both held levels by about 100 mV and leaves an unequal residue; each input swap shares charge between the held levels through the comparator's input.
@@ -169,5 +169,5 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V6
      - CI cost 227 CPU-minutes, about 40 for each calibration transient.
      - moderate
-     - The calibration transient ends 150 ns after DONE. *Open*: the larger test tone costs more per microsecond, and a calibration run still takes 40 to 55 CPU-minutes; the CI run took 371 CPU-minutes, over the 150 aimed at.
+     - The calibration transient ends 150 ns after DONE. ngspice lowered trtol from 7 to 1 for the whole deck because of the logic's XSPICE devices; the calibration bench now sets xtrtol=7, the time-step control of every other bench, which took 167 000 timepoints against 296 000 and 1515 s against 2720 s at tt with the same code and clocks (test-tone gain 0.14 dB lower; scratch copies of the calibration bench run with signoff sim on commit ea508d5). The comparator bisections cap their step at 1 ns (3.4 times faster, same thresholds). Trapezoidal integration was tried and not kept (doc/failures.md). *Open*: CPU-minutes of the CI run are in README.md; they remain over the 150 aimed at.
      - CPU-minutes recorded from the CI run.

@@ -78,7 +78,7 @@ Run the tests:
 
 `make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 8c6bbf5 took 56 minutes and 371 CPU-minutes, most of it in the five calibration transients (about 40 to 55 CPU-minutes each with the -16 dBm tone, although each now ends 150 ns after DONE) and the five hold_compare runs. That is over the 30 minutes and the 150 CPU-minutes aimed at; on a 2-core machine the run would need about three hours, over CI's 120 minutes. It is listed in signoff/pending.
 
-The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. They were not run yet.
+The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
 ## Layout
 

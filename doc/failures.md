@@ -87,3 +87,15 @@ One keeper of the same size on each of the divider's bit nodes added more off ca
 
 ## Trim search in the offset bench started from the wrong code
 The first comparator_offset bench trimmed from codes other than 16: ngspice's vector(5) holds 0 to 4, not zeros, so the lower trim bits started set, and ten mismatch samples at tt ended on codes 6 to 15 with up to 1.5 mV left. The vector now starts at zero; the same ten samples end within 0.21 mV. The same bench first named its trim vectors t0 to t4, like the trim nodes, and ngspice read the node voltages in their place; they are renamed.
+
+## Gate-feed short pulled the gate down with the tone on
+With the feed short closed for the first half clock of every step, the hold_compare bench at ss_cold read 4.6 mV between the detector level at the freeze of the all-bits step and its settled level, against a decisive step of 1.4 mV. The saved gate and bias nodes showed why: while the short was closed, the mean of the M1 gate sat 29 to 34 mV below VB, because at 1.08 V the short's nMOS hardly conducts and its pMOS conducts mostly on the positive half of the 0.14 V tone swing, so the switch rectified the tone and pulled the gate down. After the short opened, the gate climbed back through the 30 kohm feed with a time constant near 150 ns, and the detector with it (200 mV at 100 ns, 218 mV at 300 ns). The bank's own kick, with the delayed tail switches, moves the gate by under 0.7 mV. The logic now shorts the feed only while RST_N is low, before the tone; with the feed left open in the same deck (a scratch copy of hold_compare's whole-path part, run with signoff sim at ss_cold on the circuits of commit ea508d5), the level at the freeze is 0.08 mV from its settled value.
+
+## Held level moves at every strobe
+The waveforms of the hold_compare decisions at tt show the held level falling by 0.2 to 0.35 mV at every strobe while the other branch re-tracks, which adds up to the 1.03 mV carried residue. When the input switches close after a strobe, the preamplifier's tail is still above its settled level, and the input pair's gate capacitance (about 5% of the 1 pF hold capacitor, the swap share that the comparator bench reads) carries the tail's last move into the held capacitor. Two changes were tried in a scratch worktree (hold_compare at tt, signoff sim) and neither was kept:
+- A four times larger tail-bias capacitor (40 um against 18 um squares): carried residue 1.01 mV.
+- That capacitor, two buffers before evaluation, and the inputs closed about 7.5 ns after reset through a 40 kohm rppd and a 0.37 pF MIM: the tail then drifts by under 1 mV while connected, but the held level still drops 0.35 mV at the moment the switches close, because the floating gates come back from the evaluation about 10 mV above their inputs and the tail follows them; carried residue 1.00 mV.
+The gates would have to return to their own held level before the switches close. It is listed in signoff/pending.
+
+## Trapezoidal integration reordered the levels around the detector peak
+To cut the cost of the tone transients, trapezoidal integration was tried in place of gear. The calibration at tt took 31% fewer timepoints and ended on the same code, but in hold_compare at ss_cold the detector levels of the codes around the peak came out in another order than the ac bench gives (code 5 1.6 mV above the peak code 6, and a decisive step of 4.5 mV against 1.4 mV with gear). Until the cause is found, every bench keeps gear.
