@@ -15,7 +15,7 @@ def rppd_l(r, w=0.5):
 
 
 UNIT = 2.5
-FIXED = 4
+FIXED = 5
 SHUNT = 10
 
 s = Sheet()
@@ -32,8 +32,8 @@ s.cell(-600, -1200, 'inv_1', 'x2', 'ENB', 'ENI', note='buffered EN')
 s.cell(-900, -1050, 'inv_1', 'x3', 'QUIET', 'QB', note='local QUIET')
 s.cell(-600, -1050, 'inv_1', 'x4', 'QB', 'QI', note='drives M9')
 for k in range(4):
-    s.cell(-900, -900 + 150 * k, 'inv_1', 'x%d' % (5 + k), 'CODE%d' % k, 'CB%d' % k,
-           note='bit %d switches on when low' % k)
+    s.cell(-900, -900 + 150 * k, 'inv_%d' % 2 ** k, 'x%d' % (5 + k), 'CODE%d' % k, 'CB%d' % k,
+           note='inv_%d: sized with its %d units, so every gate sees the same RF ground' % (2 ** k, 2 ** k))
 
 # reference and mirrors
 s.text(0, -1300, 'Bias', 0.3)

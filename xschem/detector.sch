@@ -35,19 +35,19 @@ T {drives M9} -660 -1010 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -900 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -900 0 0 {name=l9 lab=CODE0}
 C {lab_pin.sym} -860 -900 0 0 {name=l10 lab=CB0}
-T {bit 0 switches on when low} -960 -860 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -750 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {inv_1: sized with its 1 units, so every gate sees the same RF ground} -960 -860 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -900 -750 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -750 0 0 {name=l11 lab=CODE1}
 C {lab_pin.sym} -860 -750 0 0 {name=l12 lab=CB1}
-T {bit 1 switches on when low} -960 -710 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -600 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {inv_2: sized with its 2 units, so every gate sees the same RF ground} -960 -710 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -900 -600 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -600 0 0 {name=l13 lab=CODE2}
 C {lab_pin.sym} -860 -600 0 0 {name=l14 lab=CB2}
-T {bit 2 switches on when low} -960 -560 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -450 0 0 {name=x8 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {inv_4: sized with its 4 units, so every gate sees the same RF ground} -960 -560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} -900 -450 0 0 {name=x8 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -940 -450 0 0 {name=l15 lab=CODE3}
 C {lab_pin.sym} -860 -450 0 0 {name=l16 lab=CB3}
-T {bit 3 switches on when low} -960 -410 0 0 0.2 0.2 {}
+T {inv_8: sized with its 8 units, so every gate sees the same RF ground} -960 -410 0 0 0.2 0.2 {}
 T {Bias} 0 -1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1200 0 0 {name=M1
 l=1u
@@ -432,9 +432,9 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1220 -120 0 0 {name=l109 lab=X0}
+C {lab_pin.sym} 1220 -120 0 0 {name=l109 lab=XF}
 C {lab_pin.sym} 1220 -180 0 0 {name=l110 lab=IN}
-C {lab_pin.sym} 1180 -150 0 0 {name=l111 lab=CB0}
+C {lab_pin.sym} 1180 -150 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1220 -150 0 0 {name=l112 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C44
 model=cap_cmim
@@ -443,9 +443,8 @@ l=2.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 70 0 0 {name=l113 lab=X0}
+C {lab_pin.sym} 1200 70 0 0 {name=l113 lab=XF}
 C {lab_pin.sym} 1200 130 0 0 {name=l114 lab=G}
-T {bit 0 unit, all units matched} 1140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=M35
 l=0.13u
 w=2u
@@ -456,9 +455,9 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1520 -120 0 0 {name=l115 lab=X1}
+C {lab_pin.sym} 1520 -120 0 0 {name=l115 lab=X0}
 C {lab_pin.sym} 1520 -180 0 0 {name=l116 lab=IN}
-C {lab_pin.sym} 1480 -150 0 0 {name=l117 lab=CB1}
+C {lab_pin.sym} 1480 -150 0 0 {name=l117 lab=CB0}
 C {lab_pin.sym} 1520 -150 0 0 {name=l118 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=C45
 model=cap_cmim
@@ -467,9 +466,9 @@ l=2.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 70 0 0 {name=l119 lab=X1}
+C {lab_pin.sym} 1500 70 0 0 {name=l119 lab=X0}
 C {lab_pin.sym} 1500 130 0 0 {name=l120 lab=G}
-T {bit 1 unit, all units matched} 1440 150 0 0 0.2 0.2 {}
+T {bit 0 unit, all units matched} 1440 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=M36
 l=0.13u
 w=2u
@@ -493,6 +492,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1800 70 0 0 {name=l125 lab=X1}
 C {lab_pin.sym} 1800 130 0 0 {name=l126 lab=G}
+T {bit 1 unit, all units matched} 1740 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=M37
 l=0.13u
 w=2u
@@ -503,9 +503,9 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 2120 -120 0 0 {name=l127 lab=X2}
+C {lab_pin.sym} 2120 -120 0 0 {name=l127 lab=X1}
 C {lab_pin.sym} 2120 -180 0 0 {name=l128 lab=IN}
-C {lab_pin.sym} 2080 -150 0 0 {name=l129 lab=CB2}
+C {lab_pin.sym} 2080 -150 0 0 {name=l129 lab=CB1}
 C {lab_pin.sym} 2120 -150 0 0 {name=l130 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=C47
 model=cap_cmim
@@ -514,9 +514,8 @@ l=2.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 70 0 0 {name=l131 lab=X2}
+C {lab_pin.sym} 2100 70 0 0 {name=l131 lab=X1}
 C {lab_pin.sym} 2100 130 0 0 {name=l132 lab=G}
-T {bit 2 unit, all units matched} 2040 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -150 0 0 {name=M38
 l=0.13u
 w=2u
@@ -540,6 +539,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2400 70 0 0 {name=l137 lab=X2}
 C {lab_pin.sym} 2400 130 0 0 {name=l138 lab=G}
+T {bit 2 unit, all units matched} 2340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -150 0 0 {name=M39
 l=0.13u
 w=2u
@@ -596,9 +596,9 @@ spiceprefix=X
 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 3320 -120 0 0 {name=l151 lab=X3}
+C {lab_pin.sym} 3320 -120 0 0 {name=l151 lab=X2}
 C {lab_pin.sym} 3320 -180 0 0 {name=l152 lab=IN}
-C {lab_pin.sym} 3280 -150 0 0 {name=l153 lab=CB3}
+C {lab_pin.sym} 3280 -150 0 0 {name=l153 lab=CB2}
 C {lab_pin.sym} 3320 -150 0 0 {name=l154 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3300 100 0 0 {name=C51
 model=cap_cmim
@@ -607,9 +607,8 @@ l=2.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3300 70 0 0 {name=l155 lab=X3}
+C {lab_pin.sym} 3300 70 0 0 {name=l155 lab=X2}
 C {lab_pin.sym} 3300 130 0 0 {name=l156 lab=G}
-T {bit 3 unit, all units matched} 3240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -150 0 0 {name=M42
 l=0.13u
 w=2u
@@ -633,6 +632,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3600 70 0 0 {name=l161 lab=X3}
 C {lab_pin.sym} 3600 130 0 0 {name=l162 lab=G}
+T {bit 3 unit, all units matched} 3540 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -150 0 0 {name=M43
 l=0.13u
 w=2u
@@ -771,6 +771,29 @@ spiceprefix=X
 }
 C {lab_pin.sym} 5400 70 0 0 {name=l197 lab=X3}
 C {lab_pin.sym} 5400 130 0 0 {name=l198 lab=G}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -150 0 0 {name=M49
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 5720 -120 0 0 {name=l199 lab=X3}
+C {lab_pin.sym} 5720 -180 0 0 {name=l200 lab=IN}
+C {lab_pin.sym} 5680 -150 0 0 {name=l201 lab=CB3}
+C {lab_pin.sym} 5720 -150 0 0 {name=l202 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 5700 100 0 0 {name=C59
+model=cap_cmim
+w=2.5e-6
+l=2.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5700 70 0 0 {name=l203 lab=X3}
+C {lab_pin.sym} 5700 130 0 0 {name=l204 lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M60
 l=1u
 w=0.15u
@@ -781,10 +804,10 @@ spiceprefix=X
 ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 330 0 0 {name=l199 lab=X0}
-C {lab_pin.sym} 20 270 0 0 {name=l200 lab=VDD}
-C {lab_pin.sym} -20 300 0 0 {name=l201 lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l202 lab=VDD}
+C {lab_pin.sym} 20 330 0 0 {name=l205 lab=X0}
+C {lab_pin.sym} 20 270 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} -20 300 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 20 300 0 0 {name=l208 lab=VDD}
 T {W 0.15u L 1u per unit: keeps off units at VDD, its capacitance in step with the units} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M61
 l=1u
@@ -796,10 +819,10 @@ spiceprefix=X
 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 320 330 0 0 {name=l203 lab=X1}
-C {lab_pin.sym} 320 270 0 0 {name=l204 lab=VDD}
-C {lab_pin.sym} 280 300 0 0 {name=l205 lab=VSS}
-C {lab_pin.sym} 320 300 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} 320 330 0 0 {name=l209 lab=X1}
+C {lab_pin.sym} 320 270 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 280 300 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 320 300 0 0 {name=l212 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M62
 l=1u
 w=0.6u
@@ -810,10 +833,10 @@ spiceprefix=X
 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 330 0 0 {name=l207 lab=X2}
-C {lab_pin.sym} 620 270 0 0 {name=l208 lab=VDD}
-C {lab_pin.sym} 580 300 0 0 {name=l209 lab=VSS}
-C {lab_pin.sym} 620 300 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 620 330 0 0 {name=l213 lab=X2}
+C {lab_pin.sym} 620 270 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 580 300 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 620 300 0 0 {name=l216 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M63
 l=1u
 w=1.2u
@@ -824,10 +847,10 @@ spiceprefix=X
 ad=0.408e-12 as=0.408e-12 pd=3.08u ps=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 920 330 0 0 {name=l211 lab=X3}
-C {lab_pin.sym} 920 270 0 0 {name=l212 lab=VDD}
-C {lab_pin.sym} 880 300 0 0 {name=l213 lab=VSS}
-C {lab_pin.sym} 920 300 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 920 330 0 0 {name=l217 lab=X3}
+C {lab_pin.sym} 920 270 0 0 {name=l218 lab=VDD}
+C {lab_pin.sym} 880 300 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 920 300 0 0 {name=l220 lab=VDD}
 T {Rectifier and ripple filter} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M20
 l=0.13u
@@ -839,10 +862,10 @@ spiceprefix=X
 ad=3.04e-12 as=3.64e-12 pd=19.04u ps=23.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 520 0 0 {name=l215 lab=VDD}
-C {lab_pin.sym} 20 580 0 0 {name=l216 lab=S1}
-C {lab_pin.sym} -20 550 0 0 {name=l217 lab=G}
-C {lab_pin.sym} 20 550 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 20 520 0 0 {name=l221 lab=VDD}
+C {lab_pin.sym} 20 580 0 0 {name=l222 lab=S1}
+C {lab_pin.sym} -20 550 0 0 {name=l223 lab=G}
+C {lab_pin.sym} 20 550 0 0 {name=l224 lab=VSS}
 T {W 16u: weak inversion at 9 uA, a peak rectifier} -60 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 550 0 0 {name=M21
 l=1u
@@ -854,10 +877,10 @@ spiceprefix=X
 ad=3.72e-12 as=3.72e-12 pd=23.72u ps=23.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 370 520 0 0 {name=l219 lab=S1}
-C {lab_pin.sym} 370 580 0 0 {name=l220 lab=VSS}
-C {lab_pin.sym} 330 550 0 0 {name=l221 lab=VN}
-C {lab_pin.sym} 370 550 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 370 520 0 0 {name=l225 lab=S1}
+C {lab_pin.sym} 370 580 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 330 550 0 0 {name=l227 lab=VN}
+C {lab_pin.sym} 370 550 0 0 {name=l228 lab=VSS}
 T {2.25x M12: 9 uA, near cut-off yet settles the hold in 75 ns} 290 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C2
 model=cap_cmim
@@ -866,8 +889,8 @@ l=16.33e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 700 520 0 0 {name=l223 lab=S1}
-C {lab_pin.sym} 700 580 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 700 520 0 0 {name=l229 lab=S1}
+C {lab_pin.sym} 700 580 0 0 {name=l230 lab=VSS}
 T {0.4 pF: peak hold, first pole} 640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 950 550 0 0 {name=R6
 w=0.5e-6
@@ -878,8 +901,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 950 520 0 0 {name=l225 lab=S1}
-C {lab_pin.sym} 950 580 0 0 {name=l226 lab=N2}
+C {lab_pin.sym} 950 520 0 0 {name=l231 lab=S1}
+C {lab_pin.sym} 950 580 0 0 {name=l232 lab=N2}
 T {2 kohm: ripple pole 0.8 ns} 890 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 550 0 0 {name=C3
 model=cap_cmim
@@ -888,8 +911,8 @@ l=16.33e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 520 0 0 {name=l227 lab=N2}
-C {lab_pin.sym} 1200 580 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 1200 520 0 0 {name=l233 lab=N2}
+C {lab_pin.sym} 1200 580 0 0 {name=l234 lab=VSS}
 T {0.4 pF: ripple pole} 1140 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 550 0 0 {name=R7
 w=0.5e-6
@@ -900,8 +923,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1450 520 0 0 {name=l229 lab=N2}
-C {lab_pin.sym} 1450 580 0 0 {name=l230 lab=DET}
+C {lab_pin.sym} 1450 520 0 0 {name=l235 lab=N2}
+C {lab_pin.sym} 1450 580 0 0 {name=l236 lab=DET}
 T {3 kohm: pole with C4 and the hold cap} 1390 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 550 0 0 {name=C4
 model=cap_cmim
@@ -910,8 +933,8 @@ l=11.55e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 520 0 0 {name=l231 lab=DET}
-C {lab_pin.sym} 1700 580 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 1700 520 0 0 {name=l237 lab=DET}
+C {lab_pin.sym} 1700 580 0 0 {name=l238 lab=VSS}
 T {0.2 pF: pole when no branch tracks} 1640 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 550 0 0 {name=M22
 l=0.13u
@@ -923,12 +946,12 @@ spiceprefix=X
 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 1970 520 0 0 {name=l233 lab=DET}
-C {lab_pin.sym} 1970 580 0 0 {name=l234 lab=VSS}
-C {lab_pin.sym} 1930 550 0 0 {name=l235 lab=ENB}
-C {lab_pin.sym} 1970 550 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 1970 520 0 0 {name=l239 lab=DET}
+C {lab_pin.sym} 1970 580 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 1930 550 0 0 {name=l241 lab=ENB}
+C {lab_pin.sym} 1970 550 0 0 {name=l242 lab=VSS}
 T {W 0.5u: DET at 0 V when off} 1890 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 550 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2250 520 0 0 {name=l237 lab=DET}
-C {lab_pin.sym} 2250 580 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 2250 520 0 0 {name=l243 lab=DET}
+C {lab_pin.sym} 2250 580 0 0 {name=l244 lab=VSS}
 T {route to the hold} 2190 600 0 0 0.2 0.2 {}
