@@ -80,7 +80,7 @@ vsw sw 0 pwl(0 0 450n 0 450.1n {vdd} 499.8n {vdd} 499.9n 0 600n 0 600.1n {vdd} 6
 + 750.1n {vdd} 799.8n {vdd} 799.9n 0 900n 0 900.1n {vdd} 949.8n {vdd} 949.9n 0 1050n 0 1050.1n {vdd} 1099.8n
 + {vdd} 1099.9n 0)
 
-.else
+.elseif (mode == 3)
 * Comparator copy alone with stiff inputs, enabled after the operating point, one strobe at 80 ns, once the tail bias has settled
 vcma cma 0 {vcm + vdiff / 2}
 vcmb cmb 0 {vcm - vdiff / 2}
@@ -113,6 +113,12 @@ Vnpa npa 0 0.2
 Vnpb npb 0 0.2
 Hna nouta 0 Vnpa 1k
 Hnb noutb 0 Vnpb 1k
+
+.else
+* Hold branches alone at a DC level, A tracking, B holding, for the resistance of A's switches
+vlev lev 0 {vcm}
+xhold4 lev vdd 0 ha4 hb4 vdd 0 sample_hold
+iron 0 ha4 dc 0 ac 1
 .endif
 
 .control
@@ -132,6 +138,27 @@ let bit1 = 0
 let bit2 = 0
 let bit3 = 0
 let vsup = 0
+let half = 0
+let dir = 0
+let ok = 0
+let level_bottom = 0
+let cm_now = 0
+let lv_now = 0
+let s = 0
+let vd = 0
+let t_look = 0
+let r_on = 0
+let j_top = 0
+let j_bottom = 0
+let cmp_high = 0
+let hold_high = 0
+let cmp_low = 0
+let hold_low = 0
+let edge_top = 0
+let edge_bottom = 0
+let margin_top_mv = 0
+let margin_bottom_mv = 0
+let level_margin_mv = 0
 let t_end = 0
 let t_from = 0
 let kick_mv = 0
@@ -393,6 +420,17 @@ if step_high lt decisive_mv
 end
 let level_top = level[0]
 
+* Quiet level: the same chain at the peak code without the tone
+alterparam a0 = 0
+alterparam a1 = 0
+alterparam a2 = 0
+alterparam a3 = 0
+alterparam a4 = 0
+alterparam a5 = 0
+reset
+op
+let level_bottom = v(det)
+
 * Bisect the thresholds of a comparator copy at trim 16 and 24, at the detector level
 echo "bisecting the comparator thresholds"
 delete all
@@ -436,6 +474,117 @@ let enbw = 1 / (2 * tint)
 noise v(nouta,noutb) Vnin dec 50 1meg $&enbw
 let noise_mv = inoise_total * 1e3
 
+* Level window: walk up from the top level and down from the quiet level in 25 mV steps, to the first failure
+let j_top = floor((level_top + 0.1) / 0.025)
+let j_bottom = ceil((level_bottom + 0.1) / 0.025)
+let cmp_high = -1
+let hold_high = -1
+let cmp_low = 2
+let hold_low = 2
+
+* Comparator copy: 2 mV either side of its threshold decided within 2 ns of the strobe
+echo "sweeping the comparator common mode"
+alterparam tb3 = 0
+let half = vsup / 2
+save v(out2) v(st2)
+let dir = 1
+let j = j_top
+while dir ne 0
+  let cm_now = -0.1 + 0.025 * j
+  alterparam vcm = $&cm_now
+  let ok = 1
+  let s = -1
+  while s le 1
+    let vd = threshold[0] + s * 2m
+    alterparam vdiff = $&vd
+    reset
+    tran 50p 84n 0 0.2n
+    meas tran st_edge when v(st2)=$&half rise=1 from=79n
+    let t_look = st_edge + 2n
+    meas tran out_look find v(out2) at=$&t_look
+    if s gt 0
+      if out_look lt 0.9 * vsup
+        let ok = 0
+      end
+    else
+      if out_look gt 0.1 * vsup
+        let ok = 0
+      end
+    end
+    let s = s + 2
+  end
+  if dir gt 0
+    if ok eq 1
+      let cmp_high = cm_now
+      let j = j + 1
+    end
+    if ok eq 0 or j gt 45
+      let dir = -1
+      let j = j_bottom
+    end
+  else
+    if ok eq 1
+      let cmp_low = cm_now
+      let j = j - 1
+    end
+    if ok eq 0 or j lt 0
+      let dir = 0
+    end
+  end
+end
+
+* Hold switches: resistance at most 10.9 kohm, so that 1 pF settles to 1e-3 of a step within the
+* 75 ns track phase
+echo "sweeping the hold switch level"
+delete all
+save v(ha4)
+alterparam mode = 4
+let dir = 1
+let j = j_top
+while dir ne 0
+  let lv_now = -0.1 + 0.025 * j
+  alterparam vcm = $&lv_now
+  reset
+  ac lin 1 1k 1k
+  let r_on = mag(v(ha4))
+  let ok = 1
+  if r_on gt 10.9k
+    let ok = 0
+  end
+  if dir gt 0
+    if ok eq 1
+      let hold_high = lv_now
+      let j = j + 1
+    end
+    if ok eq 0 or j gt 45
+      let dir = -1
+      let j = j_bottom
+    end
+  else
+    if ok eq 1
+      let hold_low = lv_now
+      let j = j - 1
+    end
+    if ok eq 0 or j lt 0
+      let dir = 0
+    end
+  end
+end
+let edge_top = cmp_high
+if hold_high lt edge_top
+  let edge_top = hold_high
+end
+let edge_bottom = cmp_low
+if hold_low gt edge_bottom
+  let edge_bottom = hold_low
+end
+let margin_top_mv = (edge_top - level_top) * 1e3
+let margin_bottom_mv = (level_bottom - edge_bottom) * 1e3
+let level_margin_mv = margin_top_mv
+if margin_bottom_mv lt level_margin_mv
+  let level_margin_mv = margin_bottom_mv
+end
+
 * Sum the residual errors with two votes per decision; the trim leaves up to one step
 let errors_mv = lsb_mv + strobe_mv + carried_mv + take_mv + kick_mv + 3 * noise_mv / sqrt(2)
 let decision_margin = decisive_mv / errors_mv
@@ -451,6 +600,14 @@ echo "kick_mv = $&kick_mv"
 echo "noise_mv = $&noise_mv"
 echo "offset_16_mv = $&offset_16_mv"
 echo "level_top_v = $&level_top"
+echo "level_bottom_v = $&level_bottom"
+echo "comparator_low_v = $&cmp_low"
+echo "comparator_high_v = $&cmp_high"
+echo "hold_low_v = $&hold_low"
+echo "hold_high_v = $&hold_high"
+echo "margin_top_mv = $&margin_top_mv"
+echo "margin_bottom_mv = $&margin_bottom_mv"
+echo "level_margin_mv = $&level_margin_mv"
 echo "decision_margin = $&decision_margin"
 echo "kick_fraction = $&kick_fraction"
 echo "strobe_fraction = $&strobe_fraction"

@@ -144,7 +144,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V1
      - The decisive step (the detector difference between the codes two and one away from its peak) is smaller than the errors at the decision. At ff_cold codes 7 and 8 settled only 0.3 mV apart and the search ended two codes short. The first comparison switches all four bank bits, and the bank kick scales like the step.
      - serious
-     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. The gate-feed short at every step rectified the tone and left the M1 gate 30 mV low for about 150 ns; the feed is now shorted only while RST_N is low, and the kick at the freeze fell from 1.52 to 0.07 mV at tt and from 4.6 to 0.08 mV at ss_cold (commit babbac0). *Open*: the decisive step is 0.58 to 1.40 mV over the corners, the held level carries about 1 mV, a take errs by up to 0.7 mV, and the trim step and the noise alone bound the margin to about 1.1 at tt and 0.6 at ff_hot; the row is out of reach after three recorded attempts (its out_of_reach records). The search now ends within one code at tt, ss_cold, ss_hot and ff_cold and two codes short at ff_hot.
+     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. The gate-feed short at every step rectified the tone and left the M1 gate 30 mV low for about 150 ns; the feed is now shorted only while RST_N is low, and the kick at the freeze fell from 1.52 to 0.07 mV at tt and from 4.6 to 0.08 mV at ss_cold (commit babbac0). The divider's code inverters are sized with their units (inv_1 to inv_8): the inv_1 on bit 3 could not hold eight switch gates at RF ground, so code 8 drove the detector about 1% less than a smooth curve and code 7 was a local peak at ff_hot; with a fifth fixed unit the detector peak now sits on the S11 minimum at all five corners (commit 565cd32). *Open*: the margin is 0.08 (ff_hot) to 1.45 (ss_cold); the decisive step is 0.24 mV at ff_hot, where the curve is flat over three codes, and the carried residue, the take error, the trim step and the noise are each of that order. The row is out of reach after three recorded attempts (doc/attempts/). The search ends within one code of the S11 minimum at all five corners (cal_code met).
      - decision_margin row (hold_compare bench) at every corner, gating; cal_code row.
    * - V2
      - Every strobe lifts both held levels by about 100 mV and leaves an unequal residue; each input swap shares charge between the held levels through the comparator's input.
@@ -154,8 +154,8 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V3
      - At ss_cold the detector output (0.41 V) sat at the hold switches' limit (0.42 V) and near the comparator's (0.47 V).
      - serious
-     - The detector's quiet level is set by a 25 kohm rppd near 0.08 V at ss_cold, so its highest level with the tone stays near 0.3 V. *Open*: the limits of the hold switches and of the comparator are not measured at the range ends yet.
-     - hold_compare bench (level_top_v); listed in signoff/pending.
+     - The detector's quiet level is set by a 25 kohm rppd, so its levels run from about 0.11 V (quiet, ss_cold) to 0.33 V (test tone at the peak code, ff). The hold_compare bench sweeps the comparator copy's common mode (2 mV either side of its threshold decided within 2 ns of the strobe) and the hold switches' level (at most 10.9 kohm, so 1 pF settles to a thousandth of a step in the 75 ns track phase), and prints the space between each end of the detector's range and the nearest limit.
+     - level_window row (hold_compare bench, level_margin_mv at least 100 mV) at every corner, gating.
    * - V4
      - The 4-bit trim covered 0.7 to 1.2 sigma of the offset, and the longest search path was already 39 of 40 clocks.
      - serious
