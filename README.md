@@ -42,22 +42,23 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 8c6bbf5, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the other cells from their schematics. The model is not built yet. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams, startup and hold_compare benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
+Every figure below is from the CI run `bash .ci/run` on a clean clone of commit d823c9f, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the other cells from their schematics. The model is not built yet. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams, startup and hold_compare benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
 
 | figure | limit | tt |
 |---|---|---|
-| S11 after calibration at 2.44 GHz (dB) | at most -8 | -26.2 (code 7) |
-| calibration code against the S11 minimum (codes) | at most 1 | 0 (2 at ss_cold and ss_hot, not met) |
-| calibration clocks from reset release | at most 40 | 21.0 |
-| test-tone gain after calibration (dB) | at least 12 | 17.7 |
-| supply power, larger of calibration and receive (mW) | at most 11 | 3.33 |
-| gain, worst code within one of the S11 minimum (dB) | at least 12 | 17.6 |
-| NF from .noise, same codes (dB) | at most 4 | 2.20 |
+| S11 after calibration at 2.44 GHz (dB) | at most -8 | -24.6 (code 6) |
+| calibration code against the S11 minimum (codes) | at most 1 | 1 (0 or 1 at all five corners) |
+| calibration clocks from reset release | at most 40 | 24.0 (27.0 at most over the corners) |
+| test-tone gain after calibration (dB) | at least 12 | 18.1 |
+| supply power, larger of calibration and receive (mW) | at most 11 | 3.47 |
+| gain, worst code within one of the S11 minimum (dB) | at least 12 | 17.8 |
+| NF from .noise, same codes (dB) | at most 4 | 2.18 |
 | least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 14.1 |
 | largest abs(Delta), same range | below 1 | 0.945 |
 | bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
-| decision margin (project row) | at least 3 | 0.21, not met |
-| comparator offset sigma before trim, 10 samples (mV) | | 1.63 |
+| decision margin (project row) | at least 3 | 0.43, not met (0.08 to 1.45 over the corners; out of reach after three recorded attempts) |
+| space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 241 (141 at ss_cold) |
+| comparator offset sigma before trim, 10 samples (mV) | | 1.62 |
 
 ## Use
 
@@ -76,7 +77,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 8c6bbf5 took 56 minutes and 371 CPU-minutes, most of it in the five calibration transients (about 40 to 55 CPU-minutes each with the -16 dBm tone, although each now ends 150 ns after DONE) and the five hold_compare runs. That is over the 30 minutes and the 150 CPU-minutes aimed at; on a 2-core machine the run would need about three hours, over CI's 120 minutes. It is listed in signoff/pending.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit d823c9f took 41.5 minutes and 302 CPU-minutes (user 300.8, system 1.6; `time bash .ci/run` with an empty HOME). By the run logs, the five calibration transients took 167 CPU-minutes (about 33 each), the five hold_compare runs 80, ac 15, comparator_offset 12, and match, detector, comparator, startup and sparams 26 together. That is over the 150 CPU-minutes aimed at; on a 2-core machine the run would need about two and a half hours, over CI's 120 minutes. It is listed in signoff/pending.
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
@@ -92,7 +93,7 @@ signoff/core.toml judges the three cells alone (figures below from the same CI r
 | bias | 4937 | current after a ramp over a started run: 1.000 at every corner | 0.95 to 1.05 |
 | cap_bank | 7973 | effective step 17.5 fF at tt, 15.5 fF at ff (not met), 19.6 fF at ss; DNL at most 0.044 LSB | 16 to 20 fF, below 0.5 LSB |
 
-The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger, as the extracted netlist does, and the drawn wiring put it at code 4 at tt (ac bench, signoff sim on commit b854c4c, lna_core and bias extracted), and the drawn bank's floor (115 fF extracted against 80 fF on the schematic) moved it further. Lg 9.8 nH and Ls 2.2 nH (11 and 1.4 nH before) and a divider of four fixed 2.5 um units against a 10 fF shunt put the S11 minimum and the detector peak on code 7 at tt again (CI run on commit 8c6bbf5, all three cells extracted).
+The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger, as the extracted netlist does, and the drawn wiring put it at code 4 at tt (ac bench, signoff sim on commit b854c4c, lna_core and bias extracted), and the drawn bank's floor (115 fF extracted against 80 fF on the schematic) moved it further. Lg 9.8 nH and Ls 2.2 nH (11 and 1.4 nH before) put the S11 minimum on code 7 at tt again (CI run on commit 8c6bbf5, all three cells extracted). The divider has five fixed 2.5 um units against a 10 fF shunt, and its code lines are driven by inverters sized with their units, so the detector peak sits on the S11 minimum at all five corners (ac bench, signoff run on commit 565cd32; doc/failures.md tells why the inverters matter).
 
 The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_bank.png are written by layout/snapshot.py (`make pictures`).
 

@@ -1,6 +1,6 @@
 # AMPCAL datasheet
 
-AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit 8c6bbf5, unless a line names another run. Nothing here comes from the model, which is not built yet.
+AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit d823c9f, unless a line names another run. Nothing here comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -21,13 +21,13 @@ Gain and NF are the worst over the codes within one of the S11 minimum (ac bench
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S11 minimum, code | | 7 | 5 | 5 | 9 | 9 |
-| S11 at that code (dB) | | -26.2 | -18.7 | -17.4 | -26.6 | -34.8 |
-| detector peak, code | within 1 of the S11 minimum | 7 | 6 | 6 | 10 | 10 |
-| largest distance with the pad plate at 24 or 36 fF (codes) | | 1 | 1 | 1 | 1 | 1 |
-| voltage gain (dB) | at least 12 | 17.6 | 16.9 | 16.7 | 18.0 | 17.9 |
-| NF from .noise (dB) | at most 4 | 2.20 | 1.98 | 2.88 | 1.59 | 2.38 |
+| S11 at that code (dB) | | -26.3 | -18.7 | -17.5 | -26.6 | -34.9 |
+| detector peak, code | within 1 of the S11 minimum | 7 | 5 | 5 | 9 | 9 |
+| largest distance with the pad plate at 24 or 36 fF (codes) | | 0 | 0 | 0 | 1 | 0 |
+| voltage gain (dB) | at least 12 | 17.8 | 17.0 | 16.8 | 18.2 | 18.1 |
+| NF from .noise (dB) | at most 4 | 2.18 | 1.97 | 2.87 | 1.58 | 2.36 |
 | least Rollett K | above 1 | 14.1 | 19.0 | 16.4 | 12.6 | 11.1 |
-| largest abs(Delta) | below 1 | 0.945 | 0.952 | 0.951 | 0.938 | 0.937 |
+| largest abs(Delta) | below 1 | 0.945 | 0.951 | 0.950 | 0.940 | 0.939 |
 | LNA current (mA) | | 2.22 | 1.34 | 1.63 | 2.87 | 3.40 |
 | bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 0.995 |
 
@@ -46,35 +46,49 @@ The calibration bench starts from a 1 us supply ramp with RST_N released at its 
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| code error against the S11 minimum (codes) | at most 1 | 0 | 2, not met | 2, not met | 1 | 1 |
-| clocks from reset release | at most 40 | 21.0 | 21.0 | 21.0 | 27.0 | 27.0 |
-| S11 after calibration (dB) | at most -8 | -26.2 | -15.8 | -14.9 | -25.7 | -28.0 |
-| test-tone gain after calibration (dB) | at least 12 | 17.7 | 15.8 | 15.7 | 17.9 | 17.7 |
-| supply power (mW) | at most 11 at tt | 3.33 | | | | |
+| final code | | 6 | 6 | 5 | 9 | 9 |
+| code error against the S11 minimum (codes) | at most 1 | 1 | 1 | 0 | 0 | 0 |
+| clocks from reset release | at most 40 | 24.0 | 24.0 | 27.0 | 24.0 | 24.0 |
+| S11 before calibration, start code 7 (dB) | | -26.3 | -15.8 | -14.9 | -19.7 | -21.6 |
+| S11 after calibration (dB) | at most -8 | -24.6 | -17.8 | -17.5 | -26.6 | -34.9 |
+| test-tone gain after calibration (dB) | at least 12 | 18.1 | 16.3 | 16.6 | 18.3 | 18.2 |
+| supply power (mW) | at most 11 at tt | 3.47 | 2.05 | 2.34 | 4.82 | 5.51 |
 
-S11 before calibration is the S11 at the start code 7: -26.2 dB at tt (it is the S11 minimum there). At ss_cold and ss_hot code 6 loses to code 7 although the detector peak is at code 6, and the search ends two codes above the S11 minimum at code 5; at ff_cold and ff_hot it climbs to code 10, one above the S11 minimum at 9. The decision margin below explains why; the row is listed in signoff/pending. The tone-off, -45 dBm and blocker cases were not rerun on this circuit.
+S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At tt and ss_cold it stops one code low or high, where the detector curve is flat near its peak and the decision margin below is small. The tone-off, -45 dBm and blocker cases were not rerun on this circuit.
 
 ## Decision chain
 
-The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. The decision margin is the decisive step over the sum of the errors; it must be at least 3 and is not met at any corner.
+The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. The decision margin is the decisive step over the sum of the errors; it must be at least 3 and is not met at any corner (out of reach after three recorded attempts, doc/attempts/).
 
 | figure (mV unless stated) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| decisive step (codes two and one from the peak, worse side) | 0.85 | 1.40 | 1.04 | 0.69 | 0.58 |
-| bank kick at the freeze of the all-bits step | 1.52 | 4.63 | 2.54 | 0.23 | 0.37 |
-| held level carried through four decisions | 1.03 | 0.67 | 0.14 | 0.37 | 0.66 |
-| held minus settled level at a take | 0.70 | 0.43 | 0.50 | 0.50 | 0.69 |
-| residue per strobe | 0.11 | 0.17 | 0.14 | 0.17 | 0.13 |
+| decisive step (codes two and one from the peak, worse side) | 1.10 | 1.84 | 1.49 | 0.73 | 0.24 |
+| bank kick at the freeze of the all-bits step | 0.16 | 0.08 | 0.08 | 0.40 | 0.45 |
+| held level carried through four decisions | 0.73 | 0.15 | 0.53 | 0.56 | 0.67 |
+| held minus settled level at a take | 0.79 | 0.43 | 0.69 | 0.82 | 0.82 |
+| residue per strobe | 0.10 | 0.06 | 0.06 | 0.19 | 0.16 |
 | trim step at the detector level | 0.36 | 0.25 | 0.33 | 0.38 | 0.44 |
-| comparator noise, estimate from .noise (mV rms) | 0.19 | 0.14 | 0.20 | 0.17 | 0.23 |
-| decision margin (ratio) | 0.21 | 0.22 | 0.25 | 0.34 | 0.21 |
-| highest detector level (V) | 0.278 | 0.228 | 0.224 | 0.319 | 0.318 |
+| comparator noise, estimate from .noise (mV rms) | 0.18 | 0.14 | 0.20 | 0.16 | 0.22 |
+| decision margin (ratio) | 0.43 | 1.45 | 0.71 | 0.27 | 0.08 |
+
+## Level window
+
+The same bench walks a comparator copy's common mode and the hold switches' level outward from the detector's range in 25 mV steps. The comparator passes where it decides 2 mV either side of its threshold within 2 ns of the strobe; a hold switch passes up to 10.9 kohm, so 1 pF settles to a thousandth of a step in the 75 ns track phase. The downward walks stop at -0.1 V, so the space below the quiet level is at least the figure given.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| quiet level, no tone (V) | | 0.141 | 0.106 | 0.119 | 0.163 | 0.176 |
+| top level, test tone at the peak code (V) | | 0.286 | 0.234 | 0.231 | 0.329 | 0.328 |
+| comparator, highest passing level (V) | | 0.675 | 0.375 | 0.475 | 0.825 | 0.925 |
+| hold switches, highest passing level (V) | | 0.600 | 0.400 | 0.450 | 1.025 or more | 1.025 or more |
+| space to the nearest limit (mV) | at least 100 | 241 | 141 | 219 | 263 | 276 |
 
 ## Detector
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| DC change for 300 mV at its input, code 7 (mV) | 84.1 | 88.6 | 78.3 | 85.6 | 76.0 |
+| DC change for 300 mV at its input, code 7 (mV) | 86.5 | 90.0 | 79.6 | 88.7 | 78.8 |
+| tone ripple at the comparator input (% of the tone) | 0.097 | 0.18 | 0.19 | 0.079 | 0.062 |
 
 ## Comparator
 
@@ -82,7 +96,7 @@ The offset sigma is from ten fixed-seed mismatch samples of the comparator_offse
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset sigma before trim (mV) | 1.63 | 1.37 | 1.66 | | |
+| offset sigma before trim (mV) | 1.62 | 1.37 | 1.65 | | |
 | trim step (mV) | 0.38 | 0.25 | 0.33 | 0.39 | 0.46 |
 | trim range, code 0 to 31 (mV) | 11.8 | 7.8 | 10.2 | 12.2 | 14.2 |
 | held difference lost per input swap (%) | 6.5 | 6.1 | 5.9 | 6.9 | 6.8 |
