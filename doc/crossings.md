@@ -1,6 +1,6 @@
 # Crossings
 
-You find here the one run of each block's shortest bench at three crossing corners, outside CI. The corners are in sweeps/crossings.toml, which includes signoff/ampcal.toml, so CI does not run them:
+You find here the runs of each block's short benches at three crossing corners, outside CI: the first on commit babbac0, and a rerun of the detector-related benches after the divider change of commit 565cd32. The corners are in sweeps/crossings.toml, which includes signoff/ampcal.toml, so CI does not run them:
 
 | corner | transistors | passives (res, cap, hbt) | temperature | supply |
 |---|---|---|---|---|
@@ -47,3 +47,28 @@ Every row of the specification that these benches print is met at the three cros
 - Detector peak two codes from the S11 minimum in one of five samples at ff_hot_low (the nominal run gives one code). Listed under crossings.
 
 Nothing stopped working: every bench ran to its end at the three crossings and printed all its figures.
+
+## Rerun after the divider change
+
+The divider's code inverters and its fixed units changed in commit 565cd32, and hold_compare gained the level window in commit d823c9f. On 2026-12-25 the ac, detector, match and hold_compare benches were rerun at the three crossings on commit d823c9f: `signoff sim sweeps/crossings.toml BENCH --corner CORNER -j 1`, one bench and corner per run. The other benches (sparams, startup, comparator, comparator_offset) use no changed cell and were not rerun; their figures above stand. The calibration bench was not run at the crossings.
+
+| figure | ss_cold_bcs | ff_hot_wcs | ff_hot_low | limit or target |
+|---|---|---|---|---|
+| gain (dB) | 16.64 | 18.29 | 17.44 | at least 12 |
+| nf (dB) | 1.93 | 2.39 | 2.54 | at most 4 |
+| S11-minimum code | 8 | 6 | 8 | |
+| detector peak code | 8 | 5 | 9 | |
+| detector peak distance, nominal (codes) | 0 | 1 | 1 | at most 1 |
+| largest distance with the pad plate at 24 or 36 fF (codes) | 1 | 1 | 1 | |
+| peak distance, worst of 5 samples (codes) | 1 | 1 | 1 | at most 1 |
+| bank step, worst of 5 samples (fF) | 15.41 | 19.70 | 15.45 | 16 to 20 |
+| hold residue, worst of 5 samples (mV) | 0.027 | 0.149 | 0.066 | at most 0.1 (stretch) |
+| detector DC change (mV, 300 mV in) | 86.2 | 83.6 | 74.7 | at least 60 |
+| tone ripple (% of the tone) | 0.090 | 0.056 | 0.075 | 0.05 (plan) |
+| decisive step (mV) | 1.12 | 1.01 | 0.55 | |
+| decision margin | 0.54 | 0.25 | 0.18 | at least 3 |
+| quiet and top detector level (V) | 0.104 / 0.235 | 0.180 / 0.330 | 0.136 / 0.266 | |
+| comparator / hold switches, highest passing level (V) | 0.400 / 0.400 | 0.900 / 1.025 or more | 0.675 / 0.600 | |
+| level window (mV) | 165 | 280 | 236 | at least 100 |
+
+The sample at ff_hot_low that put the detector peak two codes from the S11 minimum before the change now stays within one code. The misses that remain are those listed above: the bank step at the best-case capacitor crossings, the hold residue at ff_hot_wcs, and the decision margin, which is out of reach at every corner (doc/attempts/).
