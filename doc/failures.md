@@ -102,3 +102,6 @@ To cut the cost of the tone transients, trapezoidal integration was tried in pla
 
 ## Code inverters of the divider too weak at RF
 At ff_hot the search ended on code 7 against the S11 minimum at 9, with decisions that were right: the ac bench read the detector drive at code 8 0.16% below code 7 (5.429 against 5.438 V), so code 7 was a local peak. The same dip at code 8, about 1% below a smooth curve, showed at every corner (ac bench, signoff sim on commit 34655c7, extracted core). Saving the LNA output and the divider's gate node per code showed both falling at code 8. Decoupling the bank's bit lines with an ideal 100 pF changed nothing; decoupling the divider's four CB lines removed the dip. Each CB line was driven by an inv_1, whose output resistance is of the order of the reactance of eight switch gates at 2.44 GHz, so the gates of bit 3 followed the signal and its units coupled less than those of the lower bits. The inverters are now inv_1, inv_2, inv_4 and inv_8, one size a unit, and the curve is smooth (scratch decks from the ac bench at tt and ff_hot). With the dip gone the peak sat about 0.8 code above the S11 minimum, so a fifth fixed unit flattens the divider's law; the detector peak is then on the S11 minimum at all five corners (ac bench, signoff sim on commit 565cd32).
+
+## Level-window sweep read no switch resistance
+The first hold-switch sweep in hold_compare read the resistance as `mag(v(ha4))[0]`; a one-point ac run gives a scalar, ngspice refused the index at every level, the resistance stayed at its initial 0, and the bench reported the hold switches passing over the whole sweep (signoff sim at tt and ss_cold in a worktree on commit 565cd32). The index is gone; the rerun gives 0.60 V at tt and 0.40 V at ss_cold as the highest passing level.
