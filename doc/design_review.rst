@@ -169,5 +169,5 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V6
      - CI cost 227 CPU-minutes, about 40 for each calibration transient.
      - moderate
-     - The calibration transient ends 150 ns after DONE. ngspice lowered trtol from 7 to 1 for the whole deck because of the logic's XSPICE devices; the calibration bench now sets xtrtol=7, the time-step control of every other bench, which took 167 000 timepoints against 296 000 and 1515 s against 2720 s at tt with the same code and clocks (test-tone gain 0.14 dB lower; scratch copies of the calibration bench run with signoff sim on commit ea508d5). The comparator bisections cap their step at 1 ns (3.4 times faster, same thresholds). Trapezoidal integration was tried and not kept (doc/failures.md). *Open*: the CI run on commit d823c9f took 41.5 minutes and 302 CPU-minutes on 8 cores (calibration 167, hold_compare 80), over the 150 aimed at; README.md has the split.
+     - The calibration transient ends 150 ns after DONE. ngspice lowered trtol from 7 to 1 for the whole deck because of the logic's XSPICE devices; the calibration bench now sets xtrtol=7, the time-step control of every other bench, which took 167 000 timepoints against 296 000 and 1515 s against 2720 s at tt with the same code and clocks (test-tone gain 0.14 dB lower; scratch copies of the calibration bench run with signoff sim on commit ea508d5). The comparator bisections cap their step at 1 ns (3.4 times faster, same thresholds). Trapezoidal integration was tried and not kept (doc/failures.md). *Open*: the CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes on 8 cores (calibration 193, hold_compare 94; 302 CPU-minutes on commit d823c9f), over the 150 aimed at; README.md has the split.
      - CPU-minutes recorded from the CI run.

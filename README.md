@@ -77,7 +77,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit d823c9f took 41.5 minutes and 302 CPU-minutes (user 300.8, system 1.6; `time bash .ci/run` with an empty HOME). By the run logs, the five calibration transients took 167 CPU-minutes (about 33 each), the five hold_compare runs 80, ac 15, comparator_offset 12, and match, detector, comparator, startup and sparams 26 together. That is over the 150 CPU-minutes aimed at; on a 2-core machine the run would need about two and a half hours, over CI's 120 minutes. It is listed in signoff/pending.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes (user 347.8, system 1.9; `time bash .ci/run` with an empty HOME in a fresh clone); an earlier whole run on commit d823c9f, with the same circuits and benches, took 41.5 minutes and 302 CPU-minutes. By the run logs of the 6862e4b run, the five calibration transients took 193 CPU-minutes (about 39 each), the five hold_compare runs 94, ac 15, comparator_offset 12, and match, detector, comparator, startup and sparams 28 together. That is over the 150 CPU-minutes aimed at; on a 2-core machine the run would need about two and a half hours, over CI's 120 minutes. It is listed in signoff/pending.
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
