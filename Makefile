@@ -7,11 +7,12 @@ CELLS := lna_core cap_bank bias detector sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := lna_core bias cap_bank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 CONFIG := signoff/ampcal.toml
 
-.PHONY: all netlist layout pictures logic test calibrate rulecheck signoff clean
+.PHONY: all netlist layout merged pictures logic test calibrate rulecheck signoff clean
 
-all: netlist layout logic
+all: netlist layout merged logic
 
 # Netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -29,6 +30,19 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
+
+# Extract the core cells, then merge their parallel fingers for simulation
+merged: $(MERGED)
+
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
+	signoff extract signoff/core.toml $* --out build/signoff/extract_$* --to build/extracted > build/layout/$*.extract.log 2>&1 \
+	    || { cat build/layout/$*.extract.log; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	python3 scripts/merge_fingers.py $< $@
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 # Write the layout pictures
 pictures: $(LAYOUTS)
