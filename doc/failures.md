@@ -105,3 +105,9 @@ At ff_hot the search ended on code 7 against the S11 minimum at 9, with decision
 
 ## Level-window sweep read no switch resistance
 The first hold-switch sweep in hold_compare read the resistance as `mag(v(ha4))[0]`; a one-point ac run gives a scalar, ngspice refused the index at every level, the resistance stayed at its initial 0, and the bench reported the hold switches passing over the whole sweep (signoff sim at tt and ss_cold in a worktree on commit 565cd32). The index is gone; the rerun gives 0.60 V at tt and 0.40 V at ss_cold as the highest passing level.
+
+## Merged fingers as one wide device moved the S11 minimum
+To cut the cost of the tone transients, the extracted core's parallel fingers were first merged into one device with the total width and ng set to the finger count, as the schematic writes M1 and M2. The ac bench at tt then put the S11 minimum on code 9 against 7, and the detector peak two codes away from it (signoff sim on commit ccbfc09 with the merged netlists). The kit's PSP model does not treat 35 fingers of one ng=35 device like 35 devices of one finger each, as the move from the schematic to the extracted core had already shown. scripts/merge_fingers.py now keeps one finger's size and sets m to the count, which the kit's subcircuit passes on as the model's multiplier, and the ac bench gives the figures of the unmerged netlist (gain 17.777 dB, S11 minimum on code 7 at -26.26 dB, bank step 17.548 fF).
+
+## A slower ripple pole made the detector level drift
+To bring the tone ripple at the comparator input under the plan's 0.05%, the ripple filter's first resistor (R6) was raised from 2 to 10 kohm, a 4 ns pole with its 0.4 pF. The detector bench at ss_cold then read 2.14 mV peak to peak over 160 to 180 ns against 0.40 mV, a settling error of 1.37 mV 60 ns after a code step against 0.39 mV, and a larger code step (10.9 against 7.4 mV); ss_hot was alike (signoff sim, detector bench, schematic detector, on commit 879b958 with that change). The window holds a slow drift rather than tone ripple, since the two poles attenuate 2.44 GHz by over three orders of magnitude. The nodes were not saved, so its cause is not known, and R6 stays at 2 kohm.
