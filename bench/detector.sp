@@ -43,10 +43,21 @@ xhold det trka trkb ha hb vdds 0 sample_hold
 .meas tran quiet_v avg v(det) from=40n to=60n
 .meas tran tone_v avg v(det) from=150n to=180n
 .meas tran dc_change_mv param='(tone_v-quiet_v)*1e3'
-.meas tran ripple_pp pp v(det) from=160n to=180n
+
+* Read the tone ripple over the last five tone periods before 180 ns. The level still settles
+* by about 0.35 mV over 160 to 180 ns, so the drift across the five periods is taken out.
+.meas tran settle_160_v avg v(det) from=158n to=160n
+.meas tran settle_180_v avg v(det) from=178n to=180n
+.meas tran drift_20ns_mv param='(settle_180_v-settle_160_v)*1e3'
+.meas tran ripple_span pp v(det) from=177.95107n to=180n
+.meas tran ripple_first avg v(det) from=177.95107n to=178.36086n
+.meas tran ripple_last avg v(det) from=179.59021n to=180n
+.meas tran ripple_pp param='ripple_span-abs(ripple_last-ripple_first)'
 .meas tran ripple_pct param='ripple_pp/tone_v*100'
-.meas tran hold_ripple pp v(ha) from=160n to=180n
-.meas tran hold_ripple_uv param='hold_ripple*1e6'
+.meas tran hold_span pp v(ha) from=177.95107n to=180n
+.meas tran hold_first avg v(ha) from=177.95107n to=178.36086n
+.meas tran hold_last avg v(ha) from=179.59021n to=180n
+.meas tran hold_ripple_uv param='(hold_span-abs(hold_last-hold_first))*1e6'
 .meas tran supply_a avg i(vdet) from=100n to=180n
 .meas tran current_ua param='-supply_a*1e6'
 

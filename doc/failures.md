@@ -110,4 +110,6 @@ The first hold-switch sweep in hold_compare read the resistance as `mag(v(ha4))[
 To cut the cost of the tone transients, the extracted core's parallel fingers were first merged into one device with the total width and ng set to the finger count, as the schematic writes M1 and M2. The ac bench at tt then put the S11 minimum on code 9 against 7, and the detector peak two codes away from it (signoff sim on commit ccbfc09 with the merged netlists). The kit's PSP model does not treat 35 fingers of one ng=35 device like 35 devices of one finger each, as the move from the schematic to the extracted core had already shown. scripts/merge_fingers.py now keeps one finger's size and sets m to the count, which the kit's subcircuit passes on as the model's multiplier, and the ac bench gives the figures of the unmerged netlist (gain 17.777 dB, S11 minimum on code 7 at -26.26 dB, bank step 17.548 fF).
 
 ## A slower ripple pole made the detector level drift
-To bring the tone ripple at the comparator input under the plan's 0.05%, the ripple filter's first resistor (R6) was raised from 2 to 10 kohm, a 4 ns pole with its 0.4 pF. The detector bench at ss_cold then read 2.14 mV peak to peak over 160 to 180 ns against 0.40 mV, a settling error of 1.37 mV 60 ns after a code step against 0.39 mV, and a larger code step (10.9 against 7.4 mV); ss_hot was alike (signoff sim, detector bench, schematic detector, on commit 879b958 with that change). The window holds a slow drift rather than tone ripple, since the two poles attenuate 2.44 GHz by over three orders of magnitude. The nodes were not saved, so its cause is not known, and R6 stays at 2 kohm.
+To bring the tone ripple at the comparator input under the plan's 0.05%, the ripple filter's first resistor (R6) was raised from 2 to 10 kohm, a 4 ns pole with its 0.4 pF. The detector bench at ss_cold then read 2.14 mV peak to peak over 160 to 180 ns against 0.40 mV, a settling error of 1.37 mV 60 ns after a code step against 0.39 mV, and a larger code step (10.9 against 7.4 mV); ss_hot was alike (signoff sim, detector bench, schematic detector, on commit 879b958 with that change). Saving S1, N2 and DET in a copy of that deck showed why. At low frequency R6 and R7 feed C3, C4 and both 1 pF hold capacitors, so the filter settles with (R6 + R7) times about 2.6 pF, 34 ns with 10 kohm against 13 ns with 2 kohm, and DET still lagged S1 by 2 mV at 180 ns. R6 stays at 2 kohm.
+
+The same waveforms showed that the bench's ripple figure was mostly this settling. Over five tone periods the ripple on DET is 0.033 mV peak to peak with 2 kohm (0.016% of the level), and on the held node HA 0.001 mV, while DET still rises by 0.35 mV between 160 and 180 ns. The bench read the peak-to-peak over those 20 ns, so it reported 0.18%. It now reads the last five tone periods before 180 ns less their drift, and prints the 20 ns drift on its own (drift_20ns_mv).
