@@ -85,7 +85,7 @@ The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI d
 
 lna_core, bias and cap_bank are drawn by Magic Tcl scripts with the kit's device generators, and `make layout` (part of `make all`) writes their GDS to build/layout/. M1 and M2 are 35-finger devices, M1 has a substrate guard ring, and the VB replica MN3 sits beside M1. In bias the beta-multiplier pair and the pMOS mirror are interdigitated. The bank's 15 units are placed in a 4 by 4 common centroid (one place spare) inside a ring of 20 dummy MIMs tied to VSS, and every tile has its switch, its tail switch and a substrate tie. Lg, Ls and Ld stay off chip.
 
-signoff/core.toml judges the three cells alone (figures below from the same CI run): DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp, bench/core_bank.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench. `make rulecheck` measures two of the kit's rules on the same GDS with scripts/rule_check.py: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. The kit's own deck passed a 0.22 um space between two wide Metal3 straps in lna_core that the rule as stated forbids; the straps are now 0.24 um apart, and the planted fault tests/faults/strap_spacing.patch puts the old space back.
+signoff/core.toml judges the three cells alone (figures below from the same CI run): DRC, LVS, and one testbench each (bench/core_lna.sp, bench/core_bias.sp, bench/core_bank.sp). signoff/ampcal.toml simulates their extracted netlists (capacitance only) in every bench. `make merged` (part of `make all`) has signoff extract each cell with Magic and then joins every group of parallel fingers into one device with their count as m (scripts/merge_fingers.py, into build/merged/), and ampcal.toml names those netlists as the cells' extraction, which signoff matches against the schematic and against Magic's capacitance. The kit's device passes m to the model as its multiplier, so the figures stay the same while the core has 93 transistors in place of 224: the ac bench at tt gave the same gain, S11 and bank figures in 100 s against 137 s (signoff sim on commit 879b958 and its parent). `make rulecheck` measures two of the kit's rules on the same GDS with scripts/rule_check.py: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines. The kit's own deck passed a 0.22 um space between two wide Metal3 straps in lna_core that the rule as stated forbids; the straps are now 0.24 um apart, and the planted fault tests/faults/strap_spacing.patch puts the old space back.
 
 | cell | area (um2) | figure alone, extracted | limit |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_ban
 | spice/ | top level and bench parts |
 | logic/ | calibration search and its d_cosim wrapper |
 | bench/ | ngspice benches named in signoff/ampcal.toml |
-| scripts/ | measurement code (S-parameters, Rollett K) and the own check of two layout rules |
+| scripts/ | measurement code (S-parameters, Rollett K), the finger merge of the extracted core, and the own check of two layout rules |
 | tests/ | pytest tests, their inputs in tests/cases/, the enable-sequence testbench in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | configurations (the whole IP, and the drawn core alone), the locked limits, and the pending list |
 | sweeps/ | the crossings configuration, run outside CI |
