@@ -4,11 +4,15 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .param mode=1
 .param tone_dbm=-16 tone_on=1 tone_phase=0
 .param toneamp={tone_on * 2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
+.param blocker_dbm=-20 blocker_on=0
+.param blockeramp={blocker_on * 2 * sqrt(2 * 50 * pow(10, (blocker_dbm - 30) / 10))}
 .param b0=0 b1=0 b2=0 b3=0
 
 * Port with the test tone at 2.4403 GHz, off the 20 MHz grid, applied with reset release
 vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 1u 0 {tone_phase})
 rs src port 50
+* Blocker at 2.2 GHz, driven as the port's Norton current so that at zero amplitude it adds nothing to the matrix
+iblocker 0 port sin(0 {blockeramp / 50} 2.2e9 1u 0 0)
 xin port rfin vdd 0 input_network
 xls srcn 0 source_inductor
 xld out vdd load_tank
@@ -130,6 +134,18 @@ let vinc = v(tref)[last] / 2
 let rx_gain = 0
 if vinc gt 0
   let rx_gain = 20 * log10(sqrt(2 * (out_rms * out_rms - out_avg * out_avg)) / vinc)
+end
+
+* Take the tone alone while the blocker is on, over whole periods of the 240.3 MHz beat
+let blocker = @iblocker[sin]
+if vinc gt 0 and blocker[1] gt 0
+  let beat_to = rx_from + 21 / (2.4403e9 - 2.2e9)
+  let tone_i = (v(out) - out_avg) * cos(2 * pi * 2.4403e9 * time)
+  let tone_q = (v(out) - out_avg) * sin(2 * pi * 2.4403e9 * time)
+  meas tran out_i integ tone_i from=$&rx_from to=$&beat_to
+  meas tran out_q integ tone_q from=$&rx_from to=$&beat_to
+  let tone_amplitude = 2 * sqrt(out_i * out_i + out_q * out_q) / (beat_to - rx_from)
+  let rx_gain = 20 * log10(tone_amplitude / vinc)
 end
 
 * Held level against the settled level of the winning code, at every take
