@@ -44,7 +44,7 @@ Faults found in the plan
      - Without a tone, or with a weak tone, every new level wins and DONE is raised on code 15.
      - moderate
      - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure. The check demands a clear win (D3).
-     - enable-sequence test (no tone); calibration bench with the tone off and at -45 dBm, recorded in doc/calibration_runs.md: both end on code 7 with CAL_OK low (commit 87a5bfb). *Open*: the blocker case is not run, and the logic bench is not built.
+     - enable-sequence test (no tone); calibration bench at tt with the tone off, at -45 dBm, and with a 2.2 GHz blocker at -20 and -40 dBm, recorded in doc/calibration_runs.md (commit 6c77b51, core cells extracted): the first two end on code 7 with CAL_OK low, both blocker runs on code 6, one from the S11 minimum, with CAL_OK high. *Open*: the -20 dBm run passes only because the blocker's beat with the tone is nearly locked to the clock in the bench, and at an adverse phase the beat alone can put 2.1 mV between two held levels; the datasheet allows -40 dBm, shown at tt only. The logic bench is not built.
    * - R7
      - The bank could not be centred: switch capacitance raises the floor and shrinks the step.
      - moderate

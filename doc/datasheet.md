@@ -54,7 +54,13 @@ The calibration bench starts from a 1 us supply ramp with RST_N released at its 
 | test-tone gain after calibration (dB) | at least 12 | 18.1 | 16.3 | 16.6 | 18.3 | 18.2 |
 | supply power (mW) | at most 11 at tt | 3.47 | 2.05 | 2.34 | 4.82 | 5.51 |
 
-S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At tt and ss_cold it stops one code low or high, where the detector curve is flat near its peak and the decision margin below is small. The tone-off, -45 dBm and blocker cases were not rerun on this circuit.
+S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At tt and ss_cold it stops one code low or high, where the detector curve is flat near its peak and the decision margin below is small.
+
+### Without a tone, and with a blocker
+
+If the tone is missing or too weak, the tone check fails, and the logic applies the stored code 7 and raises DONE with CAL_OK low. With the tone off and with the tone at -45 dBm this happens after 12.0 clocks, and S11 at code 7 is -26.3 dB.
+
+The largest blocker allowed during calibration is -40 dBm at 2.2 GHz (available power at the port, with the -16 dBm test tone). With it the run ends like the run without a blocker (code 6, CAL_OK high, 24.0 clocks, S11 -24.6 dB, test-tone gain 18.1 dB), and the beat between blocker and tone moves a held level by at most 0.19 mV. A -20 dBm blocker also ended on code 6, but only because the beat is nearly locked to the 20 MHz clock in the bench. At an adverse beat phase two held levels can differ by up to 2.1 mV, about twice the decisive step, so -20 dBm is not allowed. These figures come from runs at tt on commit 6c77b51 with the core cells extracted, each on an uncommitted copy of the calibration bench with its parameters set (`blocker_on=1 blocker_dbm=-40` for the limit: `signoff sim build/ampcal_blocker_40.toml calibration --corner tt -j 1 --out /work/runs/r6_blocker_40`). doc/calibration_runs.md lists every run. The limit is shown at tt only. The blocker was not run at -30 dBm or at the other corners, and at ff_hot the decisive step (0.24 mV) is smaller than the 0.37 mV that a -40 dBm beat can put between two held levels at tt.
 
 ## Decision chain
 

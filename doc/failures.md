@@ -42,6 +42,9 @@ In the CI run on commit d49415d the search at ff_cold ended on code 7 against th
 ## Tone check passed without a tone
 With the tone off the tone check passed even after a 4-step trim margin was added (commit 3582d89, doc/calibration_runs.md), because the quiet switch lowered the detector level by far more than the margin. With the quiet node fixed (commit 87a5bfb), the tone-off and -45 dBm runs end on the typical code 7 with CAL_OK low after 13.0 clocks.
 
+## Blocker beat on the held levels
+In the calibration run with a -20 dBm blocker at 2.2 GHz and the -16 dBm tone (commit 6c77b51, core cells extracted), the level held at the take was 2.85 mV below the detector level read 1 ns earlier. The blocker and the tone beat at 240.3 MHz, the peak detector follows their envelope, and its output poles leave about 1 mV of that beat on the tracking branch of the hold, against a decisive step of 1.10 mV at tt. The run still ended on code 6, within one code of the S11 minimum, because a clock period is almost exactly 12 beat periods in the bench, so every level was frozen at nearly the same beat phase. On silicon two compared levels can differ by up to 2.1 mV from the beat alone. It is not fixed. The datasheet allows a blocker up to -40 dBm at tt, where the beat leaves at most 0.19 mV on a held level, and the case is listed in signoff/pending.
+
 ## Calibration transients longer than the bench limit
 The CI run on commit 3582d89 stopped the calibration transients at ss_cold and ss_hot after the bench's 60-minute limit, because the tone held the step near 7 ps for 2.15 us of a 300-transistor circuit. The limit is now 110 minutes. Starting the tone at reset release instead of at time zero, and letting the step grow to 100 ps during the ramp, had already cut the run from over 90 minutes.
 
