@@ -8,7 +8,7 @@ AMPCAL ac: S11, gain, NF and detector drive at 2.44 GHz over the 16 codes
 vs src 0 dc 0 ac 2
 rs src port {rs} noisy=0
 xin port rfin vdd 0 input_network cplate={plate}
-xdut rfin srcn out c0 c1 c2 c3 0 den 0 vdd vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 0 den 0 vdd vdd 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input

@@ -8,7 +8,7 @@ AMPCAL bank_step: detector level, gate bias and output amplitude 75 ns after a b
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50
 xin port rfin vdd 0 input_network
-xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 vdd 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input

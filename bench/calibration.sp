@@ -33,7 +33,7 @@ clk calok 0 10f
 .else
 * Receive state at one code for the S11 sweep
 vdd vdd 0 {vdd}
-xdut rfin srcn out c0 c1 c2 c3 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 vc0 c0 0 {b0*vdd}
 vc1 c1 0 {b1*vdd}
 vc2 c2 0 {b2*vdd}

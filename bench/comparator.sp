@@ -9,8 +9,8 @@ AMPCAL comparator testbench
 * of n strobes from d in steps of s.
 .param k1=8 n1=20 d1=-0.2m s1=20u
 .param k2={k1+n1} n2=20 d2=-0.2m s2=20u
-.param k3={k2+n2} n3=40 d3=-16m s3=0.4m
-.param k4={k3+n3} n4=40 d4=0.2m s4=0.4m
+.param k3={k2+n2} n3=80 d3=-32m s3=0.4m
+.param k4={k3+n3} n4=80 d4=0.2m s4=0.4m
 .param k5={k4+n4} n5=4 d5=5m
 .param tstop={t0+(k5+n5)*tper}
 .csparam vsup={vdd} tper={tper} t0={t0} khalf={khalf} tstop={tstop}
@@ -29,8 +29,9 @@ xstrobe strobe strobe_src vdd 0 sg13g2_buf_1
 * Hold enable low for the idle window
 Ven en 0 PWL(0 0 150n 0 150.1n {vdd})
 
-* Step the trim code from 16 to 0 to 31
-Vtrim4 trim4 0 PWL(0 {vdd} {t0+k3*tper-khalf} {vdd} {t0+k3*tper-khalf+0.1n} 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
+* Step the trim code from 32 to 0 to 63
+Vtrim5 trim5 0 PWL(0 {vdd} {t0+k3*tper-khalf} {vdd} {t0+k3*tper-khalf+0.1n} 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
+Vtrim4 trim4 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
 Vtrim3 trim3 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
 Vtrim2 trim2 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
 Vtrim1 trim1 0 PWL(0 0 {t0+k4*tper-khalf} 0 {t0+k4*tper-khalf+0.1n} {vdd})
@@ -73,7 +74,7 @@ Sb srcb inb track 0 holdsw
 Cha ina 0 1p
 Chb inb 0 1p
 
-xdut ina inb strobe swap trim0 trim1 trim2 trim3 trim4 en out vdut 0 comparator
+xdut ina inb strobe swap trim0 trim1 trim2 trim3 trim4 trim5 en out vdut 0 comparator
 
 * Copy the preamplifier for the noise estimate
 * ngspice devices are silent in transient, so the noise comes from .noise on this copy of the
@@ -187,7 +188,7 @@ meas tran dfb find dheld at=$&tb
 let c_delay = delay*1e9
 let c_delay_fine = delay_fine*1e9
 let c_tint = tint*1e9
-let c_lsb = abs(thr[3] - thr[2])/31*1e3
+let c_lsb = abs(thr[3] - thr[2])/63*1e3
 let c_range = (thr[3] - thr[2])*1e3
 let c_offset = (thr[0] - thr[1])/2*1e3
 let c_swap = (thr[0] + thr[1])*1e3

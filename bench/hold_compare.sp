@@ -8,7 +8,7 @@ AMPCAL hold_compare: the decision chain around the detector peak, and its residu
 .param c0b0=0 c0b1=0 c0b2=0 c0b3=0 c1b0=0 c1b1=0 c1b2=0 c1b3=0 c2b0=0 c2b1=0 c2b2=0 c2b3=0
 .param c3b0=0 c3b1=0 c3b2=0 c3b3=0 c4b0=0 c4b1=0 c4b2=0 c4b3=0 c5b0=0 c5b1=0 c5b2=0 c5b3=0
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0
-.param vdiff=0 vcm=0.25 tb0=0 tb1=0 tb2=0 tb3=0 tb4=1
+.param vdiff=0 vcm=0.25 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=1
 vdd vdd 0 {vdd}
 vref tref 0 {toneamp}
 rref tref 0 1meg
@@ -22,7 +22,7 @@ xin port rfin vdd 0 input_network
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input
-xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 trka trkb strobe swap 0 0 0 0 vdd cen cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 fsh vdd 0 trka trkb strobe swap 0 0 0 0 0 vdd cen cmp det vdd 0 ampcal_analog
 vc0 c0 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vc1 c1 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vc2 c2 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
@@ -42,7 +42,7 @@ xin port rfin vdd 0 input_network
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input
-xdut rfin srcn out c0 c1 c2 c3 0 vdd 0 vdd vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 0 vdd 0 vdd vdd 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 vc0 c0 0 {b0*vdd}
 vc1 c1 0 {b1*vdd}
 vc2 c2 0 {b2*vdd}
@@ -66,7 +66,7 @@ vamp amp 0 pwl(0 {a0} 350n {a0} 350.1n {a1} 500n {a1} 500.1n {a2} 650n {a2} 650.
 + 950n {a4} 950.1n {a5})
 xdet in d0 d1 d2 d3 vdd 0 det vdd 0 detector
 xhold det ta tb ha hb vdd 0 sample_hold
-xcmp ha hb st sw 0 0 0 0 vdd cen cmp vdd 0 comparator
+xcmp ha hb st sw 0 0 0 0 0 vdd cen cmp vdd 0 comparator
 vcen cen 0 pwl(0 0 5n 0 5.1n {vdd})
 vta ta 0 pwl(0 {vdd} 275n {vdd} 275.1n 0)
 vtb tb 0 pwl(0 {vdd} 350n {vdd} 350.1n {vdd} 425n {vdd} 425.1n 0 500n 0 500.1n {vdd} 575n {vdd} 575.1n 0 650n
@@ -95,8 +95,9 @@ vt1 t1 0 {tb1*vdd}
 vt2 t2 0 {tb2*vdd}
 vt3 t3 0 {tb3*vdd}
 vt4 t4 0 {tb4*vdd}
+vt5 t5 0 {tb5*vdd}
 ven2 en2 0 pwl(0 0 2n 0 2.1n {vdd})
-xcmp2 ina inb st2 0 t0 t1 t2 t3 t4 en2 out2 vdd 0 comparator
+xcmp2 ina inb st2 0 t0 t1 t2 t3 t4 t5 en2 out2 vdd 0 comparator
 
 * Preamplifier copy for the noise estimate, as in the comparator bench
 * ngspice devices are silent in transient, so the noise comes from .noise on this copy of the
@@ -431,7 +432,7 @@ reset
 op
 let level_bottom = v(det)
 
-* Bisect the thresholds of a comparator copy at trim 16 and 24, at the detector level
+* Bisect the thresholds of a comparator copy at trim 32 and 40, at the detector level
 echo "bisecting the comparator thresholds"
 delete all
 save v(vdd) v(out2) v(xcmp2.oa) v(xcmp2.ob)

@@ -39,7 +39,7 @@ vst straw 0 pwl(0 0 150n 0 150.1n {vdd} 165n {vdd} 165.1n 0 175n 0 175.1n {vdd} 
 xst strobe straw vdd 0 sg13g2_buf_1
 vsw swap 0 pwl(0 0 170n 0 170.1n {vdd})
 ven en 0 pwl(0 0 2n 0 2.1n {vdd})
-xcmp ha hb strobe swap 0 0 0 0 vdd en hcmp vdd 0 comparator
+xcmp ha hb strobe swap 0 0 0 0 0 vdd en hcmp vdd 0 comparator
 .endif
 
 .control

@@ -6,7 +6,7 @@ AMPCAL sparams: two-port S-parameters from 0.1 to 10 GHz over the 16 codes
 * Ports: the 50 ohm source ahead of Lg, and the mixer input behind a DC block
 vp1 port 0 dc 0 ac 1 portnum=1 z0=50
 xin port rfin vdd 0 input_network
-xdut rfin srcn out c0 c1 c2 c3 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
+xdut rfin srcn out c0 c1 c2 c3 0 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 cmp det vdd 0 ampcal_analog
 xls srcn 0 source_inductor
 xld out vdd load_tank
 xmix out 0 mixer_input

@@ -5,7 +5,7 @@ AMPCAL startup: bias current after a supply ramp against a run started in its op
 * Copy A: supply ramps from 0 V in 1 us, feed short on during the ramp as the logic holds it in reset
 vdda vdda 0 pwl(0 0 1u {vdd})
 vshort sha 0 pwl(0 0 1u {vdd} 1.4u {vdd} 1.4005u 0)
-xa rfina srca outa 0 0 0 0 sha 0 0 vdda vdda 0 0 0 0 0 0 0 0 cmpa deta vdda 0 ampcal_analog
+xa rfina srca outa 0 0 0 0 sha 0 0 vdda vdda 0 0 0 0 0 0 0 0 0 cmpa deta vdda 0 ampcal_analog
 xina porta rfina vdda 0 input_network
 rsa porta 0 50
 xlsa srca 0 source_inductor
@@ -15,7 +15,7 @@ xmixa outa 0 mixer_input
 
 * Copy B: supply on from the start, operating point guided to the running state
 vddb vddb 0 {vdd}
-xb rfinb srcb outb 0 0 0 0 0 0 0 vddb vddb 0 0 0 0 0 0 0 0 cmpb detb vddb 0 ampcal_analog
+xb rfinb srcb outb 0 0 0 0 0 0 0 vddb vddb 0 0 0 0 0 0 0 0 0 cmpb detb vddb 0 ampcal_analog
 xinb portb rfinb vddb 0 input_network
 rsb portb 0 50
 xlsb srcb 0 source_inductor

@@ -3,7 +3,7 @@
 
 module cal_search #(
     parameter logic [3:0] START_CODE = 4'd7,
-    parameter int SETTLE_CLOCKS = 6,
+    parameter int SETTLE_CLOCKS = 7,
     parameter bit TRIM_RAISES_THRESHOLD = 1'b1,
     parameter int TONE_MARGIN_LSB = 4
 ) (
@@ -23,7 +23,7 @@ module cal_search #(
     output logic       trk_b,
     output logic       strobe,
     output logic       swap,
-    output logic [4:0] trim,
+    output logic [5:0] trim,
     output logic       take
 );
 
@@ -37,8 +37,8 @@ module cal_search #(
     logic [3:0] trial, best;
     logic up, won_once, held_is_a, first_vote, tone_ok;
     logic challenger_wins, held_wins, stepping, trimming, freeze;
-    logic [4:0] trim_code;
-    logic [5:0] trim_margin;
+    logic [5:0] trim_code;
+    logic [6:0] trim_margin;
 
     // Synchronise reset release and enable
     always_ff @(posedge clk or negedge rst_n)
@@ -55,7 +55,7 @@ module cal_search #(
     assign challenger_wins = held_is_a ? !first_vote && cmp : first_vote && !cmp;
     assign held_wins = held_is_a ? first_vote && !cmp : !first_vote && cmp;
     assign stepping = state == TONE || state == SEARCH;
-    assign trimming = state == SETTLE && count >= 3'd1 && count <= 3'd5;
+    assign trimming = state == SETTLE && count >= 3'd1 && count <= 3'd6;
 
     // Sequence and hill-climb
     always_ff @(posedge clk or negedge rst_n)
@@ -70,7 +70,7 @@ module cal_search #(
             held_is_a <= 1'b1;
             first_vote <= 1'b0;
             tone_ok <= 1'b0;
-            trim_code <= 5'd16;
+            trim_code <= 6'd32;
             take <= 1'b0;
         end else if (reset) begin
             state <= SETTLE;
@@ -97,10 +97,10 @@ module cal_search #(
                     tone_ok <= 1'b0;
 
                     // Trim by successive approximation, both inputs on the live level
-                    if (count == 3'd0) trim_code <= 5'd16;
+                    if (count == 3'd0) trim_code <= 6'd32;
                     if (trimming) begin
-                        if (cmp != TRIM_RAISES_THRESHOLD) trim_code[3'd5 - count] <= 1'b0;
-                        if (count != 3'd5) trim_code[3'd4 - count] <= 1'b1;
+                        if (cmp != TRIM_RAISES_THRESHOLD) trim_code[3'd6 - count] <= 1'b0;
+                        if (count != 3'd6) trim_code[3'd5 - count] <= 1'b1;
                     end
                     if (count == 3'(SETTLE_CLOCKS - 1)) begin
                         state <= ACQUIRE;
@@ -108,11 +108,11 @@ module cal_search #(
                     end
                 end
 
-                // Hold the start level; again after the tone check, one clock longer, since the detector climbs back from its quiet level
+                // Hold the start level one clock after the last trim decision, and three clocks after the tone check, since the detector climbs back from its quiet level
                 ACQUIRE: begin
                     count <= count + 3'd1;
                     if (count == 3'd2 && tone_ok) state <= SEARCH;
-                    else if (count == 3'd1 && !tone_ok) state <= TONE;
+                    else if (count == 3'd0 && !tone_ok) state <= TONE;
                 end
 
                 TONE, SEARCH: begin
@@ -150,7 +150,7 @@ module cal_search #(
     // Freeze the tracking capacitor from the falling edge 75 ns into a step
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) freeze <= 1'b0;
-        else freeze <= stepping && phase != 2'd0 || state == ACQUIRE && count == (tone_ok ? 3'd2 : 3'd1);
+        else freeze <= stepping && phase != 2'd0 || state == ACQUIRE && count == (tone_ok ? 3'd2 : 3'd0);
 
     // Outputs
     // Both branches follow the detector, which is held at 0 V while it is off, so no hold node floats in receive
@@ -172,9 +172,9 @@ module cal_search #(
                   : state == SETTLE && count == 3'd0 ? 4'd15 : best;
 
     // Demand a clear win in the tone check: move the threshold against the start level by a few trim steps
-    assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 6'(TONE_MARGIN_LSB)
-                                               : {1'b0, trim_code} - 6'(TONE_MARGIN_LSB);
+    assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 7'(TONE_MARGIN_LSB)
+                                               : {1'b0, trim_code} - 7'(TONE_MARGIN_LSB);
     assign trim = state != TONE ? trim_code
-                  : trim_margin[5] ? (TRIM_RAISES_THRESHOLD ? 5'd31 : 5'd0) : trim_margin[4:0];
+                  : trim_margin[6] ? (TRIM_RAISES_THRESHOLD ? 6'd63 : 6'd0) : trim_margin[5:0];
 
 endmodule

@@ -14,7 +14,7 @@ import os
 P.update({k: type(P[k])(v) for k, v in (kv.split("=") for kv in os.environ.get("COMP_P", "").split(",") if kv)})
 
 PORTS = [("INA", "in"), ("INB", "in"), ("STROBE", "in"), ("SWAP", "in"),
-         ("TRIM0", "in"), ("TRIM1", "in"), ("TRIM2", "in"), ("TRIM3", "in"), ("TRIM4", "in"),
+         ("TRIM0", "in"), ("TRIM1", "in"), ("TRIM2", "in"), ("TRIM3", "in"), ("TRIM4", "in"), ("TRIM5", "in"),
          ("EN", "in"), ("OUT", "out"), ("VDD", "io"), ("VSS", "io")]
 
 DEVICES = []
@@ -23,7 +23,7 @@ NOTES = [
     ("The tail stays on through reset, so the input pair and its gate charge are settled when STROBE rises.", 0, -320, 0.25),
     ("ST and CR never overlap, so INA and INB are never joined through GA or GB.", -1500, 1650, 0.25),
     ("Both are off from STROBE rising until two buffers after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.", -1500, 1700, 0.25),
-    ("DB gets the code in binary units and DA carries the code 16 set, so the threshold rises with the code and code 16 is the centre.", 0, 2050, 0.25),
+    ("DB gets the code in binary units and DA carries the code 32 set, so the threshold rises with the code and code 32 is the centre.", 0, 2050, 0.25),
 ]
 GROUP_TITLES = []
 def add(kind, name, x, y, pins, why="", **kw):
@@ -52,14 +52,16 @@ for i, n in enumerate(["OA", "OB", "SA", "SB"]):
     mos("pmos", f"MRP{i+1}", 1100 + 400 * (i % 2), 650 + 250 * (i // 2), n, "EVAL", "VDD", "VDD", P["w_rp"], 0.13, 1,
         "W 1u: precharge well inside the reset phase" if i == 0 else "")
 
-# offset trim: binary units on DB, the code 16 set on DA
+# offset trim: binary units on DB, the code 32 set on DA
 GROUP_TITLES.append(("Offset trim", 0, 1400))
-for bit in range(5):
-    mos("nmos", f"MCB{bit}", 400 * bit, 1550, "DB", f"TRIM{bit}", "DB", "VSS", P["w_u"] * 2 ** bit, P["l_u"], 1,
-        "W 0.4u L 0.14u: LSB 0.4 to 0.8 mV over the corners, 4 sigma of offset in 31 steps" if bit == 0 else "")
-for j, (units, gate) in enumerate(((1, "VSS"), (2, "VSS"), (4, "VSS"), (8, "VSS"), (16, "VDD"))):
-    mos("nmos", f"MCA{j}", 400 * j, 1800, "DA", gate, "DA", "VSS", P["w_u"] * units, P["l_u"], 1,
-        "copy of code 16 on DA" if j == 0 else "")
+for bit in range(6):
+    mos("nmos", f"MCB{bit}", 400 * bit, 1550, "DB", f"TRIM{bit}", "DB", "VSS", P["w_u"] * 2 ** bit, P["l_u"], 1 + bit // 5,
+        "W 0.4u L 0.14u: LSB 0.25 to 0.44 mV over the corners, kept small for the decision margin" if bit == 0
+        else "6 bits: 63 steps span over 4 sigma of offset on each side at ss_cold" if bit == 1
+        else "two fingers of 6.4u, as wide as the code 16 unit" if bit == 5 else "")
+for j, (units, gate) in enumerate(((1, "VSS"), (2, "VSS"), (4, "VSS"), (8, "VSS"), (16, "VSS"), (32, "VDD"))):
+    mos("nmos", f"MCA{j}", 400 * j, 1800, "DA", gate, "DA", "VSS", P["w_u"] * units, P["l_u"], 1 + j // 5,
+        "copy of code 32 on DA" if j == 0 else "")
 
 # tail bias
 XB, YB = 2300, 0

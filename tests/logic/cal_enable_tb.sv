@@ -6,11 +6,12 @@ module cal_enable_tb;
     logic clk = 1'b0, rst_n = 1'b0, cal_en = 1'b0, cmp = 1'b0;
     logic [3:0] code_ext = 4'd3;
     logic [3:0] code;
-    logic [4:0] trim;
+    logic [5:0] trim;
     logic done, cal_ok, feed_short, det_en, quiet, cmp_en, trk_a, trk_b, strobe, swap, take;
     real level_a = 0.0, level_b = 0.0, tone = 1.0;
     int failures = 0;
     int peak = 9;
+    int longest[2] = '{15, 0};
 
     cal_search dut (.*);
 
@@ -75,7 +76,18 @@ module cal_enable_tb;
         run_clocks(42);
         check(done && !cal_ok && code == 4'd7, "no tone gives DONE, CAL_OK low and the typical code");
 
-        $display("%0d passed, %0d failed", 6 - failures, failures);
+        // Longest searches, all the way up and all the way down
+        tone = 1.0;
+        foreach (longest[i]) begin
+            peak = longest[i];
+            rst_n = 1'b0;
+            run_clocks(2);
+            #34 rst_n = 1'b1;
+            run_clocks(40);
+            check(done && cal_ok && code == 4'(peak), $sformatf("search to code %0d ends within 40 clocks", peak));
+        end
+
+        $display("%0d passed, %0d failed", 8 - failures, failures);
         $finish;
     end
 
