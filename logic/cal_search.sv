@@ -5,7 +5,7 @@ module cal_search #(
     parameter logic [3:0] START_CODE = 4'd7,
     parameter int SETTLE_CLOCKS = 7,
     parameter bit TRIM_RAISES_THRESHOLD = 1'b1,
-    parameter int TONE_MARGIN_LSB = 6
+    parameter int TONE_MARGIN_LSB = 7
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -171,7 +171,7 @@ module cal_search #(
     assign code = state == IDLE ? code_ext : state == SEARCH ? trial
                   : state == SETTLE && count == 3'd0 ? 4'd15 : best;
 
-    // Demand a clear win in the tone check: move the threshold against the start level by six trim steps, no fewer millivolts than four steps of the 5-bit trim
+    // Demand a clear win in the tone check: move the threshold against the start level by seven codes, at least six trim steps since codes 31 and 32 are equal, and no fewer millivolts than four steps of the 5-bit trim
     assign trim_margin = TRIM_RAISES_THRESHOLD ? {1'b0, trim_code} + 7'(TONE_MARGIN_LSB)
                                                : {1'b0, trim_code} - 7'(TONE_MARGIN_LSB);
     assign trim = state != TONE ? trim_code

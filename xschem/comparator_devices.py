@@ -6,7 +6,7 @@ P = dict(
     w_lp=2, l_lp=0.13, ng_lp=2,
     w_ln=2, l_ln=0.3, ng_ln=2,
     w_rst=4, w_tgn=1, w_tgp=2,
-    w_u=0.4, l_u=0.14,
+    w_u=0.28, l_u=0.14,
     r_l=160, r_w=0.5, cb=18, lp_bs=0,
     w_mi=8, l_mi=1.0, ng_mi=2, w_rp=1,
 )
@@ -23,7 +23,7 @@ NOTES = [
     ("The tail stays on through reset, so the input pair and its gate charge are settled when STROBE rises.", 0, -320, 0.25),
     ("ST and CR never overlap, so INA and INB are never joined through GA or GB.", -1500, 1650, 0.25),
     ("Both are off from STROBE rising until two buffers after it falls, so the kickback of the latch stays on GA and GB and returns there at reset.", -1500, 1700, 0.25),
-    ("DB gets the code in binary units and DA carries the code 32 set, so the threshold rises with the code and code 32 is the centre.", 0, 2050, 0.25),
+    ("Codes 32 to 63 switch units onto DB and codes 0 to 31 onto DA, so the threshold rises with the code. Codes 31 and 32 both leave every unit off.", 0, 2050, 0.25),
 ]
 GROUP_TITLES = []
 def add(kind, name, x, y, pins, why="", **kw):
@@ -52,16 +52,17 @@ for i, n in enumerate(["OA", "OB", "SA", "SB"]):
     mos("pmos", f"MRP{i+1}", 1100 + 400 * (i % 2), 650 + 250 * (i // 2), n, "EVAL", "VDD", "VDD", P["w_rp"], 0.13, 1,
         "W 1u: precharge well inside the reset phase" if i == 0 else "")
 
-# offset trim: binary units on DB, the code 32 set on DA
+# offset trim: sign and magnitude, units on DB from code 32 up and on DA below it
 GROUP_TITLES.append(("Offset trim", 0, 1400))
-for bit in range(6):
-    mos("nmos", f"MCB{bit}", 400 * bit, 1550, "DB", f"TRIM{bit}", "DB", "VSS", P["w_u"] * 2 ** bit, P["l_u"], 1 + bit // 5,
-        "W 0.4u L 0.14u: LSB 0.25 to 0.44 mV over the corners, kept small for the decision margin" if bit == 0
-        else "6 bits: 63 steps span over 4 sigma of offset on each side at ss_cold" if bit == 1
-        else "two fingers of 6.4u, as wide as the code 16 unit" if bit == 5 else "")
-for j, (units, gate) in enumerate(((1, "VSS"), (2, "VSS"), (4, "VSS"), (8, "VSS"), (16, "VSS"), (32, "VDD"))):
-    mos("nmos", f"MCA{j}", 400 * j, 1800, "DA", gate, "DA", "VSS", P["w_u"] * units, P["l_u"], 1 + j // 5,
-        "copy of code 32 on DA" if j == 0 else "")
+for bit in range(5):
+    add("and2_1", f"x_tb{bit}", 400 * bit, 1450, dict(A="TRIM5", B=f"TRIM{bit}", X=f"TB{bit}"))
+    add("nor2_1", f"x_ta{bit}", 400 * bit, 1900, dict(A="TRIM5", B=f"TRIM{bit}", Y=f"TA{bit}"),
+        "DA takes 31 - code below code 32" if bit == 0 else "")
+for bit in range(5):
+    mos("nmos", f"MCB{bit}", 400 * bit, 1650, "DB", f"TB{bit}", "DB", "VSS", P["w_u"] * 2 ** bit, P["l_u"], 1,
+        "W 0.28u L 0.14u: step no larger than the 5-bit trim's, with no fixed set loading DA" if bit == 0
+        else "31 units a side: over 4 sigma of offset at ss_cold" if bit == 1 else "")
+    mos("nmos", f"MCA{bit}", 400 * bit, 2100, "DA", f"TA{bit}", "DA", "VSS", P["w_u"] * 2 ** bit, P["l_u"], 1, "")
 
 # tail bias
 XB, YB = 2300, 0

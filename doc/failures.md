@@ -105,3 +105,10 @@ At ff_hot the search ended on code 7 against the S11 minimum at 9, with decision
 
 ## Level-window sweep read no switch resistance
 The first hold-switch sweep in hold_compare read the resistance as `mag(v(ha4))[0]`; a one-point ac run gives a scalar, ngspice refused the index at every level, the resistance stayed at its initial 0, and the bench reported the hold switches passing over the whole sweep (signoff sim at tt and ss_cold in a worktree on commit 565cd32). The index is gone; the rerun gives 0.60 V at tt and 0.40 V at ss_cold as the highest passing level.
+
+## Trim step spread at the major carry
+The 6-bit trim (commit ce28506) meets its range, but under mismatch the step from code 31 to 32 spreads far more than the others. In scratch decks made from the ten tt samples of comparator_offset (thresholds bisected at codes 30 to 33), the steps 30 to 31 and 32 to 33 stay within 0.27 to 0.31 mV, while the carry step ranges from -0.04 mV (not monotonic, seed 9) to 0.89 mV against 0.29 mV nominal. The 5-bit trim of main shows the same at its carry from 15 to 16 (-0.04 to 0.53 mV against 0.38 mV, same method), so the effect is not new, but one more bit doubles the weight that moves.
+
+The kit draws an absolute length mismatch of 2 nm (one sigma) per instance, whatever its width, and at L 0.14u that is over 1% of every unit's gate. Replacing the 32-unit device by a nominal one (its own draw kept on a dummy) took seed 9 from -0.04 to 0.07 mV, and lengthening that nominal device by 2 nm raised the step to 0.32 mV, so one sigma of the MSB's length alone moves the carry by about 0.25 mV, close to one step. The share of the threshold-voltage draws was not separated.
+
+Not fixed yet. Longer units (L 0.28u at W 0.2u keep the gate area and the step) halve the relative length error, and building bits 4 and 5 from several 8-unit instances averages it further; neither has been simulated. The search still ends within the local step (0.30 mV at most at tt, 0.16 mV at ss_cold, 0.21 mV at ss_hot in the signoff runs on commit ce28506), but an offset that lands in a wide carry step is left with up to that step.
