@@ -106,9 +106,17 @@ At ff_hot the search ended on code 7 against the S11 minimum at 9, with decision
 ## Level-window sweep read no switch resistance
 The first hold-switch sweep in hold_compare read the resistance as `mag(v(ha4))[0]`; a one-point ac run gives a scalar, ngspice refused the index at every level, the resistance stayed at its initial 0, and the bench reported the hold switches passing over the whole sweep (signoff sim at tt and ss_cold in a worktree on commit 565cd32). The index is gone; the rerun gives 0.60 V at tt and 0.40 V at ss_cold as the highest passing level.
 
+## A fixed half of the trim slowed the comparator
+The first 6-bit trim (commit ce28506) kept the 0.4 um unit and raised the fixed set on DA from 16 to 32 units, with up to 63 units on DB. It met the range (12.6 mV at ss_cold), but every unit that is on loads the preamplifier's outputs: the comparator bench read 1.85 ns against 1.64 ns on main at ss_cold, and hold_compare found 2 mV decided within 2 ns only up to a common mode of 0.30 V against 0.375 V on main (CI run on commit 6862e4b), so the level window fell from 141 to 66 mV, under the 100 mV the row asks. The trim is now sign and magnitude (commit 2cd4e52): codes 32 to 63 switch code - 32 units onto DB and codes 0 to 31 switch 31 - code units onto DA, through five AND2 and five NOR2 cells, so no unit is on at the centre. A 0.28 um unit keeps the step near the centre below the 5-bit trim's. Codes 31 and 32 are equal, which costs one code of the range and nothing in the residue, since the search still ends within the step above its code.
+
 ## Trim step spread at the major carry
-The 6-bit trim (commit ce28506) meets its range, but under mismatch the step from code 31 to 32 spreads far more than the others. In scratch decks made from the ten tt samples of comparator_offset (thresholds bisected at codes 30 to 33), the steps 30 to 31 and 32 to 33 stay within 0.27 to 0.31 mV, while the carry step ranges from -0.04 mV (not monotonic, seed 9) to 0.89 mV against 0.29 mV nominal. The 5-bit trim of main shows the same at its carry from 15 to 16 (-0.04 to 0.53 mV against 0.38 mV, same method), so the effect is not new, but one more bit doubles the weight that moves.
+Under mismatch the trim step at the major carry spreads far more than the others. Scratch decks made from the ten tt samples of a comparator_offset run on commit ce28506 (signoff sim, schematic), with thresholds bisected at the two codes either side of the carry and main's comparator netlist swapped in for the 5-bit row, gave these steps:
 
-The kit draws an absolute length mismatch of 2 nm (one sigma) per instance, whatever its width, and at L 0.14u that is over 1% of every unit's gate. Replacing the 32-unit device by a nominal one (its own draw kept on a dummy) took seed 9 from -0.04 to 0.07 mV, and lengthening that nominal device by 2 nm raised the step to 0.32 mV, so one sigma of the MSB's length alone moves the carry by about 0.25 mV, close to one step. The share of the threshold-voltage draws was not separated.
+| trim | carry | nominal step | carry step over 10 samples | other steps |
+|---|---|---|---|---|
+| 5-bit (main) | 15 to 16 | 0.38 mV | -0.04 to 0.53 mV | 0.35 to 0.41 mV |
+| 6-bit, 32-unit set on DA (commit ce28506) | 31 to 32 | 0.29 mV | -0.04 to 0.89 mV | 0.27 to 0.31 mV |
 
-Not fixed yet. Longer units (L 0.28u at W 0.2u keep the gate area and the step) halve the relative length error, and building bits 4 and 5 from several 8-unit instances averages it further; neither has been simulated. The search still ends within the local step (0.30 mV at most at tt, 0.16 mV at ss_cold, 0.21 mV at ss_hot in the signoff runs on commit ce28506), but an offset that lands in a wide carry step is left with up to that step.
+The kit draws an absolute length mismatch of 2 nm (one sigma) per instance, whatever its width, and at L 0.14u that is over 1% of each unit's gate. In the 6-bit case, replacing the 32-unit device by a nominal one (its own draw kept on a dummy) took seed 9 from -0.04 to 0.07 mV, and lengthening that nominal device by 2 nm raised the step to 0.32 mV, so one sigma of the top device's length alone moves the carry by about 0.25 mV. The share of the threshold-voltage draws was not separated.
+
+Not fixed yet. The sign-and-magnitude trim has no carry at its centre (codes 31 and 32 switch no unit), and its largest carry, 15 to 16 units on one side, moves a 4.48 um device against 6.4 um on main; its spread has not been simulated. Longer units (L 0.28u at W 0.2u keep the gate area) would halve the relative length error, and bits built from several instances would average it further. The search ends within the step above its code in every sample, so an offset that lands in a wide carry step is left with up to that step.
