@@ -499,7 +499,8 @@ while dir ne 0
     let vd = threshold[0] + s * 2m
     alterparam vdiff = $&vd
     reset
-    tran 50p 84n 0 0.2n
+    * Cap the step at 0.1 ns: with 0.2 ns the transient at 0.925 V and ff_hot stopped on a too small timestep
+    tran 50p 84n 0 0.1n
     meas tran st_edge when v(st2)=$&half rise=1 from=79n
     let t_look = st_edge + 2n
     meas tran out_look find v(out2) at=$&t_look
