@@ -120,3 +120,9 @@ Under mismatch the trim step at the major carry spreads far more than the others
 The kit draws an absolute length mismatch of 2 nm (one sigma) per instance, whatever its width, and at L 0.14u that is over 1% of each unit's gate. In the 6-bit case, replacing the 32-unit device by a nominal one (its own draw kept on a dummy) took seed 9 from -0.04 to 0.07 mV, and lengthening that nominal device by 2 nm raised the step to 0.32 mV, so one sigma of the top device's length alone moves the carry by about 0.25 mV. The share of the threshold-voltage draws was not separated.
 
 Not fixed yet. The sign-and-magnitude trim has no carry at its centre (codes 31 and 32 switch no unit), and its largest carry, 15 to 16 units on one side, moves a 4.48 um device against 6.4 um on main; its spread has not been simulated. Longer units (L 0.28u at W 0.2u keep the gate area) would halve the relative length error, and bits built from several instances would average it further. The search ends within the step above its code in every sample, so an offset that lands in a wide carry step is left with up to that step.
+
+## Comparator common-mode walk stopped at ff_hot
+With the sign-and-magnitude trim (commit 2cd4e52), the comparator walk in hold_compare at ff_hot stopped on a too small timestep at a common mode of 0.925 V with +2 mV at the input (node INA, 81.4 ns). The bench still printed its figures, but signoff counted the run as not measured. The same point alone stopped the same way with a 0.2 ns step cap and decided correctly with 0.1 ns, so the walk now caps the step at 0.1 ns (commit daaf9ec); the rerun at ff_hot is measured and gives the same 0.925 V limit.
+
+## Detector levels at the decision moved with the comparator
+The sign-and-magnitude trim leaves the trim units off at the centre, so DA and DB carry less capacitance than on main and the comparator decides sooner. hold_compare then reads a smaller decisive step at ff_hot (0.168 mV against 0.329 mV with main's comparator in the same circuits) and a larger level error at the freeze of the all-bits step at ss_cold (0.28 mV against 0.08 mV). The levels of codes 10 and 11 at ff_hot moved by about 0.1 mV each, in opposite directions, which is the size of the strobe and take residues there, so the measured step depends on how the comparator's kickback lines up with the level samples. The decision margin at ff_hot fell from 0.105 to 0.055 and at ss_cold from 1.42 to 1.22 (main's figures from scratch copies of the hold_compare runs on commit 2cd4e52 with main's comparator netlist put back). Saved detector and held levels of the all-bits step at ss_cold (scratch copies of hold_compare, this trim against the first 6-bit one) agree within 2 uV until the first vote ends and the inputs swap at 400 ns; after that the detector output of this trim sits 0.15 to 0.2 mV higher while the held level on B stays the same, so the disturbance reaches the detector without passing through B. The path was not traced. Not fixed yet; the calibration still ends within one code of the S11 minimum at all five corners.
