@@ -116,3 +116,24 @@ To cut the cost of the tone transients, the extracted core's parallel fingers we
 To bring the tone ripple at the comparator input under the plan's 0.05%, the ripple filter's first resistor (R6) was raised from 2 to 10 kohm, a 4 ns pole with its 0.4 pF. The detector bench at ss_cold then read 2.14 mV peak to peak over 160 to 180 ns against 0.40 mV, a settling error of 1.37 mV 60 ns after a code step against 0.39 mV, and a larger code step (10.9 against 7.4 mV); ss_hot was alike (signoff sim, detector bench, schematic detector, on commit 879b958 with that change). Saving S1, N2 and DET in a copy of that deck showed why. At low frequency R6 and R7 feed C3, C4 and both 1 pF hold capacitors, so the filter settles with (R6 + R7) times about 2.6 pF, 34 ns with 10 kohm against 13 ns with 2 kohm, and DET still lagged S1 by 2 mV at 180 ns. R6 stays at 2 kohm.
 
 The same waveforms showed that the bench's ripple figure was mostly this settling. Over five tone periods the ripple on DET is 0.033 mV peak to peak with 2 kohm (0.016% of the level), and on the held node HA 0.001 mV, while DET still rises by 0.35 mV between 160 and 180 ns. The bench read the peak-to-peak over those 20 ns, so it reported 0.18%. It now reads the last five tone periods before 180 ns less their drift, and prints the 20 ns drift on its own (drift_20ns_mv).
+
+## A fixed half of the trim slowed the comparator
+The first 6-bit trim (commit ce28506) kept the 0.4 um unit and raised the fixed set on DA from 16 to 32 units, with up to 63 units on DB. It met the range (12.6 mV at ss_cold), but every unit that is on loads the preamplifier's outputs: the comparator bench read 1.85 ns against 1.64 ns on main at ss_cold, and hold_compare found 2 mV decided within 2 ns only up to a common mode of 0.30 V against 0.375 V on main (CI run on commit 6862e4b), so the level window fell from 141 to 66 mV, under the 100 mV the row asks. The trim is now sign and magnitude (commit 2cd4e52): codes 32 to 63 switch code - 32 units onto DB and codes 0 to 31 switch 31 - code units onto DA, through five AND2 and five NOR2 cells, so no unit is on at the centre. A 0.28 um unit keeps the step near the centre below the 5-bit trim's. Codes 31 and 32 are equal, which costs one code of the range and nothing in the residue, since the search still ends within the step above its code.
+
+## Trim step spread at the major carry
+Under mismatch the trim step at the major carry spreads far more than the others. Scratch decks made from the ten tt samples of a comparator_offset run on commit ce28506 (signoff sim, schematic), with thresholds bisected at the two codes either side of the carry and main's comparator netlist swapped in for the 5-bit row, gave these steps:
+
+| trim | carry | nominal step | carry step over 10 samples | other steps |
+|---|---|---|---|---|
+| 5-bit (main) | 15 to 16 | 0.38 mV | -0.04 to 0.53 mV | 0.35 to 0.41 mV |
+| 6-bit, 32-unit set on DA (commit ce28506) | 31 to 32 | 0.29 mV | -0.04 to 0.89 mV | 0.27 to 0.31 mV |
+
+The kit draws an absolute length mismatch of 2 nm (one sigma) per instance, whatever its width, and at L 0.14u that is over 1% of each unit's gate. In the 6-bit case, replacing the 32-unit device by a nominal one (its own draw kept on a dummy) took seed 9 from -0.04 to 0.07 mV, and lengthening that nominal device by 2 nm raised the step to 0.32 mV, so one sigma of the top device's length alone moves the carry by about 0.25 mV. The share of the threshold-voltage draws was not separated.
+
+Not fixed yet. The sign-and-magnitude trim has no carry at its centre (codes 31 and 32 switch no unit), and its largest carry, 15 to 16 units on one side, moves a 4.48 um device against 6.4 um on main; its spread has not been simulated. Longer units (L 0.28u at W 0.2u keep the gate area) would halve the relative length error, and bits built from several instances would average it further. The search ends within the step above its code in every sample, so an offset that lands in a wide carry step is left with up to that step.
+
+## Comparator common-mode walk stopped at ff_hot
+With the sign-and-magnitude trim (commit 2cd4e52), the comparator walk in hold_compare at ff_hot stopped on a too small timestep at a common mode of 0.925 V with +2 mV at the input (node INA, 81.4 ns). The bench still printed its figures, but signoff counted the run as not measured. The same point alone stopped the same way with a 0.2 ns step cap and decided correctly with 0.1 ns, so the walk now caps the step at 0.1 ns (commit daaf9ec); the rerun at ff_hot is measured and gives the same 0.925 V limit.
+
+## Detector levels at the decision moved with the comparator
+The sign-and-magnitude trim leaves the trim units off at the centre, so DA and DB carry less capacitance than on main and the comparator decides sooner. hold_compare then reads a smaller decisive step at ff_hot (0.168 mV against 0.329 mV with main's comparator in the same circuits) and a larger level error at the freeze of the all-bits step at ss_cold (0.28 mV against 0.08 mV). The levels of codes 10 and 11 at ff_hot moved by about 0.1 mV each, in opposite directions, which is the size of the strobe and take residues there, so the measured step depends on how the comparator's kickback lines up with the level samples. The decision margin at ff_hot fell from 0.105 to 0.055 and at ss_cold from 1.42 to 1.22 (main's figures from scratch copies of the hold_compare runs on commit 2cd4e52 with main's comparator netlist put back). Saved detector and held levels of the all-bits step at ss_cold (scratch copies of hold_compare, this trim against the first 6-bit one) agree within 2 uV until the first vote ends and the inputs swap at 400 ns; after that the detector output of this trim sits 0.15 to 0.2 mV higher while the held level on B stays the same, so the disturbance reaches the detector without passing through B. The path was not traced. Not fixed yet; the calibration still ends within one code of the S11 minimum at all five corners.
