@@ -159,7 +159,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V4
      - The 4-bit trim covered 0.7 to 1.2 sigma of the offset, and the longest search path was already 39 of 40 clocks.
      - serious
-     - A 5-bit trim with 0.4 um units, trimmed in the settle clocks 1 to 5; the settle is now 6 clocks (8 with the reset synchroniser, as planned), which pays for the clock added after the tone check. The offset sigma from ten fixed-seed samples is 1.63 mV at tt, 1.37 mV at ss_cold and 1.66 mV at ss_hot, and every sample ends within 0.36 mV after trim. *Open*: the range spans only 2.8 to 3.6 sigma, and the step is up to 0.75 of the decisive step.
+     - A 6-bit sign-and-magnitude trim: codes 32 to 63 switch 0.28 um units onto DB and codes 0 to 31 onto DA, so no unit loads the preamplifier at the centre and the comparator decides faster than with the 5-bit trim (1.53 against 1.64 ns at ss_cold). The logic trims in settle clocks 1 to 6 and holds the start level one clock after the last trim decision, so the longest search still ends within 40 clocks (enable-sequence testbench). The tone-check margin is seven trim codes. In the CI run on commit 3575b1c the range is 17.4, 12.6, 15.8, 19.0 and 21.0 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, the offset sigma from ten fixed-seed samples 1.73, 1.42 and 1.70 mV at tt, ss_cold and ss_hot, so the narrower side spans 5.0, 4.4 and 4.6 sigma, and every sample ends within 0.30 mV after trim. *Open*: the trim step at the detector level (0.21 to 0.36 mV) is within a fifth of the decisive step only at ss_cold and ss_hot; at ff_hot the decisive step is 0.17 mV. A first 6-bit trim with a fixed half on DA slowed the comparator and closed the level window at ss_cold (doc/failures.md).
      - comparator_offset bench with samples (comparator_offset_sigma, comparator_offset_trimmed) and its nominal row at every corner; comparator bench (trim_range_mv).
    * - V5
      - At ss_cold every operating point failed gmin and source stepping and was taken by ngspice's transient fallback.
@@ -169,5 +169,5 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V6
      - CI cost 227 CPU-minutes, about 40 for each calibration transient.
      - moderate
-     - The calibration transient ends 150 ns after DONE. ngspice lowered trtol from 7 to 1 for the whole deck because of the logic's XSPICE devices; the calibration bench now sets xtrtol=7, the time-step control of every other bench, which took 167 000 timepoints against 296 000 and 1515 s against 2720 s at tt with the same code and clocks (test-tone gain 0.14 dB lower; scratch copies of the calibration bench run with signoff sim on commit ea508d5). The comparator bisections cap their step at 1 ns (3.4 times faster, same thresholds). Trapezoidal integration was tried and not kept (doc/failures.md). *Open*: the CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes on 8 cores (calibration 193, hold_compare 94; 302 CPU-minutes on commit d823c9f), over the 150 aimed at; README.md has the split.
+     - The calibration transient ends 150 ns after DONE. ngspice lowered trtol from 7 to 1 for the whole deck because of the logic's XSPICE devices; the calibration bench now sets xtrtol=7, the time-step control of every other bench, which took 167 000 timepoints against 296 000 and 1515 s against 2720 s at tt with the same code and clocks (test-tone gain 0.14 dB lower; scratch copies of the calibration bench run with signoff sim on commit ea508d5). The comparator bisections cap their step at 1 ns (3.4 times faster, same thresholds). Trapezoidal integration was tried and not kept (doc/failures.md). The extracted core is simulated with each group of parallel fingers merged into one device with m (scripts/merge_fingers.py), which leaves the figures unchanged and cut the calibration transient at tt from 32.6 to 21.3 CPU-minutes (signoff sim on commit 879b958 and its parent, other runs on the machine). Merging into one device with ng changed the figures and was not kept. *Open*: the CI run on commit 3575b1c took 35.2 minutes and 238 CPU-minutes on 8 cores (calibration 101, hold_compare 72), against 350 on commit 6862e4b, still over the 150 aimed at; README.md has the split.
      - CPU-minutes recorded from the CI run.

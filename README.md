@@ -21,9 +21,9 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 | bias | xschem/bias.sch; layout/bias.tcl | beta multiplier with rppd and start-up, mirror to the replica, feed short, cascode gate filter |
 | detector | xschem/detector.sch, written by detector.py | capacitive divider with code-switched series units, source follower at 9 uA near cut-off as a peak rectifier, RC filter, quiet switch, quiet level near 0.1 V |
 | sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 1 pF with complementary switches and dummies |
-| comparator | xschem/comparator.sch, written by comparator.py | swap switches that open during each strobe, pMOS preamplifier, StrongARM latch, NOR latch, 5-bit capacitive trim |
+| comparator | xschem/comparator.sch, written by comparator.py | swap switches that open during each strobe, pMOS preamplifier, StrongARM latch, NOR latch, 6-bit sign-and-magnitude capacitive trim (units onto DA below code 32, onto DB above it) |
 | ampcal | spice/ampcal.spice | top level: the cells, the bridges to the logic, output buffers |
-| cal_search | logic/cal_search.sv | bank precharge, 6-clock settle with a 5-bit trim, tone check, three-clock hill-climb |
+| cal_search | logic/cal_search.sv | bank precharge, 7-clock settle with a 6-bit trim, tone check, three-clock hill-climb |
 
 ## Ports
 
@@ -42,7 +42,7 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from the CI run `bash .ci/run` on a clean clone of commit d823c9f, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the other cells from their schematics. The model is not built yet. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams, startup and hold_compare benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
+Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 3575b1c, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only, parallel fingers merged) and the other cells from their schematics. The model is not built yet. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams, startup and hold_compare benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
 
 | figure | limit | tt |
 |---|---|---|
@@ -50,15 +50,16 @@ Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 
 | calibration code against the S11 minimum (codes) | at most 1 | 1 (0 or 1 at all five corners) |
 | calibration clocks from reset release | at most 40 | 24.0 (27.0 at most over the corners) |
 | test-tone gain after calibration (dB) | at least 12 | 18.1 |
-| supply power, larger of calibration and receive (mW) | at most 11 | 3.47 |
+| supply power, larger of calibration and receive (mW) | at most 11 | 3.46 |
 | gain, worst code within one of the S11 minimum (dB) | at least 12 | 17.8 |
 | NF from .noise, same codes (dB) | at most 4 | 2.18 |
 | least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 14.1 |
 | largest abs(Delta), same range | below 1 | 0.945 |
 | bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
-| decision margin (project row) | at least 3 | 0.43, not met (0.08 to 1.45 over the corners; out of reach after three recorded attempts) |
-| space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 241 (141 at ss_cold) |
-| comparator offset sigma before trim, 10 samples (mV) | | 1.62 |
+| decision margin (project row) | at least 3 | 0.49, not met (0.06 to 1.22 over the corners; out of reach after three recorded attempts) |
+| space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 241 (166 at ss_cold) |
+| comparator offset sigma before trim, 10 samples (mV) | | 1.73 |
+| comparator trim range over offset sigma, narrower side | at least 4 | 5.0 (4.4 at ss_cold) |
 
 ## Use
 
@@ -77,7 +78,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes (user 347.8, system 1.9; `time bash .ci/run` with an empty HOME in a fresh clone); an earlier whole run on commit d823c9f, with the same circuits and benches, took 41.5 minutes and 302 CPU-minutes. By the run logs of the 6862e4b run, the five calibration transients took 193 CPU-minutes (about 39 each), the five hold_compare runs 94, ac 15, comparator_offset 12, and match, detector, comparator, startup and sparams 28 together. That is over the 150 CPU-minutes aimed at; on a 2-core machine the run would need about two and a half hours, over CI's 120 minutes. It is listed in signoff/pending.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 3575b1c took 35.2 minutes and 238 CPU-minutes (user 237.4, system 1.1; `time bash .ci/run` with an empty HOME in a fresh clone, nothing else running). By the run logs (each ngspice run's start and end), the five calibration transients took 101 CPU-minutes (17 to 22 each), the five hold_compare runs 72, comparator_offset 21, comparator 15, and detector, ac, match, startup and sparams 21 together. The CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes (calibration 193); the merged fingers of the extracted core (below) made the difference. That is still over the 150 CPU-minutes aimed at, and on a 2-core machine the run would need about two hours, so it stays in signoff/pending.
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 

@@ -1,6 +1,6 @@
 # AMPCAL datasheet
 
-AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit d823c9f, unless a line names another run. Nothing here comes from the model, which is not built yet.
+AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit 3575b1c, with the core's parallel fingers merged into one device each (scripts/merge_fingers.py), unless a line names another run. Nothing here comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -52,7 +52,7 @@ The calibration bench starts from a 1 us supply ramp with RST_N released at its 
 | S11 before calibration, start code 7 (dB) | | -26.3 | -15.8 | -14.9 | -19.7 | -21.6 |
 | S11 after calibration (dB) | at most -8 | -24.6 | -17.8 | -17.5 | -26.6 | -34.9 |
 | test-tone gain after calibration (dB) | at least 12 | 18.1 | 16.3 | 16.6 | 18.3 | 18.2 |
-| supply power (mW) | at most 11 at tt | 3.47 | 2.05 | 2.34 | 4.82 | 5.51 |
+| supply power (mW) | at most 11 at tt | 3.46 | 2.05 | 2.33 | 4.81 | 5.50 |
 
 S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At tt and ss_cold it stops one code low or high, where the detector curve is flat near its peak and the decision margin below is small.
 
@@ -68,14 +68,14 @@ The hold_compare bench finds the detector peak from an ac sweep, steps the whole
 
 | figure (mV unless stated) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| decisive step (codes two and one from the peak, worse side) | 1.10 | 1.84 | 1.49 | 0.73 | 0.24 |
-| bank kick at the freeze of the all-bits step | 0.16 | 0.08 | 0.08 | 0.40 | 0.45 |
-| held level carried through four decisions | 0.73 | 0.15 | 0.53 | 0.56 | 0.67 |
-| held minus settled level at a take | 0.79 | 0.43 | 0.69 | 0.82 | 0.82 |
-| residue per strobe | 0.10 | 0.06 | 0.06 | 0.19 | 0.16 |
-| trim step at the detector level | 0.36 | 0.25 | 0.33 | 0.38 | 0.44 |
-| comparator noise, estimate from .noise (mV rms) | 0.18 | 0.14 | 0.20 | 0.16 | 0.22 |
-| decision margin (ratio) | 0.43 | 1.45 | 0.71 | 0.27 | 0.08 |
+| decisive step (codes two and one from the peak, worse side) | 1.22 | 1.75 | 1.48 | 0.65 | 0.17 |
+| bank kick at the freeze of the all-bits step | 0.16 | 0.28 | 0.08 | 0.44 | 0.47 |
+| held level carried through four decisions | 0.74 | 0.15 | 0.51 | 0.57 | 0.76 |
+| held minus settled level at a take | 0.79 | 0.43 | 0.68 | 0.82 | 0.82 |
+| residue per strobe | 0.10 | 0.05 | 0.06 | 0.19 | 0.16 |
+| trim step at the detector level | 0.30 | 0.21 | 0.27 | 0.31 | 0.36 |
+| comparator noise, estimate from .noise (mV rms) | 0.19 | 0.15 | 0.21 | 0.18 | 0.23 |
+| decision margin (ratio) | 0.49 | 1.22 | 0.73 | 0.24 | 0.06 |
 
 ## Level window
 
@@ -85,28 +85,30 @@ The same bench walks a comparator copy's common mode and the hold switches' leve
 |---|---|---|---|---|---|---|
 | quiet level, no tone (V) | | 0.141 | 0.106 | 0.119 | 0.163 | 0.176 |
 | top level, test tone at the peak code (V) | | 0.286 | 0.234 | 0.231 | 0.329 | 0.328 |
-| comparator, highest passing level (V) | | 0.675 | 0.375 | 0.475 | 0.825 | 0.925 |
+| comparator, highest passing level (V) | | 0.700 | 0.400 | 0.500 | 0.850 | 0.925 |
 | hold switches, highest passing level (V) | | 0.600 | 0.400 | 0.450 | 1.025 or more | 1.025 or more |
-| space to the nearest limit (mV) | at least 100 | 241 | 141 | 219 | 263 | 276 |
+| space to the nearest limit (mV) | at least 100 | 241 | 166 | 219 | 263 | 276 |
 
 ## Detector
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | DC change for 300 mV at its input, code 7 (mV) | 86.5 | 90.0 | 79.6 | 88.7 | 78.8 |
-| tone ripple at the comparator input (% of the tone) | 0.097 | 0.18 | 0.19 | 0.079 | 0.062 |
+| tone ripple on DET over five tone periods (% of the level) | 0.025 | 0.017 | 0.016 | 0.040 | 0.039 |
+| tone ripple on the tracking hold node (uV peak to peak) | 4.4 | 5.7 | 5.9 | 9.1 | 7.5 |
+| DET still settling from 160 to 180 ns, 100 to 120 ns after the quiet switch opens (mV) | 0.19 | 0.39 | 0.41 | 0.10 | 0.07 |
 
 ## Comparator
 
-The offset sigma is from ten fixed-seed mismatch samples of the comparator_offset bench, which trims each sample as the logic does (five bits from code 16) and bisects its threshold before and after. Every sample ends within 0.36 mV after trim.
+The offset sigma is from ten fixed-seed mismatch samples of the comparator_offset bench, which trims each sample as the logic does (six bits from code 32) and bisects its threshold before and after. Every sample ends within 0.30 mV after trim. Codes 32 to 63 switch trim units onto DB and codes 0 to 31 onto DA, so no unit loads the preamplifier at the centre code.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset sigma before trim (mV) | 1.62 | 1.37 | 1.65 | | |
-| trim step (mV) | 0.38 | 0.25 | 0.33 | 0.39 | 0.46 |
-| trim range, code 0 to 31 (mV) | 11.8 | 7.8 | 10.2 | 12.2 | 14.2 |
+| offset sigma before trim (mV) | 1.73 | 1.42 | 1.70 | | |
+| mean trim step (mV) | 0.28 | 0.20 | 0.25 | 0.30 | 0.33 |
+| trim range, code 0 to 63 (mV) | 17.4 | 12.6 | 15.8 | 19.0 | 21.0 |
 | held difference lost per input swap (%) | 6.5 | 6.1 | 5.9 | 6.9 | 6.8 |
-| decision time, 1 mV (ns) | 1.03 | 1.64 | 1.54 | 0.72 | 0.77 |
-| input noise, estimate from .noise (mV rms) | 0.19 | 0.14 | 0.20 | 0.17 | 0.23 |
+| decision time, 1 mV (ns) | 0.97 | 1.53 | 1.46 | 0.68 | 0.74 |
+| input noise, estimate from .noise (mV rms) | 0.20 | 0.15 | 0.21 | 0.18 | 0.24 |
 
-The trim range spans 3.6 sigma at tt, 2.8 sigma at ss_cold and 3.1 sigma at ss_hot, short of the 4 sigma aimed at; it is listed in signoff/pending.
+On its narrower side the trim range spans 5.0 sigma of the offset at tt, 4.4 sigma at ss_cold and 4.6 sigma at ss_hot, more than the 4 sigma required. The step is still larger than a fifth of the decisive step at tt, ff_cold and ff_hot, which is listed in signoff/pending.
