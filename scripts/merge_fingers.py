@@ -1,7 +1,6 @@
 """Merge parallel MOS fingers of an extracted netlist"""
 import re
 import sys
-from collections import OrderedDict
 
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -14,14 +13,19 @@ def number(text):
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
+def is_mos(line):
+    words = line.split()
+    return len(words) > 5 and words[0][0] in "Xx" and bool(MOS.match(words[5]))
+
+
 def merged(lines):
-    """Element lines with parallel fingers joined into one multi-finger device."""
-    groups, order = OrderedDict(), []
+    """Element lines with parallel fingers joined into one device with m."""
+    groups, order = {}, []
     for line in lines:
-        words = line.split()
-        if len(words) < 6 or words[0][0] not in "Xx" or not MOS.match(words[5]):
+        if not is_mos(line):
             order.append(line)
             continue
+        words = line.split()
         name, drain, gate, source, bulk, model = words[:6]
         values = dict(word.split("=", 1) for word in words[6:])
         for key in ("w", "l", "ad", "as", "pd", "ps"):
@@ -36,15 +40,13 @@ def merged(lines):
                values.get("pre_layout", ""))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "model": model, "l": values["l"],
-                           "pre": values.get("pre_layout"), "w": 0.0, "ng": 0, "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0,
-                           "ps": 0.0}
+                           "pre": values.get("pre_layout"), "w": width, "ng": fingers, "count": 0, "ad": 0.0, "as": 0.0,
+                           "pd": 0.0, "ps": 0.0}
             order.append(key)
         group = groups[key]
         # Fingers written source first add their areas the other way round
         same = drain == group["drain"]
-        group["w"] += width
         group["count"] += 1
-        group["ng"] += fingers
         group["ad"] += number(values["ad"] if same else values["as"])
         group["as"] += number(values["as"] if same else values["ad"])
         group["pd"] += number(values["pd"] if same else values["ps"])
@@ -55,11 +57,11 @@ def merged(lines):
             out.append(item)
             continue
         group = groups[item]
-        model, gate, bulk = item[0], item[1], item[2]
+        gate, bulk = item[1], item[2]
         # One finger's size, its areas the mean of the group's, times m
         count = group["count"]
         text = (f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {group['model']} "
-                f"w={group['w'] / count * 1e6:.6g}u l={group['l']} ng={group['ng'] // count} m={count} "
+                f"w={group['w'] * 1e6:.6g}u l={group['l']} ng={group['ng']} m={count} "
                 f"ad={group['ad'] / count * 1e12:.6g}p as={group['as'] / count * 1e12:.6g}p "
                 f"pd={group['pd'] / count * 1e6:.6g}u ps={group['ps'] / count * 1e6:.6g}u")
         if group["pre"] is not None:
@@ -84,10 +86,8 @@ def main(source, target):
             body = []
         elif line.lower().startswith(".ends") and body is not None:
             joined = merged(body)
-            before += sum(1 for item in body if item[:1] in "Xx" and len(item.split()) > 5
-                          and MOS.match(item.split()[5]))
-            after += sum(1 for item in joined if item[:1] in "Xx" and len(item.split()) > 5
-                         and MOS.match(item.split()[5]))
+            before += sum(map(is_mos, body))
+            after += sum(map(is_mos, joined))
             out.extend(joined)
             out.append(line)
             body = None
