@@ -78,7 +78,7 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 3575b1c took 35.2 minutes and 238 CPU-minutes (user 237.4, system 1.1; `time bash .ci/run` with an empty HOME in a fresh clone, nothing else running). By the run logs (each ngspice run's start and end), the five calibration transients took 101 CPU-minutes (17 to 22 each), the five hold_compare runs 72, comparator_offset 21, comparator 15, and detector, ac, match, startup and sparams 21 together. The CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes (calibration 193); the merged fingers of the extracted core (below) made the difference. That is still over the 150 CPU-minutes aimed at, and on a 2-core machine the run would need about two hours, so it stays in signoff/pending.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 3575b1c took 35.2 minutes and 238 CPU-minutes (user 237.4, system 1.1; `time bash .ci/run` with an empty HOME in a fresh clone, nothing else running). By the run logs (each ngspice run's start and end), the five calibration transients took 101 CPU-minutes (17 to 22 each), the five hold_compare runs 72, comparator_offset 21, comparator 15, and detector, ac, match, startup and sparams 21 together. The CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes (calibration 193); the merged fingers of the extracted core (below) made the difference. A second whole run on commit 09e1e60 (the same circuits and benches, a tidier finger-merge script that writes the same netlists) gave exactly the same figures in 39.3 minutes and 273 CPU-minutes (user 271.3, system 1.3; calibration 128, hold_compare 81), so the CPU time of one run varies by about 15% on this machine. That is still over the 150 CPU-minutes aimed at, and on a 2-core machine the run would need about two hours, so it stays in signoff/pending.
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
