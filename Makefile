@@ -9,10 +9,11 @@ DRAWN := lna_core bias cap_bank
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 CONFIG := signoff/ampcal.toml
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: all netlist layout merged pictures logic test calibrate rulecheck signoff clean
+.PHONY: all netlist layout merged pictures logic verilated test calibrate rulecheck signoff clean
 
-all: netlist layout merged logic
+all: netlist layout merged logic verilated
 
 # Netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -57,6 +58,18 @@ logic: build/logic/cal_search.vvp
 build/logic/cal_search.vvp: logic/cal_search.sv logic/cal_search_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s cal_search_cosim $^
+
+# Compile the calibration logic with Verilator for d_cosim; vlnggen names the library after the last .v file
+verilated: build/logic/cal_search_cosim.so
+
+build/logic/cal_search_cosim.so: logic/cal_search.sv logic/cal_search_cosim.sv
+	@mkdir -p build/logic/verilator
+	cp logic/cal_search.sv build/logic/verilator/cal_search.sv
+	cp logic/cal_search_cosim.sv build/logic/verilator/cal_search_cosim.v
+	cd build/logic/verilator && rm -rf cal_search_cosim_obj_dir \
+	    && ngspice -b $(VLNGGEN) +systemverilogext+v cal_search.sv cal_search_cosim.v > vlnggen.log 2>&1
+	@test -s build/logic/verilator/cal_search_cosim.so || { cat build/logic/verilator/vlnggen.log; exit 1; }
+	cp build/logic/verilator/cal_search_cosim.so $@
 
 test:
 	python3 -m pytest -q tests
