@@ -185,6 +185,10 @@ if vinc gt 0
   echo "rx_gain_db = $&rx_gain"
 end
 echo "power_mw = $&power_mw"
+let power_cal_mw = p_cal * 1e3
+let power_rx_mw = p_rx * 1e3
+echo "power_cal_mw = $&power_cal_mw"
+echo "power_rx_mw = $&power_rx_mw"
 echo "take_error_mv = $&take_error"
 .endc
 .end
