@@ -81,9 +81,18 @@ module cal_search #(
         end else begin
             take <= 1'b0;
             case (state)
+                // Leave IDLE straight into the first trim clock, so a calibration started by a rise of CAL_EN takes no more clocks than one started by reset release
                 IDLE: begin
                     state <= SETTLE;
-                    count <= '0;
+                    count <= 3'd1;
+                    phase <= '0;
+                    trial <= START_CODE;
+                    best <= START_CODE;
+                    up <= 1'b1;
+                    won_once <= 1'b0;
+                    held_is_a <= 1'b1;
+                    tone_ok <= 1'b0;
+                    trim_code <= 6'd32;
                 end
 
                 SETTLE: begin
@@ -154,21 +163,22 @@ module cal_search #(
 
     // Outputs
     // Both branches follow the detector, which is held at 0 V while it is off, so no hold node floats in receive
-    assign trk_a = state == SETTLE || state == ACQUIRE && !freeze || !det_en
+    assign trk_a = state == SETTLE || state == ACQUIRE && !freeze || state == IDLE || !det_en
                    || stepping && !held_is_a && !(freeze && phase != 2'd0);
-    assign trk_b = state == SETTLE || state == ACQUIRE || !det_en
+    assign trk_b = state == SETTLE || state == ACQUIRE || state == IDLE || !det_en
                    || stepping && held_is_a && !(freeze && phase != 2'd0);
     assign strobe = (stepping && phase != 2'd0 || trimming) && !clk;
     assign swap = stepping && phase == 2'd2;
     // Short the gate feed in reset only, before the tone: with the tone on, the switch rectifies it and pulls the gate down
     assign feed_short = !rst_n;
-    assign det_en = state != IDLE && state != FINISHED;
+    // Enable detector and comparator from the first synchroniser stage after a rise of CAL_EN, since their bias starts from 0 V
+    assign det_en = state == IDLE ? enable_sync[0] : state != FINISHED;
     assign cmp_en = det_en;
     assign quiet = state == TONE;
     assign done = state == FINISHED;
     assign cal_ok = state == FINISHED && tone_ok;
-    // Every unit on until the first settle clock, so each off node starts at the DC potential of S
-    assign code = state == IDLE ? code_ext : state == SEARCH ? trial
+    // Every unit on until the first settle clock, or for the last synchroniser clock before IDLE is left, so each off node starts at the DC potential of S
+    assign code = state == IDLE ? (enable_sync[1] ? 4'd15 : code_ext) : state == SEARCH ? trial
                   : state == SETTLE && count == 3'd0 ? 4'd15 : best;
 
     // Demand a clear win in the tone check: move the threshold against the start level by seven codes, at least six trim steps since codes 31 and 32 are equal, and no fewer millivolts than four steps of the 5-bit trim

@@ -17,4 +17,4 @@ def test_cal_enable_sequences(tmp_path):
     print(run.stdout)
     summary = re.search(r"^(\d+) passed, (\d+) failed$", run.stdout, re.M)
     assert run.returncode == 0 and summary, "testbench gave no summary"
-    assert int(summary[2]) == 0 and int(summary[1]) == 8
+    assert int(summary[2]) == 0 and int(summary[1]) == 10

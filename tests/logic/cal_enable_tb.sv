@@ -87,7 +87,17 @@ module cal_enable_tb;
             check(done && cal_ok && code == 4'(peak), $sformatf("search to code %0d ends within 40 clocks", peak));
         end
 
-        $display("%0d passed, %0d failed", 8 - failures, failures);
+        // Longest searches from a rise of CAL_EN, raised 10 ns after a rising clock edge
+        foreach (longest[i]) begin
+            peak = longest[i];
+            cal_en = 1'b0;
+            run_clocks(3);
+            #9 cal_en = 1'b1;
+            run_clocks(40);
+            check(done && cal_ok && code == 4'(peak), $sformatf("search to code %0d from a rise of CAL_EN ends within 40 clocks", peak));
+        end
+
+        $display("%0d passed, %0d failed", 10 - failures, failures);
         $finish;
     end
 
