@@ -88,3 +88,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Route the calibration search with the kit's stock OpenROAD flow and draw the routed block
+.PHONY: flow
+flow:
+	python3 scripts/flow.py --picture doc/flow_cal_search.png
