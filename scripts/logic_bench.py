@@ -238,7 +238,7 @@ vb2 b2 0 0
 vb3 b3 0 0
 von on 0 1
 vquiet quiet 0 0
-nlevel port out b0 b1 b2 b3 on quiet tone shift level ampcal_fit
+nlevel port out b0 b1 b2 b3 on quiet tone shift level ampcal_fit {instance}
 
 .control
 pre_osdi {osdi}
@@ -550,10 +550,18 @@ def reset_test(folder):
     return parse_reset(result.stdout)
 
 
-def levels_deck(pairs, loop, osdi):
+def model_instance(loop_text):
+    """Instance parameters of the model inside the loop, so the levels come from the same model."""
+    found = re.findall(r"^n\S*\s.*?\sampcal_fit\b(.*)$", loop_text, re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"expected one ampcal_fit instance in the model loop, found {len(found)}")
+    return found[0].strip()
+
+
+def levels_deck(pairs, loop, osdi, instance):
     sweeps = "\n".join(SWEEP.format(tone=f"{tone:.6g}", shift=f"{shift:.6g}", index=index)
                         for index, (tone, shift) in enumerate(pairs))
-    return LEVELS_DECK.format(loop=loop, card=CARD, tone=TONE, osdi=osdi, sweeps=sweeps)
+    return LEVELS_DECK.format(loop=loop, card=CARD, tone=TONE, osdi=osdi, sweeps=sweeps, instance=instance)
 
 
 def simulate(run, loop, osdi, folder):
@@ -603,25 +611,30 @@ def main():
     if compiled.returncode != 0 or not osdi.is_file():
         raise BenchError(f"openvaf failed: {compiled.stdout[-400:]}{compiled.stderr[-400:]}")
     loop = folder / "model_loop.spice"
-    loop.write_text((ROOT / "spice/model_loop.spice").read_text().replace("$ROOT", str(ROOT)))
+    loop_text = (ROOT / "spice/model_loop.spice").read_text()
+    instance = model_instance(loop_text)
+    loop.write_text(loop_text.replace("$ROOT", str(ROOT)))
 
     # Detector levels over a grid of shifts, to place the peak on every code
     print("detector levels of the model over the S11-minimum shift", flush=True)
-    grid = [-450 + 5 * index for index in range(91)]
-    text = run_ngspice(levels_deck([(TONE, shift) for shift in grid], loop.name, osdi.name), folder, "levels_grid")
+    grid = [-500 + 5 * index for index in range(121)]
+    deck = levels_deck([(TONE, shift) for shift in grid], loop.name, osdi.name, instance)
+    text = run_ngspice(deck, folder, "levels_grid")
     tables, quiet = parse_levels(text, len(grid))
     runs = make_runs(list(zip(grid, tables)), quiet)
     if args.only:
         runs = [run for run in runs if run.name in args.only]
 
     # Levels of every run at its own tone and shift, for the reference search
-    text = run_ngspice(levels_deck([(run.tone, run.shift) for run in runs], loop.name, osdi.name), folder,
+    text = run_ngspice(levels_deck([(run.tone, run.shift) for run in runs], loop.name, osdi.name, instance), folder,
                        "levels_runs")
     tables, quiet = parse_levels(text, len(runs))
     for run, table in zip(runs, tables):
         run.levels, run.quiet = table, quiet
+        peak = max(range(16), key=lambda code: table[code])
+        where = f"detector peak on code {peak}" if table[peak] - min(table) > 1e-9 else "detector level flat"
         print(f"{run.name}: shift {run.shift:g} fF, tone {run.tone:.4g} V, threshold {run.threshold * 1e3:.3f} mV, "
-              f"detector peak on code {max(range(16), key=lambda code: table[code])}", flush=True)
+              f"{where}", flush=True)
 
     # Searches of the model loop, two ngspice runs at a time
     failures, clocks, leads = [], [], []

@@ -197,3 +197,11 @@ def test_timeline_places_events_between_edges():
     assert [level for _, level in bits[0]] == [1, 1, 1]
     assert [level for _, level in bits[3]] == [0, 0, 1]
     assert windows[2].ext == 9
+
+
+def test_model_instance_parameters_taken_from_the_loop():
+    plain = "rport port 0 50\nnlna port out b0 b1 b2 b3 den quiet tone shift DET ampcal_fit\n"
+    assert bench.model_instance(plain) == ""
+    assert bench.model_instance(plain.replace("ampcal_fit", "ampcal_fit rf=0")) == "rf=0"
+    with pytest.raises(bench.BenchError):
+        bench.model_instance("rport port 0 50\n")
