@@ -229,6 +229,7 @@ def compare_clocks(expected, sampled, first=0):
 LEVELS_DECK = """AMPCAL logic bench: detector levels of the model per code
 .include {loop}
 {card}
+.options num_threads=1
 rport port 0 50
 vtone tone 0 {tone}
 vshift shift 0 0
@@ -273,6 +274,7 @@ CASE_DECK = """AMPCAL logic bench: {name}
 .include {loop}
 {card}
 .param vdd={vdd}
+.options num_threads=1
 
 * Clock with 0.5 ns edges, rising edges at 10.25 ns plus a multiple of 50 ns
 vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)

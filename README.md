@@ -98,6 +98,41 @@ The extracted core moved the S11 minimum: simulating M1 and M2 finger by finger,
 
 The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_bank.png are written by layout/snapshot.py (`make pictures`).
 
+## Search logic
+
+cal_search is verified on its own in three ways, each a command bench with no corners in signoff/ampcal.toml. The figures below are from `signoff sim signoff/ampcal.toml logic --corner tt` and `signoff sim signoff/ampcal.toml flow --corner tt` on commit 1144dd6, with model/ampcal.va and spice/model_loop.spice of commit 27342f9 (the model's first cut) in place.
+
+| bench | what it runs | figure | result |
+|---|---|---|---|
+| logic | the reset testbench bench/logic/reset_tb.sv in Icarus | reset_unknowns | 0 |
+| logic | 23 searches of the model loop (model, behavioural hold and comparator, cal_search through d_cosim with Verilator), 70 check windows | failures | 0 |
+| logic | the same searches, from reset release and from a rise of CAL_EN | longest_clocks | 40 (at most 40) |
+| logic | the same searches, from the enable of detector and comparator to the first trim strobe | enable_lead_ns | 125.0 |
+| flow | the kit's stock OpenROAD flow, routed | route_violations | 0 |
+| flow | the routed block timed at the slow and the fast Liberty corner alone, 5% derate | setup_slack_ns, hold_slack_ns | 12.518 (slow), 0.103 (fast) |
+
+The reset test holds RST_N low while every combination of CLK (0, 1, X, Z or running), CAL_EN, CMP (0, 1, X, Z) and CODE_EXT (0, 15, all X, all Z, mixed) drives its own instance of the logic, starting from unknown registers, and counts every output bit that is ever X or Z from reset on. It then releases reset with defined inputs and runs two calibrations.
+
+scripts/logic_bench.py sets each case by the model's inputs and the loop's parameters. The model card flattens the detector divider, so the S11-minimum shift walks the detector peak across every code. The bench first reads the model's detector level per code over a grid of shifts, then works out the expected trim code, tone check, trial codes and votes of the specified search from those levels (a step wins when the challenger's level exceeds the held one by more than the residual threshold, and a loss or a tie ends that direction). Every calibration is compared with that expectation clock by clock: CODE, DONE, CAL_OK, TAKE, TRIM, QUIET and the detector and comparator enables. A case whose decision lies too close to its boundary stops the bench rather than pass.
+
+| runs | set by | covers |
+|---|---|---|
+| peak_0 to peak_15 | shift | wins and losses both ways, every final code, the longest searches (codes 0, 1, 14 and 15) |
+| tie_both | threshold 12 mV, beyond the trim range | a tie upward and a tie downward at the start code |
+| tie_up, tie_down | a residual threshold between two steps of the climb | a tie after wins, in each direction |
+| tone_off, tone_weak, tone_near | tone of 0, half and twice the tone-check margin | CAL_OK low on the stored code 7 after 13 clocks, and a pass near the margin |
+| enable_sequence | CAL_EN low at reset release | CODE_EXT through all 16 codes, a fall of CAL_EN mid-search, then a whole search |
+
+Every run but enable_sequence calibrates after reset release with CAL_EN high, drops CAL_EN for six clocks (CODE must follow CODE_EXT) and calibrates again from a rise of CAL_EN. A calibration started by that rise now takes exactly as many clocks as one started by reset release. IDLE is left straight into the first trim clock, CODE is 15 for the last synchroniser clock to precharge the bank, and the detector and comparator are enabled from the first synchroniser stage. After reset release with CAL_EN high the logic behaves as before, clock for clock: tests/test_reset_release.py compares every output with the logic of commit 3fec958 over 400 reset-release calibrations with random comparator decisions.
+
+The flow reads logic/cal_search.sv with the settings in flow/ (CORNERS slow fast, a hold margin of 0.1 ns, STROBE as a generated clock of CLK, since it is CLK gated by the state). Run it and draw the routed block (doc/flow_cal_search.png, from the flow's GDS) with:
+
+    make flow
+
+The planted fault tests/faults/turn_after_win.patch lets the search turn down after a win. The logic bench catches it with 80 failed checks and a longest search of 43 clocks.
+
+One run of the logic bench took 28 CPU-seconds and one of the flow 145 to 152 (user and system time of the whole command, with two ngspice runs or two flow cores at a time and other work on the machine).
+
 ## Layout of the repository
 
 | folder | what it holds |

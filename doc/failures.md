@@ -137,3 +137,9 @@ With the sign-and-magnitude trim (commit 2cd4e52), the comparator walk in hold_c
 
 ## Detector levels at the decision moved with the comparator
 The sign-and-magnitude trim leaves the trim units off at the centre, so DA and DB carry less capacitance than on main and the comparator decides sooner. hold_compare then reads a smaller decisive step at ff_hot (0.168 mV against 0.329 mV with main's comparator in the same circuits) and a larger level error at the freeze of the all-bits step at ss_cold (0.28 mV against 0.08 mV). The levels of codes 10 and 11 at ff_hot moved by about 0.1 mV each, in opposite directions, which is the size of the strobe and take residues there, so the measured step depends on how the comparator's kickback lines up with the level samples. The decision margin at ff_hot fell from 0.105 to 0.055 and at ss_cold from 1.42 to 1.22 (main's figures from scratch copies of the hold_compare runs on commit 2cd4e52 with main's comparator netlist put back). Saved detector and held levels of the all-bits step at ss_cold (scratch copies of hold_compare, this trim against the first 6-bit one) agree within 2 uV until the first vote ends and the inputs swap at 400 ns; after that the detector output of this trim sits 0.15 to 0.2 mV higher while the held level on B stays the same, so the disturbance reaches the detector without passing through B. The path was not traced. Not fixed yet; the calibration still ends within one code of the S11 minimum at all five corners.
+
+## A later calibration took 41 clocks
+A calibration started by a rise of CAL_EN spent one clock in IDLE before its first settle clock, so its longest search took 41 clocks against 40 from reset release, and the detector and comparator were enabled only 75 ns before the first trim strobe (logic bench run on the logic of commit 3fec958: longest_clocks 41, enable_lead_ns 75.0). IDLE now leads straight into the first trim clock, the code-15 precharge moved into the last synchroniser clock, and the detector and comparator are enabled from the first synchroniser stage, 125 ns before the first trim strobe. Note that 125 ns is still less than the 160 to 240 ns that their bias takes to charge from 0 V; this was not simulated on transistors.
+
+## Model loop stalled on the 50 ns grid
+The first deck of the logic bench had clock edges that started on multiples of 50 ns. ngspice stopped advancing at the first such edge in the trim (600 ns with 0.1 ns edges, 250 ns with 0.5 ns edges) and printed no error until it was stopped. The model loop's noise source is a trrandom with a 50 ns step, which sets a breakpoint every 50 ns even at zero noise, and a clock corner at the same instant stalled the time step. A scratch copy of the loop with a 47 ns noise step finished the same deck in 0.5 s. The logic bench's clock rises at 10 ns and falls at 35 ns plus multiples of 50 ns, away from that grid, as the model bench's clock does. The loop itself is unchanged.
