@@ -100,7 +100,7 @@ The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_ban
 
 ## Search logic
 
-cal_search is verified on its own in three ways, each a command bench with no corners in signoff/ampcal.toml. The figures below are from `signoff sim signoff/ampcal.toml logic --corner tt` and `signoff sim signoff/ampcal.toml flow --corner tt` on commit 1144dd6, with model/ampcal.va and spice/model_loop.spice of commit 27342f9 (the model's first cut) in place.
+cal_search is verified on its own in three ways, each a command bench with no corners in signoff/ampcal.toml. The figures below are from `signoff sim signoff/ampcal.toml logic --corner tt` and `signoff sim signoff/ampcal.toml flow --corner tt` on commit 055257c, with model/ampcal.va and spice/model_loop.spice of commit 27342f9 (the model's first cut) in place.
 
 | bench | what it runs | figure | result |
 |---|---|---|---|
@@ -131,7 +131,7 @@ The flow reads logic/cal_search.sv with the settings in flow/ (CORNERS slow fast
 
 The planted fault tests/faults/turn_after_win.patch lets the search turn down after a win. The logic bench catches it with 80 failed checks and a longest search of 43 clocks.
 
-One run of the logic bench took 28 CPU-seconds and one of the flow 145 to 152 (user and system time of the whole command, with two ngspice runs or two flow cores at a time and other work on the machine).
+The same logic run took 28 CPU-seconds and the flow run 152 (user and system time of the whole command, with two ngspice runs or two flow cores at a time and other work on the machine).
 
 ## Layout of the repository
 
