@@ -11,9 +11,9 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 CONFIG := signoff/ampcal.toml
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: all netlist layout merged pictures logic verilated test calibrate rulecheck signoff clean
+.PHONY: all netlist layout merged pictures logic verilated model test calibrate rulecheck signoff clean
 
-all: netlist layout merged logic verilated
+all: netlist layout merged logic verilated model
 
 # Netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -70,6 +70,13 @@ build/logic/cal_search_cosim.so: logic/cal_search.sv logic/cal_search_cosim.sv
 	    && ngspice -b $(VLNGGEN) +systemverilogext+v cal_search.sv cal_search_cosim.v > vlnggen.log 2>&1
 	@test -s build/logic/verilator/cal_search_cosim.so || { cat build/logic/verilator/vlnggen.log; exit 1; }
 	cp build/logic/verilator/cal_search_cosim.so $@
+
+# Compile the Verilog-A model of the LNA and detector
+model: build/model/ampcal.osdi
+
+build/model/ampcal.osdi: model/ampcal.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 test:
 	python3 -m pytest -q tests

@@ -1,0 +1,79 @@
+* AMPCAL model loop
+
+* Ports and parameters of model_loop
+* | port | direction | meaning |
+* | CLK, RST_N, CAL_EN, CODE_EXT0 to CODE_EXT3 | in | as on the IP, decided at vdd/2 |
+* | CODE0 to CODE3, DONE, CAL_OK | out | as on the IP, 0 V or vdd |
+* | DET | out | detector level of the model (V) |
+* | HA, HB | out | the two held levels (V) |
+* | CMP | out | comparator decision, 0 V or vdd |
+* | parameter | default | meaning |
+* | vdd | {vdd} | logic swing of the ports |
+* | tone | 0.1 | open-circuit amplitude of the 50 ohm tone source (V); -16 dBm available is 0.1 V |
+* | shift | 0 | Ct offset of the model (fF); moves the S11 minimum and the detector peak by about shift/17.5 codes |
+* | threshold | 0 | comparator threshold at trim code 32 (V), input A minus input B after the swap |
+* | lsb | 0.28m | threshold step per trim code (V); a higher code raises the threshold |
+* | noise | 0 | rms decision noise (V), a new gaussian value every 50 ns from trrandom, seeded by .option seed |
+* | pedestal_a, pedestal_b | 0 | step of HA and HB when their branch stops tracking (V) |
+* | residue_a, residue_b | 0 | step of HA and HB at every strobe while held (V) |
+* The model card ampcal_fit must be defined by the testbench, and the OSDI file loaded with pre_osdi.
+* Digital nodes inside follow the logic's vector order of logic/cal_search_cosim.sv.
+
+.subckt model_loop CLK RST_N CAL_EN CODE_EXT0 CODE_EXT1 CODE_EXT2 CODE_EXT3 CODE0 CODE1 CODE2 CODE3 DONE CAL_OK
++ DET HA HB CMP vdd={vdd} tone=0.1 shift=0 threshold=0 lsb=0.28m noise=0 pedestal_a=0 pedestal_b=0
++ residue_a=0 residue_b=0
+
+* Bridge the logic's inputs
+ain [CLK RST_N CAL_EN CODE_EXT0 CODE_EXT1 CODE_EXT2 CODE_EXT3]
++ [dclk drst dcal dext0 dext1 dext2 dext3] loop_in
+.model loop_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+
+* Search logic through d_cosim (Verilator build)
+alogic [dcmp dext3 dext2 dext1 dext0 dcal drst dclk]
++ [dtake dtr5 dtr4 dtr3 dtr2 dtr1 dtr0 dswap dstrobe dtrkb dtrka dcen dquiet dden dfsh dcalok ddone dc3 dc2 dc1 dc0] loop_logic
+.model loop_logic d_cosim simulation="$ROOT/build/logic/cal_search_cosim.so"
+
+* Drive the ports and the model's logic inputs (0 and 1 V)
+aport [dc0 dc1 dc2 dc3 ddone dcalok dcmp] [CODE0 CODE1 CODE2 CODE3 DONE CAL_OK CMP] loop_port
+.model loop_port dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+aunit [dc0 dc1 dc2 dc3 dden dquiet dtrka dtrkb dswap dtr0 dtr1 dtr2 dtr3 dtr4 dtr5]
++ [b0 b1 b2 b3 den quiet ta tb swap t0 t1 t2 t3 t4 t5] loop_unit
+.model loop_unit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+
+* Model of the LNA and detector, port terminated, tone as an envelope input
+rport port 0 50
+vtone tone 0 {tone}
+vshift shift 0 {shift}
+nlna port out b0 b1 b2 b3 den quiet tone shift DET ampcal_fit
+
+* Hold branches: a switch and 1 pF each
+sa DET HA ta 0 loop_switch
+sb DET HB tb 0 loop_switch
+ca HA 0 1p
+cb HB 0 1p
+.model loop_switch sw vt=0.5 vh=0 ron=2k roff=1e13
+
+* Pedestal when a branch stops tracking, residue at every strobe; each lands on the 1 pF as a charge
+adelaya dtrka dtrka_late loop_delay
+adelayb dtrkb dtrkb_late loop_delay
+.model loop_delay d_buffer rise_delay=0.5n fall_delay=0.5n
+aresidue dstrobe dstrobe_late loop_residue
+.model loop_residue d_buffer rise_delay=2n fall_delay=2n
+alate [dtrka_late dtrkb_late dstrobe_late] [ta_late tb_late strobe_late] loop_unit
+bpa 0 HA i = {pedestal_a} * 1p * max(-ddt(v(ta_late)), 0)
+bpb 0 HB i = {pedestal_b} * 1p * max(-ddt(v(tb_late)), 0)
+bra 0 HA i = {residue_a} * 1p * max(ddt(v(strobe_late)), 0)
+brb 0 HB i = {residue_b} * 1p * max(ddt(v(strobe_late)), 0)
+
+* Comparator: threshold set by the trim code, seeded noise, decided at the strobe and latched
+vnoise nz 0 dc 0 trrandom(2 50n 0 {noise} 0)
+bdec dec 0 v = (v(swap) > 0.5 ? v(HB) - v(HA) : v(HA) - v(HB)) + v(nz)
++ - {threshold} - {lsb} * (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5) - 32)
+adec [dec] [ddec] loop_sign
+.model loop_sign adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
+* Decide 1 ns after the strobe rises, after the pedestal of the branch that stopped tracking at the same edge
+adecide dstrobe dstrobe_decide loop_decide
+.model loop_decide d_buffer rise_delay=1n fall_delay=1n
+alatch ddec dstrobe_decide null null dcmp dcmpn loop_latch
+.model loop_latch d_dff clk_delay=1n set_delay=1n reset_delay=1n
+.ends model_loop
