@@ -19,6 +19,9 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real vsoft = 0.02 from (0:inf);
     parameter real freq = 2.44e9 from (0:inf);
 
+    // Instance switch: rf = 0 leaves out the RF branches, for loops that use the envelope alone
+    (*type="instance"*) parameter integer rf = 1 from [0:1];
+
     // Port and bench parts: Lg (Q 30), pad, Ls and Ld (Q 10), Rd, mixer input
     parameter real rs = 50 from (0:inf);
     parameter real lg = 9.8e-9 from (0:inf);
@@ -28,50 +31,58 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real ld = 4e-9 from (0:inf);
     parameter real qld = 10 from (0:inf);
     parameter real rd = 300 from (0:inf);
-    parameter real cpad = 90e-15 from [0:inf);
-    parameter real gpad = 0 from [0:inf);
-    parameter real cmix = 30e-15 from [0:inf);
-    parameter real gmix = 0 from [0:inf);
+    parameter real cpad = 90e-15;
+    parameter real gpad = 0;
+    parameter real cmix = 30e-15;
+    parameter real gmix = 0;
 
-    // Core two-port: DC block, gate, gate-source, source, output, transconductance
-    parameter real cin = 7e-15 from [0:inf);
-    parameter real gin = 0 from [0:inf);
-    parameter real cdc = 4e-12 from (0:inf);
-    parameter real gdc = 0 from [0:inf);
-    parameter real cgate = 40e-15 from [0:inf);
-    parameter real ggate = 3.3e-5 from [0:inf);
-    parameter real cgs = 110e-15 from [0:inf);
-    parameter real ggs = 0 from [0:inf);
-    parameter real csrc = 30e-15 from [0:inf);
-    parameter real gsrc = 0 from [0:inf);
-    parameter real cout = 0.82e-12 from [0:inf);
-    parameter real gout = 2e-4 from [0:inf);
-    parameter real gm = 0.025 from (0:inf);
-    parameter real cm = 0;
+    // Core: admittances at freq as conductance and capacitance, from the block's nodal matrix
+    parameter real gin = 0;
+    parameter real cin = 7e-15;
+    parameter real gdc = 0;
+    parameter real cdc = 4e-12;
+    parameter real ggate = 3.3e-5;
+    parameter real cgate = 40e-15;
+    parameter real ggs = 0;
+    parameter real cgs = 100e-15;
+    parameter real ggd = 0;
+    parameter real cgd = 3e-15;
+    parameter real gm = 0.019;
+    parameter real cm = -160e-15;
+    parameter real gmb = 0.0037;
+    parameter real cmb = 34e-15;
+    parameter real gsg = 0;
+    parameter real csg = -100e-15;
+    parameter real gso = 0;
+    parameter real cso = 0;
+    parameter real gsrc = 0;
+    parameter real csrc = 30e-15;
+    parameter real gout = 1e-4;
+    parameter real cout = 0.86e-12;
     parameter real k2 = 0;
     parameter real k3 = 0;
     parameter real ind = 0 from [0:inf);
     parameter real ing = 0 from [0:inf);
 
     // Bank between gate and source: floor and the increment of each bit
-    parameter real cb0 = 115e-15 from [0:inf);
+    parameter real cb0 = 115e-15;
     parameter real cb1 = 17.5e-15;
     parameter real cb2 = 35e-15;
     parameter real cb3 = 70e-15;
     parameter real cb4 = 140e-15;
-    parameter real gb0 = 0 from [0:inf);
+    parameter real gb0 = 0;
     parameter real gb1 = 0;
     parameter real gb2 = 0;
     parameter real gb3 = 0;
     parameter real gb4 = 0;
 
     // Detector input: load on OUT, and the divider ratio (series over shunt) per bit
-    parameter real cdi0 = 20e-15 from [0:inf);
+    parameter real cdi0 = 20e-15;
     parameter real cdi1 = 0;
     parameter real cdi2 = 0;
     parameter real cdi3 = 0;
     parameter real cdi4 = 0;
-    parameter real gdi0 = 0 from [0:inf);
+    parameter real gdi0 = 0;
     parameter real xd0 = 1.0 from (0:inf);
     parameter real xd1 = 0.1;
     parameter real xd2 = 0.2;
@@ -91,11 +102,11 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real taukick = 50e-9 from (0:inf);
 
     real w, bit0, bit1, bit2, bit3, ccode, gcode, cdet, gdet, xdiv, divider;
-    real mag2, tr, ti, ur, ui;
-    real ylsr, ylsi, ysr, ysi, ygsr, ygsi, ygmr, ygmi, ydenr, ydeni, ygr, ygi;
-    real yser_r, yser_i, ysum_r, ysum_i, ypadr, ypadi, zinr, zini, zpadr, zpadi;
-    real vportr, vporti, vpadr, vpadi, vgr, vgi, vgsr, vgsi, ioutr, iouti;
-    real ylr, yli, voutr, vouti, gain, amp, kickshift, gmscale, target, level, tau, vgs;
+    real mag2, tr, ti, ur, ui, vgs;
+    real ysrcr, ysrci, yppr, yppi, a11r, a11i, a12r, a12i, a13r, a13i, a21r, a21i, a22r, a22i, a23r, a23i;
+    real a31r, a31i, a32r, a32i, a33r, a33i, m1r, m1i, m2r, m2i, m3r, m3i, detr, deti, br, bi;
+    real gmr, gmi, gmbr, gmbi, ygsr, ygsi, voutr, vouti;
+    real gain, amp, kickshift, gmscale, target, level, tau;
 
     analog begin
         w = 2 * `M_PI * freq;
@@ -118,62 +129,105 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
         gmscale = 1 + 2 * k2 * kickshift;
 
         // RF path: Lg, pad, DC block, gate, Ct, Ls, gm, output load
-        V(port, lgm) <+ lg * ddt(I(port, lgm));
-        V(lgm, pad) <+ w * lg / qlg * I(lgm, pad);
-        V(lgm, pad) <+ white_noise(4 * `P_K * $temperature * w * lg / qlg, "lg");
-        I(pad) <+ (gpad + gin) * V(pad) + (cpad + cin) * ddt(V(pad));
-        I(pad) <+ white_noise(4 * `P_K * $temperature * (gpad + gin), "pad");
-        I(pad, g) <+ gdc * V(pad, g) + cdc * ddt(V(pad, g));
-        I(g) <+ ggate * V(g) + cgate * ddt(V(g));
-        I(g) <+ white_noise(ing, "gate");
-        I(g, s) <+ (ggs + gcode) * V(g, s) + ddt((cgs + ccode) * V(g, s));
-        I(g, s) <+ white_noise(4 * `P_K * $temperature * (ggs + gcode), "bank");
-        vgs = V(g, s);
-        I(out, s) <+ gmscale * gm * (vgs + k2 * vgs * vgs + k3 * vgs * vgs * vgs) + cm * ddt(vgs);
-        I(out, s) <+ white_noise(ind, "drain");
-        I(s) <+ gsrc * V(s) + csrc * ddt(V(s));
-        V(s, lsm) <+ ls * ddt(I(s, lsm));
-        V(lsm) <+ w * ls / qls * I(lsm);
-        V(lsm) <+ white_noise(4 * `P_K * $temperature * w * ls / qls, "ls");
-        I(out) <+ (gout + 1 / rd + gmix + gdet) * V(out) + (cout + cmix + cdet) * ddt(V(out));
-        I(out) <+ white_noise(4 * `P_K * $temperature * (gout + 1 / rd + gmix + gdet), "load");
-        V(out, ldm) <+ ld * ddt(I(out, ldm));
-        V(ldm) <+ w * ld / qld * I(ldm);
-        V(ldm) <+ white_noise(4 * `P_K * $temperature * w * ld / qld, "ld");
+        if (rf) begin
+            V(port, lgm) <+ lg * ddt(I(port, lgm));
+            V(lgm, pad) <+ w * lg / qlg * I(lgm, pad);
+            V(lgm, pad) <+ white_noise(4 * `P_K * $temperature * w * lg / qlg, "lg");
+            I(pad) <+ (gpad + gin) * V(pad) + (cpad + cin) * ddt(V(pad));
+            I(pad) <+ white_noise(4 * `P_K * $temperature * (gpad + gin), "pad");
+            I(pad, g) <+ gdc * V(pad, g) + cdc * ddt(V(pad, g));
+            I(g) <+ ggate * V(g) + cgate * ddt(V(g));
+            I(g) <+ white_noise(ing, "gate");
+            I(g, s) <+ (ggs + gcode) * V(g, s) + ddt((cgs + ccode) * V(g, s));
+            I(g, s) <+ white_noise(4 * `P_K * $temperature * gcode, "bank");
+            I(g, out) <+ ggd * V(g, out) + cgd * ddt(V(g, out));
+            vgs = V(g, s);
+            I(out, s) <+ gmscale * (gm * (vgs + k2 * vgs * vgs + k3 * vgs * vgs * vgs) + cm * ddt(vgs));
+            I(out, s) <+ -gmscale * (gmb * V(s) + cmb * ddt(V(s)));
+            I(out, s) <+ white_noise(ind, "drain");
+            I(s) <+ gsg * V(g) + csg * ddt(V(g)) + gso * V(out) + cso * ddt(V(out));
+            I(s) <+ gsrc * V(s) + csrc * ddt(V(s));
+            V(s, lsm) <+ ls * ddt(I(s, lsm));
+            V(lsm) <+ w * ls / qls * I(lsm);
+            V(lsm) <+ white_noise(4 * `P_K * $temperature * w * ls / qls, "ls");
+            I(out) <+ (gout + 1 / rd + gmix + gdet) * V(out) + (cout + cmix + cdet) * ddt(V(out));
+            I(out) <+ white_noise(4 * `P_K * $temperature * (1 / rd + gmix + gdet), "load");
+            V(out, ldm) <+ ld * ddt(I(out, ldm));
+            V(ldm) <+ w * ld / qld * I(ldm);
+            V(ldm) <+ white_noise(4 * `P_K * $temperature * w * ld / qld, "ld");
+        end else begin
+            I(port, lgm) <+ V(port, lgm);
+            I(lgm, pad) <+ V(lgm, pad);
+            I(pad) <+ V(pad);
+            I(g) <+ V(g);
+            I(s) <+ V(s);
+            I(s, lsm) <+ V(s, lsm);
+            I(lsm) <+ V(lsm);
+            I(out) <+ V(out);
+            I(out, ldm) <+ V(out, ldm);
+            I(ldm) <+ V(ldm);
+        end
 
-        // Same path as phasors at freq, for the tone amplitude at OUT
-        `CDIV(1, 0, w * ls / qls, w * ls, ylsr, ylsi)
-        ysr = gsrc + ylsr;
-        ysi = w * csrc + ylsi;
+        // Same path as phasors at freq: the source through rs and Lg as a Norton current into the pad
+        `CDIV(1, 0, rs + w * lg / qlg, w * lg, ysrcr, ysrci)
+        yppr = ysrcr + gpad + gin + gdc;
+        yppi = ysrci + w * (cpad + cin + cdc);
+
+        // Eliminate the pad; the gate row keeps the source current
+        `CMUL(gdc, w * cdc, gdc, w * cdc, tr, ti)
+        `CDIV(tr, ti, yppr, yppi, ur, ui)
         ygsr = ggs + gcode;
         ygsi = w * (cgs + ccode);
-        ygmr = gmscale * gm;
-        ygmi = w * cm;
-        ydenr = ysr + ygsr + ygmr;
-        ydeni = ysi + ygsi + ygmi;
-        `CMUL(ygsr, ygsi, ysr, ysi, tr, ti)
-        `CDIV(tr, ti, ydenr, ydeni, ygr, ygi)
-        ygr = ygr + ggate;
-        ygi = ygi + w * cgate;
-        `CMUL(gdc, w * cdc, ygr, ygi, tr, ti)
-        `CDIV(tr, ti, gdc + ygr, w * cdc + ygi, yser_r, yser_i)
-        ypadr = gpad + gin + yser_r;
-        ypadi = w * (cpad + cin) + yser_i;
-        `CDIV(1, 0, ypadr, ypadi, zpadr, zpadi)
-        zinr = w * lg / qlg + zpadr;
-        zini = w * lg + zpadi;
-        `CDIV(zinr, zini, zinr + rs, zini, vportr, vporti)
-        `CDIV(zpadr, zpadi, zinr, zini, tr, ti)
-        `CMUL(vportr, vporti, tr, ti, vpadr, vpadi)
-        `CDIV(gdc, w * cdc, gdc + ygr, w * cdc + ygi, tr, ti)
-        `CMUL(vpadr, vpadi, tr, ti, vgr, vgi)
-        `CDIV(ysr, ysi, ydenr, ydeni, tr, ti)
-        `CMUL(vgr, vgi, tr, ti, vgsr, vgsi)
-        `CMUL(ygmr, ygmi, vgsr, vgsi, ioutr, iouti)
-        `CDIV(1, 0, w * ld / qld, w * ld, ur, ui)
-        ylr = ur + gout + 1 / rd + gmix + gdet;
-        yli = ui + w * (cout + cmix + cdet);
-        `CDIV(-ioutr, -iouti, ylr, yli, voutr, vouti)
+        gmr = gmscale * gm;
+        gmi = gmscale * w * cm;
+        gmbr = gmscale * gmb;
+        gmbi = gmscale * w * cmb;
+        a11r = gdc + ggate + ygsr + ggd - ur;
+        a11i = w * (cdc + cgate + cgd) + ygsi - ui;
+        a12r = -ygsr;
+        a12i = -ygsi;
+        a13r = -ggd;
+        a13i = -w * cgd;
+        `CDIV(gdc * ysrcr - w * cdc * ysrci, gdc * ysrci + w * cdc * ysrcr, yppr, yppi, br, bi)
+
+        // Source and output rows, with Ls and the output load
+        `CDIV(1, 0, w * ls / qls, w * ls, tr, ti)
+        a21r = gsg - ygsr - gmr;
+        a21i = w * csg - ygsi - gmi;
+        a22r = ygsr + gmr + gmbr + gsrc + tr;
+        a22i = ygsi + gmi + gmbi + w * csrc + ti;
+        a23r = gso;
+        a23i = w * cso;
+        `CDIV(1, 0, w * ld / qld, w * ld, tr, ti)
+        a31r = gmr - ggd;
+        a31i = gmi - w * cgd;
+        a32r = -gmr - gmbr;
+        a32i = -gmi - gmbi;
+        a33r = ggd + gout + 1 / rd + gmix + gdet + tr;
+        a33i = w * (cgd + cout + cmix + cdet) + ti;
+
+        // Output voltage by Cramer's rule, the source current being on the gate row alone
+        `CMUL(a22r, a22i, a33r, a33i, m1r, m1i)
+        `CMUL(a23r, a23i, a32r, a32i, tr, ti)
+        m1r = m1r - tr;
+        m1i = m1i - ti;
+        `CMUL(a21r, a21i, a33r, a33i, m2r, m2i)
+        `CMUL(a23r, a23i, a31r, a31i, tr, ti)
+        m2r = m2r - tr;
+        m2i = m2i - ti;
+        `CMUL(a21r, a21i, a32r, a32i, m3r, m3i)
+        `CMUL(a22r, a22i, a31r, a31i, tr, ti)
+        m3r = m3r - tr;
+        m3i = m3i - ti;
+        `CMUL(a11r, a11i, m1r, m1i, detr, deti)
+        `CMUL(a12r, a12i, m2r, m2i, tr, ti)
+        detr = detr - tr;
+        deti = deti - ti;
+        `CMUL(a13r, a13i, m3r, m3i, tr, ti)
+        detr = detr + tr;
+        deti = deti + ti;
+        `CMUL(br, bi, m3r, m3i, tr, ti)
+        `CDIV(tr, ti, detr, deti, voutr, vouti)
         gain = sqrt(voutr * voutr + vouti * vouti);
 
         // Detector level: quiet level plus the law of the gate amplitude, 0 V while disabled
@@ -181,9 +235,10 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
         level = vquiet + kd1 * amp + kd2 * amp * amp;
         target = `BIT(V(den)) * (level + `BIT(V(quiet)) * (vquiet - level));
 
-        // Rectifier: charges with tauup, discharges with taudown, then the RC filter
-        tau = target > V(lvl) ? tauup : taudown;
-        I(lvl) <+ V(lvl) - target + tau * ddt(V(lvl));
+        // Rectifier: charges with tauup and discharges with taudown, blended over 1 mV. The rate carries the
+        // blend and the charge stays linear, since a tau that follows the node made the time step collapse.
+        tau = taudown + (tauup - taudown) / (1 + exp(-(target - V(lvl)) / 1e-3));
+        I(lvl) <+ (V(lvl) - target) * 10e-9 / tau + 10e-9 * ddt(V(lvl));
         I(flt) <+ V(flt) - V(lvl) + taufilter * ddt(V(flt));
         V(det) <+ V(flt);
     end

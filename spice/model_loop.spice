@@ -40,11 +40,11 @@ aunit [dc0 dc1 dc2 dc3 dden dquiet dtrka dtrkb dswap dtr0 dtr1 dtr2 dtr3 dtr4 dt
 + [b0 b1 b2 b3 den quiet ta tb swap t0 t1 t2 t3 t4 t5] loop_unit
 .model loop_unit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
-* Model of the LNA and detector, port terminated, tone as an envelope input
+* Model of the LNA and detector at envelope level, without its RF branches, tone as an input
 rport port 0 50
 vtone tone 0 {tone}
 vshift shift 0 {shift}
-nlna port out b0 b1 b2 b3 den quiet tone shift DET ampcal_fit
+nlna port out b0 b1 b2 b3 den quiet tone shift DET ampcal_fit rf=0
 
 * Hold branches: a switch and 1 pF each
 sa DET HA ta 0 loop_switch
