@@ -218,8 +218,8 @@ def main():
                     **{f"b{bit}": bits[bit] for bit in range(4)})
     fit.run_deck(text, "model_iip3", folder)
     times, out = fit.read_columns(folder / "iip3.txt", 1)
-    fundamental = fit.tone_amplitude(times, out[:, 0], 2.435e9, 100e-9)
-    third = fit.tone_amplitude(times, out[:, 0], 2.425e9, 100e-9)
+    fundamental = fit.tone_amplitude(times, out[:, 0], 2.435e9, 100e-9, period=100e-9)
+    third = fit.tone_amplitude(times, out[:, 0], 2.425e9, 100e-9, period=100e-9)
     iip3 = fit.iip3_dbm(IIP3_TONE_DBM, fundamental, third)
     clock.mark("iip3")
 
@@ -240,13 +240,15 @@ def main():
         for index, case in enumerate(itertools.product((-1, 0, 1), repeat=4)):
             case_card = folder / "spread_card.spice"
             fit.write_card(spread_card(parameters, case), case_card)
-            case_final, _, _, _, case_s11 = search(env, folder, case_card, osdi, temp, terms,
-                                                   noise=terms["noise_v"], seed=index + 1, name="spread_search")
+            case_final, _, _, case_levels, case_s11 = search(env, folder, case_card, osdi, temp, terms,
+                                                             noise=terms["noise_v"], seed=index + 1,
+                                                             name="spread_search")
             error = abs(case_final - int(np.argmin(case_s11)))
             worst = max(worst, error)
             label = " ".join(f"{name}{step:+d}" for name, step in zip(SPREAD, case))
             print(f"spread {index + 1} {label} final {case_final} s11_min {int(np.argmin(case_s11))} "
-                  f"error {error} s11_db {case_s11[case_final]:.2f}", flush=True)
+                  f"detector_peak {int(np.argmax(case_levels))} error {error} s11_db {case_s11[case_final]:.2f}",
+                  flush=True)
             if error > 1:
                 spread_misses += 1
         clock.mark("spread")

@@ -278,16 +278,18 @@ def read_columns(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def tone_amplitude(time, signal, frequency, start):
-    """Amplitude of one tone in a signal on a uniform time grid, over whole cycles from start."""
+def tone_amplitude(time, signal, frequency, start, period=None):
+    """Amplitude of one tone in a signal on a uniform time grid, over whole periods (default: the tone's) from start.
+    With several tones, pass the period after which all of them repeat, or the others leak in."""
+    period = period or 1 / frequency
     window = time >= start
     if window.sum() < 16:
         raise FitError("too few points in the tone window")
     t = time[window]
-    cycles = math.floor((t[-1] - t[0]) * frequency)
-    if cycles < 1:
-        raise FitError("the window holds no whole cycle")
-    keep = t <= t[0] + cycles / frequency
+    count = math.floor((t[-1] - t[0]) / period + 1e-3)
+    if count < 1:
+        raise FitError("the window holds no whole period")
+    keep = t <= t[0] + count * period * (1 + 1e-9)
     t, x = t[keep], signal[window][keep]
     phasor = np.exp(-2j * math.pi * frequency * t)
     return 2 * abs(np.trapezoid(x * phasor, t)) / (t[-1] - t[0])

@@ -53,17 +53,29 @@ ca HA 0 1p
 cb HB 0 1p
 .model loop_switch sw vt=0.5 vh=0 ron=2k roff=1e13
 
-* Pedestal when a branch stops tracking, residue at every strobe; each lands on the 1 pF as a charge
+* Pedestal when a branch stops tracking, residue at every strobe: a 1 ns current pulse that puts the step's charge on the 1 pF
 adelaya dtrka dtrka_late loop_delay
 adelayb dtrkb dtrkb_late loop_delay
+adelaya2 dtrka_late dtrka_later loop_pulse
+adelayb2 dtrkb_late dtrkb_later loop_pulse
 .model loop_delay d_buffer rise_delay=0.5n fall_delay=0.5n
 aresidue dstrobe dstrobe_late loop_residue
-.model loop_residue d_buffer rise_delay=2n fall_delay=2n
-alate [dtrka_late dtrkb_late dstrobe_late] [ta_late tb_late strobe_late] loop_unit
-bpa 0 HA i = {pedestal_a} * 1p * max(-ddt(v(ta_late)), 0)
-bpb 0 HB i = {pedestal_b} * 1p * max(-ddt(v(tb_late)), 0)
-bra 0 HA i = {residue_a} * 1p * max(ddt(v(strobe_late)), 0)
-brb 0 HB i = {residue_b} * 1p * max(ddt(v(strobe_late)), 0)
+aresidue2 dstrobe_late dstrobe_later loop_pulse
+.model loop_residue d_buffer rise_delay=3n fall_delay=3n
+.model loop_pulse d_buffer rise_delay=1n fall_delay=1n
+ainva dtrka_late dtrka_open loop_not
+ainvb dtrkb_late dtrkb_open loop_not
+ainvs dstrobe_later dstrobe_done loop_not
+.model loop_not d_inverter rise_delay=1p fall_delay=1p
+apulsea [dtrka_open dtrka_later] dpeda loop_and
+apulseb [dtrkb_open dtrkb_later] dpedb loop_and
+apulses [dstrobe_late dstrobe_done] dres loop_and
+.model loop_and d_and rise_delay=1p fall_delay=1p
+apulse [dpeda dpedb dres] [peda pedb res] loop_unit
+bpa 0 HA i = {pedestal_a} * 1p / 1n * v(peda)
+bpb 0 HB i = {pedestal_b} * 1p / 1n * v(pedb)
+bra 0 HA i = {residue_a} * 1p / 1n * v(res)
+brb 0 HB i = {residue_b} * 1p / 1n * v(res)
 
 * Comparator: threshold set by the trim code, seeded noise, decided at the strobe and latched
 vnoise nz 0 dc 0 trrandom(2 50n 0 {noise} 0)
@@ -71,9 +83,9 @@ bdec dec 0 v = (v(swap) > 0.5 ? v(HB) - v(HA) : v(HA) - v(HB)) + v(nz)
 + - {threshold} - {lsb} * (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5) - 32)
 adec [dec] [ddec] loop_sign
 .model loop_sign adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
-* Decide 1 ns after the strobe rises, after the pedestal of the branch that stopped tracking at the same edge
+* Decide 2 ns after the strobe rises, after the pedestal of the branch that stopped tracking at the same edge
 adecide dstrobe dstrobe_decide loop_decide
-.model loop_decide d_buffer rise_delay=1n fall_delay=1n
+.model loop_decide d_buffer rise_delay=2n fall_delay=2n
 alatch ddec dstrobe_decide null null dcmp dcmpn loop_latch
 .model loop_latch d_dff clk_delay=1n set_delay=1n reset_delay=1n
 .ends model_loop

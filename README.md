@@ -82,6 +82,21 @@ Run the tests:
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
+## Model
+
+model/ampcal.va is a Verilog-A model of the LNA and its detector, compiled with OpenVAF (`make model`). It holds the 50 ohm port, Lg, the pad, the core as nodal admittances at 2.44 GHz (DC block, gate, Cgs, Cgd, gm with its phase, body transconductance, source and output), the bank between gate and source with a floor and one increment per bit, Ls, the output load (Ld with Rd, the mixer input and the detector input per bit), the drain and gate noise of the core, and gm2 and gm3 from the drain current curve. The same network is solved as phasors inside the model, so the detector level follows each code at envelope level: the divider ratio per bit, a quadratic law of the amplitude at the follower gate, a charge and a discharge time constant, and a 1 ns filter. The tone amplitude and a Ct offset (shift, in fF) are inputs, and the instance parameter rf = 0 leaves the RF branches out.
+
+Every parameter is fitted at the corner by scripts/model_bench.py from block runs through signoff's header and netlist (bench/model/): the core with its bias (a 4 by 4 admittance matrix, the gm curve and .noise), the bank and the detector input at every code, the bench parts, the detector alone with a tone stepped by 1% (20 ps maximum step), and the comparator and hold cells for the trim threshold, the trim step, the pedestals, the strobe residues and the decision noise. The model's own equations then combine them with the port, pad, Lg, Ls, Ld and the mixer load. The whole path as transistors is run apart (bench/model/path_ac.sp) for the gain at the model's calibrated code.
+
+spice/model_loop.spice places the model in a loop with a behavioural hold (two 1 pF branches that follow TRKA and TRKB, with a pedestal at the freeze and a residue at every strobe), a behavioural comparator (threshold set by the trim code, seeded trrandom noise, decided 2 ns after STROBE with SWAP) and cal_search through d_cosim (the Verilator build). A search takes about 0.2 CPU-seconds.
+
+| bench | command | prints |
+|---|---|---|
+| model | `signoff sim signoff/ampcal.toml model --corner tt` | gain_error_db, iip3_dbm, final_code, code_error, path_s11_min_code, path_code_error, and at tt the 81 spread cases (spread_misses) |
+| montecarlo | `signoff sim signoff/ampcal.toml montecarlo --corner ss_hot --samples 40` | s11_pass, code_error, offset_mv and the other terms of each sample |
+
+The Monte Carlo sample reruns the block runs with its own seed at its corner, the comparator trim with five bisection steps, the hold with its pedestals and residues, and the noise estimate, then searches once with seeded noise on every decision.
+
 ## Layout
 
 lna_core, bias and cap_bank are drawn by Magic Tcl scripts with the kit's device generators, and `make layout` (part of `make all`) writes their GDS to build/layout/. M1 and M2 are 35-finger devices, M1 has a substrate guard ring, and the VB replica MN3 sits beside M1. In bias the beta-multiplier pair and the pMOS mirror are interdigitated. The bank's 15 units are placed in a 4 by 4 common centroid (one place spare) inside a ring of 20 dummy MIMs tied to VSS, and every tile has its switch, its tail switch and a substrate tie. Lg, Ls and Ld stay off chip.

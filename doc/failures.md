@@ -137,3 +137,12 @@ With the sign-and-magnitude trim (commit 2cd4e52), the comparator walk in hold_c
 
 ## Detector levels at the decision moved with the comparator
 The sign-and-magnitude trim leaves the trim units off at the centre, so DA and DB carry less capacitance than on main and the comparator decides sooner. hold_compare then reads a smaller decisive step at ff_hot (0.168 mV against 0.329 mV with main's comparator in the same circuits) and a larger level error at the freeze of the all-bits step at ss_cold (0.28 mV against 0.08 mV). The levels of codes 10 and 11 at ff_hot moved by about 0.1 mV each, in opposite directions, which is the size of the strobe and take residues there, so the measured step depends on how the comparator's kickback lines up with the level samples. The decision margin at ff_hot fell from 0.105 to 0.055 and at ss_cold from 1.42 to 1.22 (main's figures from scratch copies of the hold_compare runs on commit 2cd4e52 with main's comparator netlist put back). Saved detector and held levels of the all-bits step at ss_cold (scratch copies of hold_compare, this trim against the first 6-bit one) agree within 2 uV until the first vote ends and the inputs swap at 400 ns; after that the detector output of this trim sits 0.15 to 0.2 mV higher while the held level on B stays the same, so the disturbance reaches the detector without passing through B. The path was not traced. Not fixed yet; the calibration still ends within one code of the S11 minimum at all five corners.
+
+## Model loop stalled on a time constant that followed its node
+The first fitted model stopped the loop's transient within a few nanoseconds with steps of 0.1 ps, while the same loop with the model's default parameters ran a whole search in 0.5 s. The rectifier's time constant switched between its charge and discharge values by comparing the target with the node's own voltage, and it multiplied the node's derivative, so Newton saw a charge whose slope jumped with the node. A blend over 1 mV alone did not help. The blend now scales the rate term, and the charge term has a fixed 10 ns factor, so the search runs again in 0.2 s (model/ampcal.va).
+
+## Comparator trim ended on code 15 at a 70 ns strobe period
+To save time, the comparator deck of the model fit was first run with one strobe every 70 ns in one transient (stop, alter, resume), against 100 ns. At tt the trim then ended on code 15 with a threshold of -1.48 mV, where the 100 ns deck ends on code 30 at -0.30 mV, and two Monte Carlo samples at ss_hot read -1.36 and +1.45 mV after trim. The inputs settle through 10 kohm and 1 pF, which leaves 0.5% of a step after 53 ns, so the input lag does not explain it, and the waveforms were not read. The deck is back at 100 ns. The logic itself trims at one strobe per 50 ns clock, so whether the comparator keeps a memory between close strobes is still open.
+
+## Hold residue applied three times over in the model loop
+The loop first put each strobe's residue on the held node as a current proportional to the positive derivative of a bridged strobe. A held level then rose by 0.63 mV per strobe against the 0.22 mV that the decision deck measured, and the search never left the start code in any of the 81 spread cases, because the held level outgrew every challenger. The charge now comes from a 1 ns current pulse made by delayed logic, and the held level rises by 0.23 mV per strobe.
