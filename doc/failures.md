@@ -143,3 +143,12 @@ A calibration started by a rise of CAL_EN spent one clock in IDLE before its fir
 
 ## Model loop stalled on the 50 ns grid
 The first deck of the logic bench had clock edges that started on multiples of 50 ns. ngspice stopped advancing at the first such edge in the trim (600 ns with 0.1 ns edges, 250 ns with 0.5 ns edges) and printed no error until it was stopped. The model loop's noise source is a trrandom with a 50 ns step, which sets a breakpoint every 50 ns even at zero noise, and a clock corner at the same instant stalled the time step. A scratch copy of the loop with a 47 ns noise step finished the same deck in 0.5 s. The logic bench's clock rises at 10 ns and falls at 35 ns plus multiples of 50 ns, away from that grid, as the model bench's clock does. The loop itself is unchanged.
+
+## Model loop stalled on a time constant that followed its node
+The first fitted model stopped the loop's transient within a few nanoseconds with steps of 0.1 ps, while the same loop with the model's default parameters ran a whole search in 0.5 s. The rectifier's time constant switched between its charge and discharge values by comparing the target with the node's own voltage, and it multiplied the node's derivative, so Newton saw a charge whose slope jumped with the node. A blend over 1 mV alone did not help. The blend now scales the rate term, and the charge term has a fixed 10 ns factor, so the search runs again in 0.2 s (model/ampcal.va).
+
+## Comparator trim ended on code 15 at a 70 ns strobe period
+To save time, the comparator deck of the model fit was first run with one strobe every 70 ns in one transient (stop, alter, resume), against 100 ns. At tt the trim then ended on code 15 with a threshold of -1.48 mV, where the 100 ns deck ends on code 30 at -0.30 mV, and two Monte Carlo samples at ss_hot read -1.36 and +1.45 mV after trim. The inputs settle through 10 kohm and 1 pF, which leaves 0.5% of a step after 53 ns, so the input lag does not explain it, and the waveforms were not read. The deck is back at 100 ns. The logic itself trims at one strobe per 50 ns clock, so whether the comparator keeps a memory between close strobes is still open.
+
+## Hold residue applied three times over in the model loop
+The loop first put each strobe's residue on the held node as a current proportional to the positive derivative of a bridged strobe. A held level then rose by 0.63 mV per strobe against the 0.22 mV that the decision deck measured, and the search never left the start code in any of the 81 spread cases, because the held level outgrew every challenger. The charge now comes from a 1 ns current pulse made by delayed logic, and the held level rises by 0.23 mV per strobe.
