@@ -7,6 +7,8 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .param blocker_dbm=-20 blocker_on=0
 .param blockeramp={blocker_on * 2 * sqrt(2 * 50 * pow(10, (blocker_dbm - 30) / 10))}
 .param b0=0 b1=0 b2=0 b3=0
+.param trace=0
+.csparam trace={trace}
 
 * Port with the test tone at 2.4403 GHz, off the 20 MHz grid, applied with reset release
 vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 1u 0 {tone_phase})
@@ -186,5 +188,12 @@ if vinc gt 0
 end
 echo "power_mw = $&power_mw"
 echo "take_error_mv = $&take_error"
+
+* Write the levels and the code for the datasheet trace when trace=1
+if trace > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata calibration_trace.txt v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.det) v(xdut.xanalog.ha) v(xdut.xanalog.hb) v(xdut.take)
+end
 .endc
 .end
