@@ -19,9 +19,9 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 | lna_core | xschem/lna_core.sch; layout/lna_core.tcl | M1 and M2 (70u each, 35 fingers), the VB replica beside M1, 4 pF DC block, 30 kohm rppd gate feed, 0.79 pF tank capacitor |
 | cap_bank | xschem/cap_bank.sch, written by cap_bank.py; layout/cap_bank.tcl | 15 unit branches of 22.8 fF MIM with a 6u switch to S and a 0.3u tail switch that opens later through a kit delay cell, binary-grouped, kit buffers as drivers |
 | bias | xschem/bias.sch; layout/bias.tcl | beta multiplier with rppd and start-up, mirror to the replica, feed short, cascode gate filter |
-| detector | xschem/detector.sch, written by detector.py | capacitive divider with code-switched series units, source follower at 9 uA near cut-off as a peak rectifier, RC filter, quiet switch, quiet level near 0.1 V |
-| sample_hold | xschem/sample_hold.sch, written by sample_hold.py | two matched branches of 1 pF with complementary switches and dummies |
-| comparator | xschem/comparator.sch, written by comparator.py | swap switches that open during each strobe, pMOS preamplifier, StrongARM latch, NOR latch, 6-bit sign-and-magnitude capacitive trim (units onto DA below code 32, onto DB above it) |
+| detector | xschem/detector.sch | capacitive divider with code-switched series units, source follower at 9 uA near cut-off as a peak rectifier, RC filter, quiet switch, quiet level near 0.1 V |
+| sample_hold | xschem/sample_hold.sch | two matched branches of 1 pF with complementary switches and dummies |
+| comparator | xschem/comparator.sch | swap switches that open during each strobe, pMOS preamplifier, StrongARM latch, NOR latch, 6-bit sign-and-magnitude capacitive trim (units onto DA below code 32, onto DB above it) |
 | ampcal | spice/ampcal.spice | top level: the cells, the bridges to the logic, output buffers |
 | cal_search | logic/cal_search.sv | bank precharge, 7-clock settle with a 6-bit trim, tone check, three-clock hill-climb |
 
@@ -102,13 +102,13 @@ The pictures doc/layout_lna_core.png, doc/layout_bias.png and doc/layout_cap_ban
 
 | folder | what it holds |
 |---|---|
-| xschem/ | leaf schematics, and the scripts that write the regular ones |
+| xschem/ | leaf schematics, and the script that writes the regular bank |
 | layout/ | Magic Tcl scripts that draw lna_core, bias and cap_bank into build/layout/ (`make layout`) |
 | spice/ | top level and bench parts |
 | logic/ | calibration search and its d_cosim wrapper |
 | bench/ | ngspice benches named in signoff/ampcal.toml |
-| scripts/ | measurement code (S-parameters, Rollett K), the finger merge of the extracted core, and the own check of two layout rules |
+| scripts/ | measurement code (S-parameters, Rollett K), the finger merge of the extracted core, the own check of two layout rules, the datasheet curves, and the netgen setup that compares schematics |
 | tests/ | pytest tests, their inputs in tests/cases/, the enable-sequence testbench in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | configurations (the whole IP, and the drawn core alone), the locked limits, and the pending list |
-| sweeps/ | the crossings configuration, run outside CI |
-| doc/ | datasheet, design review, failure log, calibration records |
+| sweeps/ | the crossings configuration and the datasheet-curve configuration with its sweep deck, run outside CI |
+| doc/ | datasheet, design review, failure log, calibration records, schematic notes (doc/schematics.md) |
