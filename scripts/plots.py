@@ -165,6 +165,8 @@ def plot_s11(run_folders, out):
     axis.set_ylabel("S11 at 2.44 GHz (dB)")
     axis.set_xticks(range(16))
     axis.grid(alpha=0.3)
+    low, high = axis.get_ylim()
+    axis.set_ylim(low, high + 4)
     axis.legend(ncol=5, loc="upper center", frameon=False)
     save(plt, fig, out)
 

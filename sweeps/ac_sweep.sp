@@ -76,6 +76,8 @@ while index lt 81
   let index = index + 1
 end
 noise v(out) vs lin 81 1.5e9 3.5e9
+* Read the spectra, which noise puts in the plot before the integrated one
+setplot previous
 let ntmp = 10 * log10(1 + inoise_spectrum * inoise_spectrum / (4 * kboltz * 290 * 50))
 let index = 0
 while index lt 81
