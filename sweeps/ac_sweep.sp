@@ -53,7 +53,7 @@ while code lt 16
 end
 echo "sweep_code = $&best"
 
-* Sweep the receive state at that code, 1.5 to 3.5 GHz in 25 MHz steps
+* Sweep the receive state at that code, 1.44 to 3.44 GHz in 25 MHz steps
 let bit0 = best - 2 * floor(best / 2)
 let bit1 = floor(best / 2) - 2 * floor(best / 4)
 let bit2 = floor(best / 4) - 2 * floor(best / 8)
@@ -64,7 +64,7 @@ alterparam b2 = $&bit2
 alterparam b3 = $&bit3
 alterparam den = 0
 reset
-ac lin 81 1.5e9 3.5e9
+ac lin 81 1.44e9 3.44e9
 let ftmp = real(frequency) / 1e9
 let gtmp = db(v(out))
 let stmp = db(v(port) - 1)
@@ -75,7 +75,7 @@ while index lt 81
   let match[index] = stmp[index]
   let index = index + 1
 end
-noise v(out) vs lin 81 1.5e9 3.5e9
+noise v(out) vs lin 81 1.44e9 3.44e9
 * Read the spectra, which noise puts in the plot before the integrated one
 setplot previous
 let ntmp = 10 * log10(1 + inoise_spectrum * inoise_spectrum / (4 * kboltz * 290 * 50))
