@@ -12,7 +12,7 @@ NUMBER = r"([-+0-9.eE]+|nan|-?inf)"
 CODE_LINE = re.compile(r"^code (\d+) s11_db " + NUMBER + r" gain_db " + NUMBER + r" nf_db " + NUMBER + r"\b")
 SWEEP_LINE = re.compile(r"^freq_ghz " + NUMBER + r" gain_db " + NUMBER + r" nf_db " + NUMBER + r" s11_db " + NUMBER + r"\s*$")
 SWEEP_CODE = re.compile(r"^sweep_code = (\d+)\s*$")
-TRACE_COLUMNS = ["v(rst_n)", "v(code0)", "v(code1)", "v(code2)", "v(code3)",
+TRACE_COLUMNS = ["v(rst_n)", "v(done)", "v(code0)", "v(code1)", "v(code2)", "v(code3)",
                  "v(xdut.det)", "v(xdut.xanalog.ha)", "v(xdut.xanalog.hb)"]
 
 
@@ -106,7 +106,7 @@ def rising_edge(times, values, threshold):
         if values[index - 1] < threshold <= values[index]:
             step = values[index] - values[index - 1]
             return times[index - 1] + (threshold - values[index - 1]) / step * (times[index] - times[index - 1])
-    raise InputError("no rising edge of reset release")
+    raise InputError("no rising edge")
 
 
 def calibration_trace(columns):
@@ -115,11 +115,21 @@ def calibration_trace(columns):
     reset = columns["v(rst_n)"]
     half = max(reset) / 2
     release = rising_edge(times, reset, half)
+    done = rising_edge(times, columns["v(done)"], half)
     clocks = [(time - release) / CLOCK_PERIOD for time in times]
     code = [sum(2 ** bit for bit in range(4) if columns[f"v(code{bit})"][index] > half)
             for index in range(len(times))]
-    return {"clocks": clocks, "det": columns["v(xdut.det)"], "ha": columns["v(xdut.xanalog.ha)"],
+    return {"clocks": clocks, "done": (done - release) / CLOCK_PERIOD, "det": columns["v(xdut.det)"], "ha": columns["v(xdut.xanalog.ha)"],
             "hb": columns["v(xdut.xanalog.hb)"], "code": code}
+
+
+def search_start(trace):
+    """A clock before the first search step, the code's second change after reset release."""
+    changes = [clock for before, after, clock in zip(trace["code"], trace["code"][1:], trace["clocks"][1:])
+               if after != before and clock > 0]
+    if len(changes) < 2:
+        return trace["done"] - 12
+    return changes[1] - 1
 
 
 def runs_of(run_folders, bench, name):
@@ -134,12 +144,12 @@ def runs_of(run_folders, bench, name):
     return sorted(found, key=lambda item: (rank.get(item[0].split("_trace")[0], len(rank)), item[0]))
 
 
-def figure(rows, height):
+def figure(rows, height, sharex=True):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8})
-    fig, axes = plt.subplots(rows, 1, figsize=(5.6, height), sharex=True, squeeze=False)
+    fig, axes = plt.subplots(rows, 1, figsize=(5.6, height), sharex=sharex, squeeze=False)
     return plt, fig, [axis[0] for axis in axes]
 
 
@@ -151,12 +161,15 @@ def save(plt, fig, out):
 
 
 def plot_s11(run_folders, out):
+    # Read every corner's code lines
     data = []
     for corner, path in runs_of(run_folders, "ac", "run.log"):
         codes = read_codes(path.read_text(), str(path))
         best = best_code(codes)
         print(f"{corner}: S11 minimum {codes[best][0]:.1f} dB at code {best} ({path})")
         data.append((corner, codes, best))
+
+    # Draw a line per corner and circle its minimum
     plt, fig, (axis,) = figure(1, 3.0)
     for corner, codes, best in data:
         line, = axis.plot(range(16), [row[0] for row in codes], marker=".", label=corner)
@@ -172,6 +185,7 @@ def plot_s11(run_folders, out):
 
 
 def plot_gain_nf(run_folders, out):
+    # Read every corner's sweep
     data = []
     for corner, path in runs_of(run_folders, "ac_sweep", "run.log"):
         code, rows = read_sweep(path.read_text(), str(path))
@@ -179,6 +193,8 @@ def plot_gain_nf(run_folders, out):
         print(f"{corner}: code {code}, at {at[0]:.3f} GHz gain {at[1]:.2f} dB, NF {at[2]:.2f} dB, "
               f"S11 {at[3]:.1f} dB ({path})")
         data.append((corner, code, rows))
+
+    # Draw gain, NF and S11 in three panels
     plt, fig, axes = figure(3, 5.4)
     for corner, code, rows in data:
         frequencies = [row[0] for row in rows]
@@ -188,7 +204,7 @@ def plot_gain_nf(run_folders, out):
         axis.set_ylabel(label)
         axis.axvline(2.44, color="grey", linewidth=0.6)
         axis.grid(alpha=0.3)
-    axes[0].legend(ncol=3, loc="lower center", frameon=False)
+    axes[1].legend(ncol=3, loc="upper center", frameon=False)
     axes[-1].set_xlabel("frequency (GHz)")
     save(plt, fig, out)
 
@@ -199,22 +215,38 @@ def plot_trace(run_folders, out):
         raise InputError(f"{len(found)} calibration traces, one expected")
     corner, path = found[0]
     trace = calibration_trace(read_trace(path.read_text(), str(path)))
-    print(f"{corner}: {len(trace['clocks'])} points to {trace['clocks'][-1]:.1f} clocks, "
-          f"final code {trace['code'][-1]} ({path})")
-    plt, fig, (levels, codes) = figure(2, 4.2)
+    print(f"{corner}: {len(trace['clocks'])} points to {trace['clocks'][-1]:.1f} clocks, DONE at "
+          f"{trace['done']:.1f} clocks, final code {trace['code'][-1]} ({path})")
+
+    # Thin the points from two clocks before reset release on
+    plt, fig, (levels, search, codes) = figure(3, 5.6, sharex=False)
     start = next(index for index, clock in enumerate(trace["clocks"]) if clock >= -2)
     stride = max(1, (len(trace["clocks"]) - start) // 4000)
     clocks = trace["clocks"][start::stride]
+
+    # Draw the levels, the search enlarged from a clock before its first step to DONE, and the code
+    first = search_start(trace)
+    window = [index for index, clock in enumerate(clocks) if first <= clock <= trace["done"]]
+    if not window:
+        raise InputError("no points between the first search step and DONE")
     for key, label in (("det", "DET"), ("ha", "HA"), ("hb", "HB")):
-        levels.plot(clocks, trace[key][start::stride], label=label, linewidth=0.8)
+        values = trace[key][start::stride]
+        levels.plot(clocks, values, label=label, linewidth=0.8)
+        search.plot(clocks, [value * 1e3 for value in values], label=label, linewidth=0.8)
+    inside = [trace[key][start::stride][index] * 1e3 for key in ("det", "ha", "hb") for index in window]
+    search.set_ylim(min(inside) - 0.5, max(inside) + 0.5)
+    search.set_xlim(first - 0.5, trace["done"] + 0.5)
     levels.set_ylabel("level (V)")
+    search.set_ylabel("level (mV)")
     levels.legend(ncol=3, loc="upper right", frameon=False)
-    levels.grid(alpha=0.3)
     codes.step(clocks, trace["code"][start::stride], where="post")
     codes.set_ylabel("code")
     codes.set_yticks(range(0, 16, 2))
     codes.set_xlabel("clocks from reset release (50 ns)")
-    codes.grid(alpha=0.3)
+    codes.set_xlim(levels.get_xlim())
+    for axis in (levels, search, codes):
+        axis.axvline(trace["done"], color="grey", linewidth=0.6)
+        axis.grid(alpha=0.3)
     save(plt, fig, out)
 
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "scripts"))
 from plots import (InputError, best_code, calibration_trace, main, nearest_row,  # noqa: E402
-                   read_codes, read_sweep, read_trace)
+                   read_codes, read_sweep, read_trace, search_start)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -78,10 +78,16 @@ def test_sweep_with_falling_frequency_fails():
 def test_trace_counts_clocks_from_reset_release():
     trace = calibration_trace(read_trace((CASES / "calibration_trace.txt").read_text()))
     assert trace["clocks"][3:] == pytest.approx([2.0, 6.0, 10.0])
+    assert trace["done"] == pytest.approx(8.0)
     assert trace["code"] == [15, 15, 15, 7, 5, 5]
     assert trace["det"][4] == pytest.approx(0.20)
     assert trace["ha"][4] == pytest.approx(0.19)
     assert trace["hb"][4] == pytest.approx(0.18)
+
+
+def test_search_starts_a_clock_before_the_second_code_change():
+    trace = calibration_trace(read_trace((CASES / "calibration_trace.txt").read_text()))
+    assert search_start(trace) == pytest.approx(5.0)
 
 
 def test_trace_without_a_rising_reset_fails():
@@ -91,7 +97,7 @@ def test_trace_without_a_rising_reset_fails():
     for row in falling:
         row[1] = "0.0" if row[1] == "1.2" else "1.2"
     text = "\n".join([header] + [" ".join(row) for row in falling])
-    with pytest.raises(InputError, match="rising edge"):
+    with pytest.raises(InputError, match="no rising edge"):
         calibration_trace(read_trace(text))
 
 

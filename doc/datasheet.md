@@ -112,3 +112,58 @@ The offset sigma is from ten fixed-seed mismatch samples of the comparator_offse
 | input noise, estimate from .noise (mV rms) | 0.20 | 0.15 | 0.21 | 0.18 | 0.24 |
 
 On its narrower side the trim range spans 5.0 sigma of the offset at tt, 4.4 sigma at ss_cold and 4.6 sigma at ss_hot, more than the 4 sigma required. The step is still larger than a fifth of the decisive step at tt, ff_cold and ff_hot, which is listed in signoff/pending.
+
+## Curves
+
+Each curve below is drawn by scripts/plots.py from the run named under it, so you can repeat it from a clone after `make all`. In every run lna_core, bias and cap_bank are simulated from their extracted layouts and the detector, sample-and-hold and comparator from their schematics, as in the rest of this page.
+
+### S11 against code
+
+![S11 at 2.44 GHz against the bank code at the five corners](curve_s11_code.png)
+
+The circles mark each corner's S11 minimum. The detector is on, as it is during calibration.
+
+    signoff sim signoff/ampcal.toml ac -j 2 --out build/runs/ac
+    python3 scripts/plots.py s11 doc/curve_s11_code.png build/runs/ac
+
+Run on commit 97ed518.
+
+### Gain, NF and S11 against frequency
+
+![Gain, NF and S11 from 1.44 to 3.44 GHz at each corner's S11-minimum code](curve_gain_nf.png)
+
+The sweep deck sweeps/ac_sweep.sp finds the S11-minimum code at 2.44 GHz as the ac bench does, then sweeps the receive state (detector off) at that code from 1.44 to 3.44 GHz in 25 MHz steps. At 2.44 GHz it gives the ac bench's gain and NF for that code.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code | 7 | 5 | 5 | 9 | 9 |
+| gain at 2.44 GHz (dB) | 18.1 | 17.4 | 17.2 | 18.5 | 18.4 |
+| NF at 2.44 GHz (dB) | 2.06 | 1.83 | 2.68 | 1.50 | 2.25 |
+| S11 below -10 dB (GHz) | 2.17 to 2.72 | 2.22 to 2.67 | 2.22 to 2.64 | 2.19 to 2.82 | 2.19 to 2.79 |
+| gain within 3 dB of its peak (GHz) | 2.09 to 2.79 | 2.07 to 2.72 | 2.07 to 2.69 | 2.12 to 2.89 | 2.12 to 2.89 |
+
+The band edges are read on the 25 MHz grid.
+
+    signoff sim sweeps/curves.toml ac_sweep -j 2 --out build/runs/ac_sweep
+    python3 scripts/plots.py gain_nf doc/curve_gain_nf.png build/runs/ac_sweep
+
+Run on commit 7dc375f.
+
+### Calibration at tt
+
+![Detector level, held levels and code against clock during a calibration at tt](curve_calibration_tt.png)
+
+The calibration bench writes this trace when its parameter `trace` is 1 (off by default, so CI writes none). The top panel shows the whole run from two clocks before reset release, the middle one the search enlarged, and the bottom one the bank code. The start code 7 is applied two clocks after reset release. In the tone check from clock 9 to 12 the detector input is shorted and DET falls to its quiet level of 160 mV, which one branch holds against the start level on the other. Each input swap of that check moves the two held levels 7 mV towards each other (6% of their 125 mV difference), as the comparator bench predicts. The search then tries code 8 (DET 285.5 mV against 285.8 mV at code 7), turns to code 6 (286.1 mV), loses at code 5 (284.6 mV) and returns to code 6 when DONE rises at 24.0 clocks. The final S11 is -24.6 dB at code 6, one code from the S11 minimum, and the figures of this run equal those of the calibration table above.
+
+    signoff sim signoff/ampcal.toml calibration --corner tt --at trace=1 --out build/runs/calibration_trace
+    python3 scripts/plots.py trace doc/curve_calibration_tt.png build/runs/calibration_trace
+
+Run on commit d435c01 (about 20 CPU-minutes). The transient keeps the bench's step settings.
+
+### Core layout
+
+![lna_core](layout_lna_core.png)
+![bias](layout_bias.png)
+![cap_bank](layout_cap_bank.png)
+
+The pictures of the drawn core cells are written by layout/snapshot.py from the GDS that `make layout` draws (`make layout pictures`, rerun on commit 7dc375f with the same result).
