@@ -153,7 +153,7 @@ Run on commit 7dc375f.
 
 ![Detector level, held levels and code against clock during a calibration at tt](curve_calibration_tt.png)
 
-The calibration bench writes this trace when its parameter `trace` is 1 (off by default, so CI writes none). The top panel shows the whole run from two clocks before reset release, the middle one the search enlarged, and the bottom one the bank code. The start code 7 is applied two clocks after reset release. In the tone check from clock 9 to 12 the detector input is shorted and DET falls to its quiet level of 160 mV, which one branch holds against the start level on the other. Each input swap of that check moves the two held levels 7 mV towards each other (6% of their 125 mV difference), as the comparator bench predicts. The search then tries code 8 (DET 285.5 mV against 285.8 mV at code 7), turns to code 6 (286.1 mV), loses at code 5 (284.6 mV) and returns to code 6 when DONE rises at 24.0 clocks. The final S11 is -24.6 dB at code 6, one code from the S11 minimum, and the figures of this run equal those of the calibration table above.
+The calibration bench writes this trace when its parameter `trace` is 1 (off by default, so CI writes none). The top panel shows the whole run from two clocks before reset release, the middle one the search enlarged, and the bottom one the bank code. The start code 7 is applied two clocks after reset release. In the tone check from clock 9 to 12 the detector input is shorted and DET falls to its quiet level of 160 mV, which HB follows while HA holds the start level. HA sinks by 3.0 mV while HB falls, and the input swap before the second strobe moves the two held levels 7 mV towards each other, close to the 6.5% of their difference that the comparator bench gives for one swap. The search then tries code 8 (DET 285.5 mV against 285.8 mV at code 7), turns to code 6 (286.1 mV), loses at code 5 (284.6 mV) and returns to code 6 when DONE rises at 24.0 clocks. The final S11 is -24.6 dB at code 6, one code from the S11 minimum, and the figures of this run equal those of the calibration table above.
 
     signoff sim signoff/ampcal.toml calibration --corner tt --at trace=1 --out build/runs/calibration_trace
     python3 scripts/plots.py trace doc/curve_calibration_tt.png build/runs/calibration_trace
