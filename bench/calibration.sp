@@ -9,6 +9,8 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .param b0=0 b1=0 b2=0 b3=0
 .param trace=0
 .csparam trace={trace}
+.param cal_en_delay=0
+.csparam cal_en_delay={cal_en_delay}
 
 * Port with the test tone at 2.4403 GHz, off the 20 MHz grid, applied with reset release
 vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 1u 0 {tone_phase})
@@ -29,7 +31,14 @@ vddb vddb 0 pwl(0 0 1u {vdd})
 vrst rstraw 0 pwl(0 0 1u 0 1.0005u {vdd})
 xrst rst_n rstraw vddb 0 sg13g2_buf_1
 xclk clk vddb 0 clock_source
+* CAL_EN tied high, or rising cal_en_delay after reset release
+.if (cal_en_delay > 0)
+vcal calraw 0 pwl(0 0 {1u + cal_en_delay} 0 {1.0005u + cal_en_delay} {vdd})
+xcal cal_en calraw vddb 0 sg13g2_buf_1
+xdut rfin srcn out vdd 0 clk rst_n cal_en 0 0 0 0 code0 code1 code2 code3 done calok ampcal
+.else
 xdut rfin srcn out vdd 0 clk rst_n vdd 0 0 0 0 code0 code1 code2 code3 done calok ampcal
+.endif
 cl0 code0 0 10f
 cl1 code1 0 10f
 cl2 code2 0 10f
@@ -115,6 +124,9 @@ if v(code3)[last] gt half
 end
 let ok = v(calok)[last] gt half
 meas tran t_rst when v(rst_n)=$&half rise=1
+if cal_en_delay gt 0
+  let t_rst = t_rst + cal_en_delay
+end
 meas tran t_done when v(done)=$&half rise=1
 let clocks = (t_done - t_rst) / 50e-9
 
