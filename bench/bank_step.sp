@@ -3,6 +3,8 @@ AMPCAL bank_step: detector level, gate bias and output amplitude 75 ns after a b
 .include ../spice/bench_parts.spice
 .param tone_dbm=-16
 .param toneamp={2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
+.param tmax=20p
+.csparam tmax={tmax}
 
 * Tone, IP in its search state, code 15, 7, 8, then 7
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
@@ -24,7 +26,7 @@ vfsh fsh 0 pwl(0 {vdd} 0.25u {vdd} 0.2501u 0)
 
 .control
 save v(det) v(xdut.g) v(out)
-tran 100p 0.9u
+tran 100p 0.9u 0 $&tmax
 
 * Detector level at the strobe and settled
 meas tran det_up_strobe find v(det) at=0.375u

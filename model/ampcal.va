@@ -6,6 +6,7 @@
 `define CMUL(ar, ai, br, bi, cr, ci) begin cr = (ar) * (br) - (ai) * (bi); ci = (ar) * (bi) + (ai) * (br); end
 `define CDIV(ar, ai, br, bi, cr, ci) begin mag2 = (br) * (br) + (bi) * (bi); cr = ((ar) * (br) + (ai) * (bi)) / mag2; ci = ((ai) * (br) - (ar) * (bi)) / mag2; end
 `define BIT(v) (1.0 / (1.0 + exp(-((v) - vth) / vsoft)))
+`define WEIGHT(c) ((((c) & 1) ? bit0 : 1 - bit0) * (((c) & 2) ? bit1 : 1 - bit1) * (((c) & 4) ? bit2 : 1 - bit2) * (((c) & 8) ? bit3 : 1 - bit3))
 
 module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     inout port, out;
@@ -89,6 +90,24 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real xd3 = 0.4;
     parameter real xd4 = 0.8;
 
+    // Divider gain per code, used in place of the ratios when dg15 is set, since the ratio is not linear in the bits
+    parameter real dg0 = 0;
+    parameter real dg1 = 0;
+    parameter real dg2 = 0;
+    parameter real dg3 = 0;
+    parameter real dg4 = 0;
+    parameter real dg5 = 0;
+    parameter real dg6 = 0;
+    parameter real dg7 = 0;
+    parameter real dg8 = 0;
+    parameter real dg9 = 0;
+    parameter real dg10 = 0;
+    parameter real dg11 = 0;
+    parameter real dg12 = 0;
+    parameter real dg13 = 0;
+    parameter real dg14 = 0;
+    parameter real dg15 = 0;
+
     // Detector law against the amplitude at the follower gate, and its settling
     parameter real vquiet = 0.14;
     parameter real kd1 = 0.3;
@@ -122,6 +141,11 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
         gdet = gdi0;
         xdiv = xd0 + bit0 * xd1 + bit1 * xd2 + bit2 * xd3 + bit3 * xd4;
         divider = xdiv / (1 + xdiv);
+        if (dg15 > 0)
+            divider = dg0 * `WEIGHT(0) + dg1 * `WEIGHT(1) + dg2 * `WEIGHT(2) + dg3 * `WEIGHT(3)
+                + dg4 * `WEIGHT(4) + dg5 * `WEIGHT(5) + dg6 * `WEIGHT(6) + dg7 * `WEIGHT(7)
+                + dg8 * `WEIGHT(8) + dg9 * `WEIGHT(9) + dg10 * `WEIGHT(10) + dg11 * `WEIGHT(11)
+                + dg12 * `WEIGHT(12) + dg13 * `WEIGHT(13) + dg14 * `WEIGHT(14) + dg15 * `WEIGHT(15);
 
         // Gate kick: the high-passed bank capacitance (in fF on node kick), recovering through the gate feed
         I(kick) <+ V(kick) - ccode * 1e15 + taukick * ddt(V(kick));

@@ -91,13 +91,18 @@ def preamplifier_copy(netlist, vcm):
     return "* Preamplifier copy for .noise, outputs held at 0.2 V\n" + "\n".join(lines)
 
 
-def decision_terms(env, folder, vcm=0.25, nbisect=6, nother=6, lsb=0.28e-3):
+def decision_terms(env, folder, vcm=0.25, nbisect=6, nother=6, lsb=0.28e-3, period=50e-9, window=1.5e-3):
     """Comparator threshold and trim step, hold pedestals and residues, and decision noise, at this corner.
-    With nother = 0 the trim step is not measured and lsb stands in for it."""
-    stop_time = f"{80 + 100 * (6 + nbisect + nother) + 20}n"
+    The comparator strobes once a period, as the logic's clock does. With nother = 0 the trim step is not
+    measured and lsb stands in for it; the bisection at the trimmed code spans +-window."""
+    stop_time = f"{80e-9 + period * (6 + nbisect + nother) + 20e-9:.4g}"
     text = fit.fill("decision.sp", env, vcm=vcm, nbisect=nbisect, nother=nother, lsb=lsb, stop_time=stop_time,
+                    period=f"{period:.4g}", window=f"{window:.4g}",
                     noise_copy=preamplifier_copy(env["SIGNOFF_NETLIST"], vcm))
     values = fit.read_values(fit.run_deck(text, "decision", folder))
+
+    # Hold cells in a deck of their own, since two comparators in one transient share every time step
+    values.update(fit.read_values(fit.run_deck(fit.fill("hold.sp", env, vcm=vcm), "hold", folder)))
     names = ("trim_code", "threshold_32_v", "threshold_v", "lsb_v", "pedestal_a_v", "pedestal_b_v",
              "residue_a_v", "residue_b_v", "hold_residue_mv", "noise_v", "integration_s")
     return dict(zip(names, fit.need(values, *names)))
@@ -106,12 +111,27 @@ def decision_terms(env, folder, vcm=0.25, nbisect=6, nother=6, lsb=0.28e-3):
 def fit_blocks(env, folder):
     """Linear model parameters from the ac block run, the gm curve and the core noise."""
     values = fit.read_values(fit.run_deck(fit.fill("blocks_ac.sp", env), "blocks_ac", folder))
+
+    # Bank and detector input per code in a deck of their own, since every ac point also solved both cores
+    gate_v, = fit.need(values, "gate_v")
+    text = fit.fill("bank_ac.sp", env, gate_v=f"{gate_v:.9g}")
+    values.update(fit.read_values(fit.run_deck(text, "bank_ac", folder)))
     parameters, residues, drive = fit.linear_fit(values)
     vgs, current = fit.read_columns(pathlib.Path(folder) / "gm.txt", 1)
     _, k2, k3 = fit.transconductance_curve(vgs, current[:, 0])
     drain_noise, gate_noise = fit.need(values, "drain_noise", "gate_noise")
     parameters.update({"k2": k2, "k3": k3, "ind": (drain_noise / 10) ** 2, "ing": gate_noise ** 2})
     return parameters, residues, drive, fit.table(values, "yd")
+
+
+def fit_kick(env, folder, parameters):
+    """Gate kick of the all-bits step (7 to 8) from the core, bank and bias without the tone."""
+    values = fit.read_values(fit.run_deck(fit.fill("bank_kick.sp", env), "bank_kick", folder))
+    before, early, late = fit.need(values, "gate_before_v", "gate_5_v", "gate_75_v")
+    step = parameters["cb4"] - parameters["cb1"] - parameters["cb2"] - parameters["cb3"]
+    kickv, taukick = fit.gate_kick(before, early, late, step)
+    parameters.update({"kickv": kickv, "taukick": taukick})
+    return 1e3 * (early - before), 1e3 * (late - before)
 
 
 def receive_figures(env, folder, card, osdi, temp):
@@ -141,6 +161,32 @@ def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax="20p"
     parameters.update({"vquiet": quiet, "kd1": kd1, "kd2": kd2, "taufilter": 1e-9,
                        "tauup": max(tauup - 1e-9, 1e-10), "taudown": max(taudown - 1e-9, 1e-10)})
     return tauup, taudown
+
+
+def fit_detector_law(env, folder, parameters, gain_db, drive, load, code, tmax="20p"):
+    """Shorter detector fit for a Monte Carlo sample: the level without the tone, at the LNA output amplitude and
+    8% above it. The rise after the step gives both time constants."""
+    vdd = float(env["SIGNOFF_VDD"])
+    amplitude = tone_volts(TONE_DBM) * 10 ** (gain_db / 20) / 2
+    source = amplitude * abs(1 + 50 * load)
+    bits = fit.code_bits(code)
+    text = fit.fill("detector_law.sp", env, tmax=tmax, a1=f"{source:.6g}", a4=f"{1.08 * source:.6g}",
+                    **{f"b{bit}": bits[bit] * vdd for bit in range(4)})
+    levels = fit.read_values(fit.run_deck(text, "detector_law", folder))
+    quiet, level1, up75, level4 = fit.need(levels, "quiet_v", "level1_v", "up75_v", "level4_v")
+    at_gate = np.array([1, 1.08]) * amplitude * drive
+    kd1, kd2 = fit.detector_law(np.r_[0, at_gate], [quiet, level1, level4], quiet)
+    tau = fit.settling_time(75e-9, level1, level4, up75)
+    parameters.update({"vquiet": quiet, "kd1": kd1, "kd2": kd2, "taufilter": 1e-9,
+                       "tauup": max(tau - 1e-9, 1e-10), "taudown": max(tau - 1e-9, 1e-10)})
+    return tau
+
+
+def kick_check(env, folder, card, osdi, temp):
+    """Detector error of the model 75 ns after the steps of bench/bank_step.sp (7 to 8 and back), in mV."""
+    text = fit.fill("model_kick.sp", env, card=card, osdi=osdi, temp=temp, tone=tone_volts(TONE_DBM))
+    values = fit.read_values(fit.run_deck(text, "model_kick", folder))
+    return fit.need(values, "model_up_error_mv", "model_down_error_mv", "model_level_step_mv")
 
 
 def search(env, folder, card, osdi, temp, terms, noise=0.0, seed=1, shift=0.0, name="model_search"):
@@ -185,6 +231,11 @@ def main():
     parameters, residues, drive, load = fit_blocks(env, folder)
     clock.mark("blocks")
 
+    # Gate kick of the all-bits step, without the tone
+    print("fitting the gate kick of a code step", flush=True)
+    kick_early_mv, kick_late_mv = fit_kick(env, folder, parameters)
+    clock.mark("kick")
+
     # Compile the model and take its receive figures per code
     print("compiling and running the model per code", flush=True)
     osdi = compile_model(folder)
@@ -200,6 +251,16 @@ def main():
                                   load[s11_min_code], s11_min_code)
     fit.write_card(parameters, card)
     clock.mark("detector")
+
+    # Detector error after the bank step, with and without the kick, as bench/bank_step.sp reads it
+    print("running the bank step on the model", flush=True)
+    up_error, down_error, level_step = kick_check(env, folder, card, osdi, temp)
+    plain_card = folder / "ampcal_nokick.spice"
+    fit.write_card({**parameters, "kickv": 0}, plain_card)
+    plain_up_error, plain_down_error, _ = kick_check(env, folder, plain_card, osdi, temp)
+    print(f"bank step on the model: up {up_error:.4f} mV, down {down_error:.4f} mV, step {level_step:.4f} mV; "
+          f"without the kick: up {plain_up_error:.4f} mV, down {plain_down_error:.4f} mV", flush=True)
+    clock.mark("kick_check")
 
     # Comparator, hold and noise terms of this corner
     print("measuring the comparator and hold terms", flush=True)
@@ -237,6 +298,8 @@ def main():
         print("running the 81 spread cases", flush=True)
         spread_misses = 0
         worst = 0
+        ideal = {**terms, "threshold_32_v": 0.0, "pedestal_a_v": 0.0, "pedestal_b_v": 0.0, "residue_a_v": 0.0,
+                 "residue_b_v": 0.0}
         for index, case in enumerate(itertools.product((-1, 0, 1), repeat=4)):
             case_card = folder / "spread_card.spice"
             fit.write_card(spread_card(parameters, case), case_card)
@@ -251,6 +314,12 @@ def main():
                   flush=True)
             if error > 1:
                 spread_misses += 1
+
+                # Rerun a miss with an ideal decision chain, and print the levels around the start code
+                ideal_final, _, _, _, _ = search(env, folder, case_card, osdi, temp, ideal, name="spread_ideal")
+                steps = " ".join(f"{1e3 * (case_levels[code] - case_levels[7]):+.3f}" for code in range(4, 12))
+                print(f"spread {index + 1} miss: final {ideal_final} with no offset, pedestal, residue or noise; "
+                      f"levels of codes 4 to 11 against code 7 (mV): {steps}", flush=True)
         clock.mark("spread")
 
     # Report
@@ -274,6 +343,9 @@ def main():
         "lsb_mv": 1e3 * terms["lsb_v"], "noise_mv": 1e3 * terms["noise_v"],
         "hold_residue_mv": terms["hold_residue_mv"],
         "tau_up_ns": 1e9 * tauup, "tau_down_ns": 1e9 * taudown,
+        "kick_gate_5ns_mv": kick_early_mv, "kick_gate_75ns_mv": kick_late_mv,
+        "kick_tau_ns": 1e9 * parameters["taukick"],
+        "step_up_error_mv": up_error, "step_down_error_mv": down_error,
         "bank_fit_residue": residues["bank_fit_residue"], "divider_fit_residue": residues["divider_fit_residue"],
         "load_fit_residue": residues["load_fit_residue"],
         "cpu_s": total,

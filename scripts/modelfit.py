@@ -193,6 +193,18 @@ def settling_time(delay, start, final, value):
     return delay / -math.log(max(abs(left), 1e-3))
 
 
+def gate_kick(before, early, late, step, early_time=5e-9, late_time=75e-9):
+    """Gate shift per farad of bank change and its recovery time, from the gate before a code step and at two
+    times after it, for a first-order recovery."""
+    if step == 0:
+        raise FitError("the code step changes no capacitance")
+    first, second = early - before, late - before
+    if first == 0 or second / first <= 0 or abs(second) >= abs(first):
+        raise FitError(f"the gate does not recover from the step: {1e3 * first:.4g} mV, then {1e3 * second:.4g} mV")
+    recovery = (late_time - early_time) / math.log(first / second)
+    return first * math.exp(early_time / recovery) / step, recovery
+
+
 def write_card(parameters, path, name="ampcal_fit"):
     """A model card for ngspice, one parameter a line."""
     lines = [f"* Model card written by scripts/modelfit.py", f".model {name} ampcal_model"]
@@ -236,7 +248,8 @@ def linear_fit(values, omega=OMEGA):
     # Bank: the gate-source element per bit, its parts to ground folded into the core as averages
     bank_gs = table(values, "yc")
     bank_gate = table(values, "ycg") - bank_gs
-    bank_source = table(values, "ycs") - bank_gs
+    source_ends = [complex(*need(values, f"ycs_re_{code}", f"ycs_im_{code}")) for code in (0, 15)]
+    bank_source = np.mean(source_ends) - bank_gs
     bank, bank_residue = two_port_bank(bank_gs)
 
     # Detector input: load per bit in the calibration state, divider ratio per bit
@@ -259,6 +272,8 @@ def linear_fit(values, omega=OMEGA):
         parameters[f"cdi{bit}"] = load[bit].imag / omega
         parameters[f"xd{bit}"] = ratios[bit]
     parameters["gdi0"] = load[0].real
+    for code in range(16):
+        parameters[f"dg{code}"] = drive[code]
     residues = {"bank_fit_residue": bank_residue, "load_fit_residue": load_residue,
                 "divider_fit_residue": divider_residue}
     return parameters, residues, drive

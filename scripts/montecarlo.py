@@ -25,6 +25,7 @@ def main():
     # Core, bank and divider of this sample
     print(f"sample {seed}: fitting the blocks", flush=True)
     parameters, _, drive, load = bench.fit_blocks(env, folder)
+    bench.fit_kick(env, folder, parameters)
     osdi = bench.compile_model(folder)
     card = folder / "ampcal_fit.spice"
     fit.write_card(parameters, card)
@@ -34,14 +35,16 @@ def main():
 
     # Detector law at this sample's S11 minimum
     print(f"sample {seed}: detector law", flush=True)
-    bench.fit_detector(env, folder, parameters, gain[s11_min_code], drive[s11_min_code], load[s11_min_code],
-                       s11_min_code)
+    bench.fit_detector_law(env, folder, parameters, gain[s11_min_code], drive[s11_min_code],
+                           load[s11_min_code], s11_min_code)
     fit.write_card(parameters, card)
     clock.mark("detector")
 
     # Comparator offset after trim, hold pedestals and residues, decision noise
     print(f"sample {seed}: comparator and hold", flush=True)
-    terms = bench.decision_terms(env, folder, nbisect=5, nother=0)
+    terms = bench.decision_terms(env, folder, nbisect=4, nother=0, window=1.2e-3)
+    if abs(terms["threshold_v"]) > 1.2e-3 * (1 - 2 ** -4) - 1e-6:
+        raise fit.FitError(f"threshold after trim at the edge of the bisection: {terms['threshold_v']:.3g} V")
     clock.mark("decision")
 
     # Search with seeded noise on every decision

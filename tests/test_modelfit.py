@@ -183,6 +183,33 @@ def test_settling_time():
         fit.settling_time(75e-9, 1.0, 1.0, 1.0)
 
 
+def gate_after_step(kick, recovery, step, before=0.69):
+    return [before + kick * step * math.exp(-delay / recovery) for delay in (5e-9, 75e-9)]
+
+
+def test_gate_kick_reads_back():
+    step = 17.5e-15
+    for kick in (-1.06e10, 2.5e10):
+        early, late = gate_after_step(kick, 160e-9, step)
+        assert fit.gate_kick(0.69, early, late, step) == pytest.approx((kick, 160e-9))
+    # A kick of half the size on the same step reads half
+    early, late = gate_after_step(-0.53e10, 40e-9, step)
+    assert fit.gate_kick(0.69, early, late, step) == pytest.approx((-0.53e10, 40e-9))
+
+
+def test_gate_kick_refuses_a_growing_or_swapped_deviation():
+    step = 17.5e-15
+    early, late = gate_after_step(-1.06e10, 160e-9, step)
+    with pytest.raises(fit.FitError):
+        fit.gate_kick(0.69, late, early, step)
+    with pytest.raises(fit.FitError):
+        fit.gate_kick(0.69, early, 0.69 + (0.69 - late), step)
+    with pytest.raises(fit.FitError):
+        fit.gate_kick(0.69, early, late, 0)
+    with pytest.raises(fit.FitError):
+        fit.gate_kick(0.69, 0.69, 0.69, step)
+
+
 def test_tone_amplitude_and_iip3():
     time = np.arange(0, 300e-9, 2e-12)
     signal = 0.027 * np.cos(2 * np.pi * 2.435e9 * time) + 1.3e-4 * np.sin(2 * np.pi * 2.425e9 * time + 0.3)

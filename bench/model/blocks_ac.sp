@@ -1,4 +1,4 @@
-AMPCAL model fit: admittances of the core, bank, detector input and bench parts at 2.44 GHz
+AMPCAL model fit: admittances of the core and bench parts at 2.44 GHz, gm curve and noise
 .include {header}
 .include {netlist}
 .include {root}/spice/bench_parts.spice
@@ -25,16 +25,6 @@ rsn gn gx 1 noisy=0
 cgx gx 0 1u
 rdn outn vdn 10 noisy=0
 vdn vdn 0 {{vdd}}
-
-* Bank between gate and source levels
-xbank bg bs c0 c1 c2 c3 vdd 0 cap_bank
-vbg bg 0 dc 0.5 ac 0
-vbs bs 0 dc 0 ac 0
-
-* Detector input at the supply level
-xdet din c0 c1 c2 c3 den 0 ddet vdd 0 detector
-vdin din 0 dc {{vdd}} ac 0
-vden den 0 {{vdd}}
 
 * Bench parts: pad with the port open, Lg with the pad shorted, Ls, load tank, mixer input
 xpadn pport prf vdd 0 input_network
@@ -71,7 +61,6 @@ let vgate = v(gn)
 let vsrc_dc = v(sn)
 echo "gate_v = $&vgate"
 alter vg dc = $&vgate
-alter vbg dc = $&vgate
 
 * Core admittance, one terminal driven at a time; the bench parts ride on the first run
 echo "core admittance"
@@ -217,71 +206,6 @@ echo "yl2_re = $&yre"
 echo "yl2_im = $&yim"
 alter vldo acmag = 0
 destroy
-
-* Bank and detector input at every code, detector enabled
-echo "bank and detector"
-alter vbg acmag = 1
-alter vdin acmag = 1
-let code = 0
-while code lt 16
-  let bit0 = (code - 2 * floor(code / 2)) * {vdd}
-  let bit1 = (floor(code / 2) - 2 * floor(code / 4)) * {vdd}
-  let bit2 = (floor(code / 4) - 2 * floor(code / 8)) * {vdd}
-  let bit3 = floor(code / 8) * {vdd}
-  alter vc0 dc = $&bit0
-  alter vc1 dc = $&bit1
-  alter vc2 dc = $&bit2
-  alter vc3 dc = $&bit3
-  ac lin 1 2.44e9 2.44e9
-  let y = i(vbs)
-  let yre = real(y)
-  let yim = imag(y)
-  echo "yc_re_$&code = $&yre"
-  echo "yc_im_$&code = $&yim"
-  let y = -i(vbg)
-  let yre = real(y)
-  let yim = imag(y)
-  echo "ycg_re_$&code = $&yre"
-  echo "ycg_im_$&code = $&yim"
-  let y = -i(vdin)
-  let yre = real(y)
-  let yim = imag(y)
-  echo "yd_re_$&code = $&yre"
-  echo "yd_im_$&code = $&yim"
-  let yre = mag(v(xdet.g))
-  echo "drive_$&code = $&yre"
-  destroy
-  let code = code + 1
-end
-
-* Bank from the source side, detector input in the receive state
-alter vbg acmag = 0
-alter vbs acmag = 1
-alter vden dc = 0
-let code = 0
-while code lt 16
-  let bit0 = (code - 2 * floor(code / 2)) * {vdd}
-  let bit1 = (floor(code / 2) - 2 * floor(code / 4)) * {vdd}
-  let bit2 = (floor(code / 4) - 2 * floor(code / 8)) * {vdd}
-  let bit3 = floor(code / 8) * {vdd}
-  alter vc0 dc = $&bit0
-  alter vc1 dc = $&bit1
-  alter vc2 dc = $&bit2
-  alter vc3 dc = $&bit3
-  ac lin 1 2.44e9 2.44e9
-  let y = -i(vbs)
-  let yre = real(y)
-  let yim = imag(y)
-  echo "ycs_re_$&code = $&yre"
-  echo "ycs_im_$&code = $&yim"
-  let y = -i(vdin)
-  let yre = real(y)
-  let yim = imag(y)
-  echo "ydr_re_$&code = $&yre"
-  echo "ydr_im_$&code = $&yim"
-  destroy
-  let code = code + 1
-end
 
 * Drain current against the gate, code 0
 echo "gm sweep"

@@ -1,16 +1,16 @@
-AMPCAL model fit: comparator threshold after a 6-bit trim, trim step, hold pedestals and strobe residues
+AMPCAL model fit: comparator threshold after a 6-bit trim, trim step and decision noise
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
 
-* Comparator from stiff inputs through the hold capacitance, a strobe every 100 ns from 80 ns
+* Comparator from stiff inputs through the hold capacitance, a strobe every period from 80 ns
 vcma cma 0 {vcm}
 vcmb cmb 0 {vcm}
 rcma cma ina 10k
 rcmb cmb inb 10k
 cha ina 0 1p
 chb inb 0 1p
-vstrobe straw 0 pulse(0 {{vdd}} 80n 0.1n 0.1n 15n 100n)
+vstrobe straw 0 pulse(0 {{vdd}} 80n 0.1n 0.1n 15n {period})
 xstrobe strobe straw vdd 0 sg13g2_buf_1
 vt0 t0 0 0
 vt1 t1 0 0
@@ -21,23 +21,10 @@ vt5 t5 0 {{vdd}}
 ven en 0 pwl(0 0 2n 0 2.1n {{vdd}})
 xcmp ina inb strobe 0 t0 t1 t2 t3 t4 t5 en out vdd 0 comparator
 
-* Hold and a second comparator from one level through 5 kohm: A frozen at 100 ns, B at 140 ns, two strobes with a swap;
-* the second comparator is disabled after 200 ns
-vlev lev 0 {vcm}
-rlev lev hin 5k
-xhold hin ta tb ha hb vdd 0 sample_hold
-vta ta 0 pwl(0 {{vdd}} 100n {{vdd}} 100.1n 0)
-vtb tb 0 pwl(0 {{vdd}} 140n {{vdd}} 140.1n 0)
-vst2 st2raw 0 pwl(0 0 150n 0 150.1n {{vdd}} 165n {{vdd}} 165.1n 0 175n 0 175.1n {{vdd}} 190n {{vdd}} 190.1n 0)
-xst2 st2 st2raw vdd 0 sg13g2_buf_1
-vsw2 sw2 0 pwl(0 0 170n 0 170.1n {{vdd}})
-ven2 en2 0 pwl(0 0 2n 0 2.1n {vdd} 200n {vdd} 200.1n 0)
-xcmp2 ha hb st2 sw2 0 0 0 0 0 vdd en2 hcmp vdd 0 comparator
-
 {noise_copy}
 
 .control
-save v(out) v(ha) v(hb) v(xcmp.oa) v(xcmp.ob)
+save v(out) v(xcmp.oa) v(xcmp.ob)
 let trim = vector(6) * 0
 let bit = 5
 let level = 0
@@ -64,7 +51,7 @@ let nbisect = {nbisect}
 let nother = {nother}
 let nsteps = 6 + nbisect + nother
 while step lt nsteps
-  let tread = 80n + 100n * step + 17n
+  let tread = 80n + {period} * step + 17n
   stop when time > $&tread
   if step eq 0
     tran 50p {stop_time} 0 1n
@@ -89,8 +76,8 @@ while step lt nsteps
     if step eq 5
       let code = trim[0] + 2 * trim[1] + 4 * trim[2] + 8 * trim[3] + 16 * trim[4] + 32 * trim[5]
       echo "trim_code = $&code"
-      let low = -0.0015
-      let high = 0.0015
+      let low = -{window}
+      let high = {window}
     end
   else
     * Bisection: the output is high above the threshold
@@ -161,22 +148,6 @@ if tint lt 0.2n
   let tint = 0.2n
 end
 echo "integration_s = $&tint"
-
-* Hold pedestals and strobe residues against the level
-meas tran ha_held find v(ha) at=149n
-meas tran hb_held find v(hb) at=149n
-meas tran ha_strobed find v(ha) at=194n
-meas tran hb_strobed find v(hb) at=194n
-let pedestal_a = ha_held - {vcm}
-let pedestal_b = hb_held - {vcm}
-let residue_a = (ha_strobed - ha_held) / 2
-let residue_b = (hb_strobed - hb_held) / 2
-let hold_residue_mv = abs(ha_strobed - hb_strobed) * 1e3
-echo "pedestal_a_v = $&pedestal_a"
-echo "pedestal_b_v = $&pedestal_b"
-echo "residue_a_v = $&residue_a"
-echo "residue_b_v = $&residue_b"
-echo "hold_residue_mv = $&hold_residue_mv"
 
 * Comparator noise over the integration time, an estimate from .noise of the preamplifier copy
 let enbw = 1 / (2 * tint)
