@@ -298,8 +298,10 @@ def main():
         print("running the 81 spread cases", flush=True)
         spread_misses = 0
         worst = 0
-        ideal = {**terms, "threshold_32_v": 0.0, "pedestal_a_v": 0.0, "pedestal_b_v": 0.0, "residue_a_v": 0.0,
-                 "residue_b_v": 0.0}
+        # A trim step of 1 uV leaves no threshold after the loop's own trim; with the real step a zero threshold sits on
+        # a trim boundary and leaves up to one step
+        ideal = {**terms, "threshold_32_v": 0.0, "lsb_v": 1e-6, "pedestal_a_v": 0.0, "pedestal_b_v": 0.0,
+                 "residue_a_v": 0.0, "residue_b_v": 0.0}
         for index, case in enumerate(itertools.product((-1, 0, 1), repeat=4)):
             case_card = folder / "spread_card.spice"
             fit.write_card(spread_card(parameters, case), case_card)

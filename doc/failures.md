@@ -152,3 +152,23 @@ To save time, the comparator deck of the model fit was first run with one strobe
 
 ## Hold residue applied three times over in the model loop
 The loop first put each strobe's residue on the held node as a current proportional to the positive derivative of a bridged strobe. A held level then rose by 0.63 mV per strobe against the 0.22 mV that the decision deck measured, and the search never left the start code in any of the 81 spread cases, because the held level outgrew every challenger. The charge now comes from a 1 ns current pulse made by delayed logic, and the held level rises by 0.23 mV per strobe.
+
+## The model's divider fit tilted its detector peak
+The first model fitted the detector divider as a ratio of series to shunt capacitance that was linear in the four bits (xd0 to xd4). Against the divider gain that the ac block run reads per code, that fit was 29% low at code 0, 3.2% high at codes 6 and 7 and 2.1% high at code 8, so the modelled gain rose by 2.75% from code 7 to 8 against 3.86% on the transistors (bank_ac.log of `signoff sim signoff/ampcal.toml model --corner tt`). The model's detector level then fell by 2.44 mV from code 7 to 8 at tt, where bench/bank_step.sp reads 0.57 mV. Across the spread its detector peak stayed on code 6 or 7 while the S11 minimum moved. In 8 of the 81 spread cases at tt the peak sat 2 or 3 codes below the S11 minimum, and each of those searches ended on the peak (a run on this branch with the per-bit divider, 11 misses). The model now takes the 16 divider gains of the ac run as a table (dg0 to dg15). With the table the level step from code 7 to 8 is 0.11 mV at tt, the peak lies within one code of the S11 minimum in 79 of the 81 cases, and 4 cases miss (commit a28bb65).
+
+## Spread cases that still miss
+Four of the 81 spread cases at tt end 2 codes from their S11 minimum with the divider table (`signoff sim signoff/ampcal.toml model --corner tt` on commit a28bb65). The bench log gives each case's S11 minimum, detector peak and final code. A scratch rerun of the four with no threshold after trim, no pedestals, no strobe residues and no noise separated the causes:
+
+| case | S11 minimum | detector peak | final | with an ideal decision chain | cause |
+|---|---|---|---|---|---|
+| 24 (gm-1 cgs+1 pad+0 mim+1) | 5 | 6 | 7 | 6 | decision chain |
+| 54 (gm+0 cgs+1 pad+1 mim+1) | 5 | 6 | 7 | 6 | decision chain |
+| 26 (gm-1 cgs+1 pad+1 mim+0) | 5 | 7 | 7 | 6 | detector law |
+| 52 (gm+0 cgs+1 pad+1 mim-1) | 6 | 8 | 8 | 8 | detector law |
+
+In cases 24 and 54 code 6 is 0.31 mV above the start code 7. That is less than the held level's rise of 0.22 mV per strobe over the two votes, with a threshold of -0.30 mV left after trim and 0.20 mV rms of noise (decision and hold decks at tt), so the step down loses and the search stays on the start code. In cases 26 and 52 the search ends on the model's detector peak, which lies 2 codes above the S11 minimum. In case 26, code 6 is only 0.06 mV below the peak, so a search without errors happens to reach it. These misses stay listed under review_spread_code. The first two belong to the decision chain, the other two to the divider law, which puts the detector peak up to 2 codes above the S11 minimum where the spread makes the match shallow (S11 of -17 to -19 dB at the final code).
+
+A first ideal rerun set a zero threshold at trim code 32, which the loop's own trim leaves on a trim boundary. It then kept up to one trim step (0.27 mV), and the 0.02 mV that the gate kick took from the 0.25 mV step of case 52 decided the vote. The bench's rerun now uses a 1 uV trim step.
+
+## Two comparators in one transient doubled the decision run
+The first model fit strobed the trim comparator and a second comparator on the hold cells in one transient. Every time step then solved both comparators, and the run took 18 CPU-seconds against 6.2 and 2.4 for the two apart (scratch decks of a Monte Carlo sample at ss_cold). The comparator and the hold now run in their own decks. The trim deck also strobes every 50 ns as the logic's clock does, where it strobed every 100 ns. At tt it ends on the same trim code 30 with a threshold of -0.30 mV.

@@ -1,0 +1,30 @@
+# Model checks
+
+The Verilog-A model carries the settling of a code change as a shift of the M1 gate that is proportional to the change of bank capacitance and recovers through the gate feed. The model bench fits it at every corner from bench/model/bank_kick.sp, which holds the port, the input network, the core, the bank and the bias without the tone, releases the gate feed short at 50 ns and steps the code from 7 to 8 at 700 ns, so the release has settled to under 0.01 mV. The gate 5 ns and 75 ns after the step gives the shift and its time constant. The figures below come from `signoff sim signoff/ampcal.toml model --corner tt` and `--corner ff_hot` on commit a28bb65 (model fitted from the extracted core, bias and bank and the other cells' schematics).
+
+| corner | gate 5 ns after the step | gate 75 ns after | recovery | kickv |
+|---|---|---|---|---|
+| tt | -0.056 mV | -0.034 mV | 140 ns | -2.6e9 V/F |
+| ff_hot | -0.279 mV | -0.144 mV | 106 ns | -1.4e10 V/F |
+
+## Against the tone bench
+
+bench/bank_step.sp runs the whole path as transistors with the -16 dBm tone: code 15, then 7 from 100 ns, 8 from 300 ns and 7 again from 600 ns, with the gate feed shorted until 250 ns. It reads the detector level 75 ns after each step against its settled value. You can run it outside CI with `signoff sim sweeps/model_checks.toml bank_step --corner tt,ff_hot -j 2`. The model bench runs the same sequence on the model (bench/model/model_kick.sp) with and without the kick. The transistor figures are from the schematic detector and the extracted core on commit a28bb65, with a 20 ps maximum step.
+
+| figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
+|---|---|---|---|---|
+| detector error 75 ns after 7 to 8 | -1.484 mV | +0.018 mV | +0.697 mV | -0.052 mV |
+| detector error 75 ns after 8 to 7 | -0.121 mV | +0.018 mV | +0.228 mV | +0.103 mV |
+| settled level, code 8 minus code 7 | -0.571 mV | -0.112 mV | +1.909 mV | +2.576 mV |
+| gate 75 ns after 7 to 8, against settled | -2.341 mV | | +1.217 mV | |
+| gate 75 ns after 8 to 7, against settled | -0.440 mV | | -0.087 mV | |
+
+Without the kick the model reads +0.001 and -0.001 mV at tt and -0.070 and +0.045 mV at ff_hot, so the fitted kick moves the model's error by 0.02 to 0.06 mV.
+
+The model does not follow the tone bench. Most of the error after the 7 to 8 step is not the code change. The gate feed short ends only 50 ns before that step, and with the tone on the gate then drifts by several millivolts (at tt from 650.6 mV over 250 to 300 ns to 656.8 mV settled), so the detector still recovers from the release when it is read. The step from 8 to 7 comes 350 ns after the release and is the closer comparison. There the transistors still read -0.12 mV at tt and +0.23 mV at ff_hot against +0.02 and +0.10 mV on the model. The tone also moves the settled gate with the code (code 7 sits 0.65 mV above code 8 at tt and 0.17 mV below it at ff_hot), which a run without the tone cannot show. That shift and the release drift are not in the model. The model's settled step between codes 7 and 8 is 0.46 mV smaller than the transistors' at tt and 0.67 mV larger at ff_hot.
+
+Halving the maximum step to 10 ps at tt (`signoff sim sweeps/model_checks.toml bank_step --corner tt --at tmax=10p`) moved the two errors by 0.03 mV and the settled step by 0.047 mV, but every settled level by about 2 mV (285.35 against 287.35 mV at code 8). The differences above therefore hold at 20 ps, and the absolute levels do not.
+
+## Monte Carlo cost
+
+The montecarlo bench prints the CPU-seconds of each part of a sample. A sample runs the core with its bias, the bank and detector input per code, the gate kick, the model's S11 per code, a shorter detector law with the tone (220 ns at a 20 ps maximum step), the comparator trim and bisection, the hold and the search.
