@@ -96,7 +96,7 @@ spice/model_loop.spice places the model in a loop with a behavioural hold (two 1
 | montecarlo | `signoff sim signoff/ampcal.toml montecarlo --corner ss_cold,ss_hot -j 3` | s11_pass, code_error, offset_mv and the other terms of each sample, and the CPU-seconds of each part |
 | bank_step | `signoff sim sweeps/model_checks.toml bank_step --corner tt,ff_hot -j 2` | the transistor bank step with the tone that the model's kick is checked against, run outside CI |
 
-The Monte Carlo sample reruns the block runs and the gate kick with its own seed at its corner, a shorter detector law (the level without the tone, at the LNA output amplitude and 8% above it, 220 ns of tone), the comparator trim as the logic does it with four bisection steps over +-1.2 mV (0.15 mV), the hold with its pedestals and residues, and the noise estimate, then searches once with seeded noise on every decision. A sample takes about 26 CPU-seconds against the 13 that the plan allows (doc/model_checks.md).
+The Monte Carlo sample reruns the block runs and the gate kick with its own seed at its corner, a shorter detector law (the level without the tone, at the LNA output amplitude and 8% above it, 220 ns of tone), the comparator trim as the logic does it with four bisection steps over +-1.2 mV (0.15 mV), the hold with its pedestals and residues, and the noise estimate, then searches once with seeded noise on every decision. A sample takes 22 to 41 CPU-seconds against the 13 that the plan allows, and all 80 samples meet S11 <= -8 dB (doc/model_checks.md).
 
 ## Layout
 

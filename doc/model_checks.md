@@ -28,3 +28,28 @@ Halving the maximum step to 10 ps at tt (`signoff sim sweeps/model_checks.toml b
 ## Monte Carlo cost
 
 The montecarlo bench prints the CPU-seconds of each part of a sample. A sample runs the core with its bias, the bank and detector input per code, the gate kick, the model's S11 per code, a shorter detector law with the tone (220 ns at a 20 ps maximum step), the comparator trim and bisection, the hold and the search.
+
+`signoff sim signoff/ampcal.toml montecarlo --corner ss_cold,ss_hot -j 3` on commit a28bb65 ran the 40 samples of each corner in 13.5 minutes on three cores, shared with another worker's runs. The CPU-seconds per part come from the samples' logs.
+
+| part | ss_cold mean | ss_hot mean | what runs |
+|---|---|---|---|
+| blocks | 7.1 s | 5.8 s | core admittance, gm curve and noise, bank and detector input at 16 codes and the bank from its source side at 2 (about 2 s, most of it the operating point of each code, in scratch runs of one ss_cold sample), gate kick (about 2 s), OpenVAF and the model's 16 codes (about 1 s) |
+| detector | 11.5 s | 9.5 s | 220 ns of tone at a 20 ps maximum step |
+| decision | 12.3 s | 9.9 s | 6 trim and 4 bisection strobes 50 ns apart, hold deck with 2 strobes, .noise |
+| search | 0.25 s | 0.23 s | model loop |
+| sample | 24.9 to 41.0 s, mean 31.1 s | 22.2 to 32.1 s, mean 25.4 s | |
+
+A sample took 65 to 71 s before. It still takes about twice the 13 s that the plan allows, so the 80 samples cost 38 CPU-minutes against 18. The detector law and the comparator are the two large parts. The law needs the tone, because the follower's level depends on how the tone's peaks are resolved. The comparator needs a strobe for each trim and bisection step, and each strobe costs about 0.6 s at the header's reltol of 1e-4. Samples 1 and 2 at ss_hot took 25.5 and 26.2 s when run alone (`--samples 2 -j 1`) and 27.8 and 25.6 s in the full run, so the shared machine moves the figure by a few seconds.
+
+## Monte Carlo results
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| samples with S11 <= -8 dB (s11_pass) | 40 of 40 | 40 of 40 |
+| code error 0 / 1 / 2 or more | 25 / 15 / 0 | 28 / 12 / 0 |
+| S11 at the final code | -27.3 to -16.6 dB, mean -21.2 dB | -22.0 to -17.0 dB, mean -19.6 dB |
+| threshold after trim | -0.375 to -0.075 mV | -0.225 to -0.075 mV |
+| pedestal difference | 0.085 to 0.181 mV | 0.075 to 0.167 mV |
+| decision noise | 0.141 to 0.151 mV rms | 0.199 to 0.211 mV rms |
+
+These figures are from the model with each sample's own block runs. The bisection reads the threshold after trim to 0.15 mV, so its values lie on a grid of odd multiples of 0.075 mV.
