@@ -157,7 +157,7 @@ The loop first put each strobe's residue on the held node as a current proportio
 The first model fitted the detector divider as a ratio of series to shunt capacitance that was linear in the four bits (xd0 to xd4). Against the divider gain that the ac block run reads per code, that fit was 29% low at code 0, 3.2% high at codes 6 and 7 and 2.1% high at code 8, so the modelled gain rose by 2.75% from code 7 to 8 against 3.86% on the transistors (bank_ac.log of `signoff sim signoff/ampcal.toml model --corner tt`). The model's detector level then fell by 2.44 mV from code 7 to 8 at tt, where bench/bank_step.sp reads 0.57 mV. Across the spread its detector peak stayed on code 6 or 7 while the S11 minimum moved. In 8 of the 81 spread cases at tt the peak sat 2 or 3 codes below the S11 minimum, and each of those searches ended on the peak (a run on this branch with the per-bit divider, 11 misses). The model now takes the 16 divider gains of the ac run as a table (dg0 to dg15). With the table the level step from code 7 to 8 is 0.11 mV at tt, the peak lies within one code of the S11 minimum in 79 of the 81 cases, and 4 cases miss (commit a28bb65).
 
 ## Spread cases that still miss
-Four of the 81 spread cases at tt end 2 codes from their S11 minimum with the divider table (`signoff sim signoff/ampcal.toml model --corner tt` on commit a28bb65). The bench log gives each case's S11 minimum, detector peak and final code. A scratch rerun of the four with no threshold after trim, no pedestals, no strobe residues and no noise separated the causes:
+Four of the 81 spread cases at tt end 2 codes from their S11 minimum with the divider table (`signoff sim signoff/ampcal.toml model --corner tt` on commit a28bb65). The bench log gives each case's S11 minimum, detector peak and final code, and reruns each miss with no threshold after trim, no pedestals, no strobe residues and no noise, which separates the causes (the same run on commit d6b4fe5):
 
 | case | S11 minimum | detector peak | final | with an ideal decision chain | cause |
 |---|---|---|---|---|---|
