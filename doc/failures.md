@@ -171,4 +171,4 @@ In cases 24 and 54 code 6 is 0.31 mV above the start code 7. That is less than t
 A first ideal rerun set a zero threshold at trim code 32, which the loop's own trim leaves on a trim boundary. It then kept up to one trim step (0.27 mV), and the 0.02 mV that the gate kick took from the 0.25 mV step of case 52 decided the vote. The bench's rerun now uses a 1 uV trim step.
 
 ## Two comparators in one transient doubled the decision run
-The first model fit strobed the trim comparator and a second comparator on the hold cells in one transient. Every time step then solved both comparators, and the run took 18 CPU-seconds against 6.2 and 2.4 for the two apart (scratch decks of a Monte Carlo sample at ss_cold). The comparator and the hold now run in their own decks. The trim deck also strobes every 50 ns as the logic's clock does, where it strobed every 100 ns. At tt it ends on the same trim code 30 with a threshold of -0.30 mV.
+The first model fit strobed the trim comparator and a second comparator on the hold cells in one transient. Every time step then solved both comparators, and the run took 18 CPU-seconds against 6.2 and 2.4 for the two apart (scratch decks of a Monte Carlo sample at ss_cold). The comparator and the hold now run in their own decks. The trim deck also strobes every 50 ns as the logic's clock does, where it strobed every 100 ns. Unlike the 70 ns trial above, it ends at tt on the same trim code 30 with a threshold of -0.30 mV as the 100 ns deck, and at ss_cold on the same code 19 for a Monte Carlo sample.
