@@ -172,3 +172,15 @@ A first ideal rerun set a zero threshold at trim code 32, which the loop's own t
 
 ## Two comparators in one transient doubled the decision run
 The first model fit strobed the trim comparator and a second comparator on the hold cells in one transient. Every time step then solved both comparators, and the run took 18 CPU-seconds against 6.2 and 2.4 for the two apart (scratch decks of a Monte Carlo sample at ss_cold). The comparator and the hold now run in their own decks. The trim deck also strobes every 50 ns as the logic's clock does, where it strobed every 100 ns. Unlike the 70 ns trial above, it ends at tt on the same trim code 30 with a threshold of -0.30 mV as the 100 ns deck, and at ss_cold on the same code 19 for a Monte Carlo sample.
+
+## Divider shunt tried against the spread misses
+The detector peak sits 0 or 1 code above the S11 minimum in most spread cases at tt, so a flatter divider law was tried by changing the 10 fF shunt C11 at the follower gate of xschem/detector.sch. Each variant ran `signoff sim signoff/ampcal.toml model ac --corner tt` on a scratch copy of commit 34e6368.
+
+| shunt C11 | detector peak minus S11 minimum over the 81 cases (-1 / 0 / +1 / +2) | spread misses | ac bench at tt, detector peak against the S11 minimum |
+|---|---|---|---|
+| 12 fF | 0 / 38 / 41 / 2 | 6 | 7 against 7 |
+| 10 fF (kept) | 2 / 42 / 35 / 2 | 4 (24, 26, 52, 54) | 7 against 7 |
+| 8 fF | 4 / 41 / 35 / 1 | 3 (24, 26, 54) | 7 against 7 |
+| 5 fF | 5 / 47 / 29 / 0 | 3 (24, 26, 54) | 6 against 7 |
+
+A smaller shunt moves the detector peak down, as expected, but the shunt is a small part of the gate's capacitance, so 5 fF is needed to bring every case within one code, and it then puts the transistor detector peak one code below the S11 minimum at tt. The three misses left at 8 and 5 fF all have their S11 minimum on code 5. An ideal decision chain ends each of them on code 6, and the real one stays on the start code 7 because the step down is about 0.3 mV against the held level's rise per strobe, the trim residue and the noise. The shunt stays at 10 fF, and the remaining misses wait for the decision chain's repair.
