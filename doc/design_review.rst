@@ -24,7 +24,7 @@ Faults found in the plan
      - The detector curve is flat at the top, so an untrimmed comparator offset decides the search.
      - serious
      - Start-up offset trim, two votes per step with the inputs swapped, a tie ends the search in that direction, matched hold branches.
-     - hold_compare and comparator benches; cal_code row. The model sweep of residual offset is not built yet.
+     - hold_compare and comparator benches; cal_code row; the montecarlo bench on the model, whose every sample carries its own offset after trim.
    * - R3
      - Ripple of the tone on the detector output, strobed at a fixed RF phase in a deck whose tone is a multiple of the clock.
      - serious
@@ -44,7 +44,7 @@ Faults found in the plan
      - Without a tone, or with a weak tone, every new level wins and DONE is raised on code 15.
      - moderate
      - Tone check against the detector's quiet level before the search, CAL_OK output, stored typical code on failure. The check demands a clear win (D3).
-     - enable-sequence test (no tone); calibration bench at tt with the tone off, at -45 dBm, and with a 2.2 GHz blocker at -20 and -40 dBm, recorded in doc/calibration_runs.md (commit 6c77b51, core cells extracted): the first two end on code 7 with CAL_OK low, both blocker runs on code 6, one from the S11 minimum, with CAL_OK high. *Open*: the -20 dBm run passes only because the blocker's beat with the tone is nearly locked to the clock in the bench, and at an adverse phase the beat alone can put 2.1 mV between two held levels; the datasheet allows -40 dBm, shown at tt only. The logic bench is not built.
+     - enable-sequence test (no tone); calibration bench at tt with the tone off, at -45 dBm, and with a 2.2 GHz blocker at -20 and -40 dBm, recorded in doc/calibration_runs.md (commit 6c77b51, core cells extracted): the first two end on code 7 with CAL_OK low, both blocker runs on code 6, one from the S11 minimum, with CAL_OK high. *Open*: the -20 dBm run passes only because the blocker's beat with the tone is nearly locked to the clock in the bench, and at an adverse phase the beat alone can put 2.1 mV between two held levels; the datasheet allows -40 dBm, shown at tt only. The logic bench runs the tone check on the model with the tone off, at half and at twice the check's margin (CAL_OK low after 13 clocks on the stored code 7 for the first two).
    * - R7
      - The bank could not be centred: switch capacitance raises the floor and shrinks the step.
      - moderate
