@@ -72,3 +72,16 @@ With `tone_dbm=-45` the tone check should fail, because the detector change is t
 ## Tone phase shifted by 90 degrees (R3), commit 3582d89
 
 With `tone_phase=90` the run ended exactly as the CI run at tt with phase 0: code 10 after 25.0 clocks, CAL_OK high, S11 -14.0 dB, test-tone gain 19.3 dB, held minus settled level -8.53 mV at the first take (against -8.50 mV). The tone phase does not change the outcome, as R3 requires. Both runs end three codes from the S11 minimum, for the reason given in the failure log.
+
+## Calibration started by a rise of CAL_EN, ss_cold, commit 2fcefca
+
+The bench's `cal_en_delay` parameter holds CAL_EN low at reset release and raises it through a kit buffer that long after, and the bench then counts the clocks from that rise. The logic is the one that leaves IDLE straight into the first trim clock and enables the detector and comparator from the first synchroniser stage, 125 ns before the first trim strobe. The core cells are extracted, the other cells schematic. You can repeat the run from a clone with:
+
+    make all
+    signoff sim signoff/ampcal.toml calibration --corner ss_cold --at cal_en_delay=300n -j 1 --out build/runs/cal_en_rise_ss_cold
+
+| start | code | S11 minimum | code error | CAL_OK | clocks | S11 at the final code | test-tone gain | take error |
+|---|---|---|---|---|---|---|---|---|
+| CAL_EN rise 300 ns after reset release | 6 | 5 | 1 | 1 | 24.0 | -17.8 dB | 16.4 dB | -0.02 mV |
+
+The run ends as the CI run at ss_cold does from reset release (code 6 after 24.0 clocks, S11 -17.8 dB). The trim therefore came to a usable code although the comparator's bias starts from 0 V only 125 ns before the first trim strobe; the trim code itself and the bias at that strobe were not read.
