@@ -66,13 +66,13 @@ Cases from the second review
    * - C1
      - Comparator noise of 0.3 mV rms against a 0.4 mV decision stops about one search in five two codes short, and no transistor row can see it.
      - serious
-     - *open*. The comparator's noise is estimated from .noise (comparator bench). The seeded-noise row on the model needs the model, which is not built yet.
-     - listed in signoff/pending (montecarlo, model).
+     - Closed on the model. The comparator's noise is estimated from .noise in every Monte Carlo sample (0.14 to 0.21 mV rms at ss_cold and ss_hot) and put on every decision of the model's search as seeded noise. Every one of the 80 samples ends within one code of its S11 minimum (CI run on commit 1555cf1).
+     - review_noise_code row (montecarlo bench, 40 samples at ss_cold and at ss_hot).
    * - C2
      - The one-code allowance is spent twice, by the detector maximum and by a search that stops one code short.
      - serious
-     - *open* for the statistics. The series-switched divider puts the detector peak on the S11-minimum code at tt, ss_cold and ss_hot and one code above at ff_cold and ff_hot (ac bench), and the calibration bench checks the total at each corner: in the CI run on commit d49415d the search met it at four corners and stopped two codes short at ff_cold. The 81-case sweep with the search needs the model.
-     - ac and calibration benches; model sweep listed in signoff/pending.
+     - *open* for the spread. The divider puts the detector peak on the S11-minimum code at all five corners (ac bench), and the calibration bench meets the one-code total there. The model bench runs the 81 spread cases at tt with the search and its errors (trim residue, pedestals, strobe residues, seeded noise): 4 cases end 2 codes from their S11 minimum, all with Cgs 10% high. Three of them end one code from it with an ideal decision chain, because the step down from the start code is about 0.3 mV, and one ends on a detector peak 2 codes above the S11 minimum. A smaller or larger divider shunt did not clear them (doc/failures.md). The repair belongs to the decision chain.
+     - review_spread_code row (model bench at tt), listed in signoff/pending; model_code row at every corner; ac and calibration benches.
    * - C3
      - The comparator is trimmed at the quiet level and decides 60 mV higher.
      - moderate
@@ -171,3 +171,33 @@ The first circuit was read from its netlists and from the calibration waveforms 
      - moderate
      - The calibration transient ends 150 ns after DONE. ngspice lowered trtol from 7 to 1 for the whole deck because of the logic's XSPICE devices; the calibration bench now sets xtrtol=7, the time-step control of every other bench, which took 167 000 timepoints against 296 000 and 1515 s against 2720 s at tt with the same code and clocks (test-tone gain 0.14 dB lower; scratch copies of the calibration bench run with signoff sim on commit ea508d5). The comparator bisections cap their step at 1 ns (3.4 times faster, same thresholds). Trapezoidal integration was tried and not kept (doc/failures.md). The extracted core is simulated with each group of parallel fingers merged into one device with m (scripts/merge_fingers.py), which leaves the figures unchanged and cut the calibration transient at tt from 32.6 to 21.3 CPU-minutes (signoff sim on commit 879b958 and its parent, other runs on the machine). Merging into one device with ng changed the figures and was not kept. *Open*: the CI run on commit 3575b1c took 35.2 minutes and 238 CPU-minutes on 8 cores (calibration 101, hold_compare 72), against 350 on commit 6862e4b, still over the 150 aimed at; README.md has the split.
      - CPU-minutes recorded from the CI run.
+   * - V7
+     - Benches share no results, so a Monte Carlo run at ss_hot cannot use mismatch figures made at ss_cold or tt.
+     - moderate
+     - The montecarlo bench reruns, for every sample with its own seed at its own corner, the core and bias, the bank and the detector input per code, the gate kick, a short detector law with the tone, the comparator trim with its bisection, the hold with its pedestals and strobe residues, and the .noise estimate, then searches once on the model with seeded noise on every decision. No figure is carried from another corner or run. *Open*: a sample costs 22 to 41 CPU-seconds against the 13 planned (doc/model_checks.md).
+     - mc_yield and review_noise_code rows (40 samples at ss_cold and at ss_hot).
+   * - V8
+     - A model whose gain table is the whole-path gain agrees with the transistors by construction and catches no fault.
+     - moderate
+     - The model is fitted from the blocks alone (the core's admittance matrix with its bias, the bank and the detector input per code, the bench parts) and its own equations combine them with the port, pad, Lg, Ls, Ld and the mixer load. The whole path is run apart as transistors at the model's calibrated code. The planted fault detector_shunt (a 100 fF shunt at the follower gate) moves the model's detector peak, so the model's search ends 2 codes from the S11 minimum and model_code fails, while model_gain still passes.
+     - model_gain and model_code rows at every corner; the fault detector_shunt.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. Its findings W1 to W4 and W6 to W10 are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W5
+     - A calibration started by a rise of CAL_EN passed through IDLE and took 41 clocks at the longest, and the detector and comparator were enabled only when IDLE was left, 75 ns before the first trim strobe, with their bias starting from 0 V.
+     - moderate
+     - IDLE is left straight into the first trim clock, CODE is 15 for the last synchroniser clock so the bank is precharged as after reset, and the detector and comparator are enabled from the first synchroniser stage, 125 ns before the first trim strobe. After reset release the logic is unchanged clock for clock (400 reset-release calibrations with random comparator decisions against the logic of commit 3fec958). A calibration bench run at ss_cold from a CAL_EN rise ended as the reset-release run does (code 6, 24.0 clocks, doc/calibration_runs.md). The bias at the first trim strobe was not read, and 125 ns is short of the 160 to 240 ns that the review gives for it to charge.
+     - logic bench (longest_clocks from reset release and from a CAL_EN rise, at most 40; enable_lead_ns); tests/test_reset_release.py; the recorded calibration run.
