@@ -42,7 +42,7 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 3575b1c, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only, parallel fingers merged) and the other cells from their schematics. The model is not built yet. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the others from the ac, sparams, startup and hold_compare benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
+Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 1555cf1, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only, parallel fingers merged) and the other cells from their schematics. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the model and Monte Carlo figures from the Verilog-A model fitted in the same run, the others from the ac, sparams, startup, hold_compare, comparator_offset, logic and flow benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
 
 | figure | limit | tt |
 |---|---|---|
@@ -60,10 +60,16 @@ Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 
 | space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 241 (166 at ss_cold) |
 | comparator offset sigma before trim, 10 samples (mV) | | 1.73 |
 | comparator trim range over offset sigma, narrower side | at least 4 | 5.0 (4.4 at ss_cold) |
+| model against transistors on gain (dB) | at most 1 | 0.54 (0.70 at most over the corners) |
+| Monte Carlo samples with S11 at most -8 dB after calibration, on the model | at least 38 of 40 at ss_cold and ss_hot | 40 and 40 |
+| IIP3 on the model (dBm, stretch) | at least -12 | 3.0 (0.2 at ss_hot) |
+| spread cases ending more than one code from their S11 minimum, on the model (project row) | 0 of 81 | 4, not met |
+| search logic: failed checks, unknown outputs after reset, longest search (clocks) | 0, 0, at most 40 | 0, 0, 40 |
+| routed search logic: violations, setup and hold slack at the slow and fast corners with a 5% derate (ns) | 0, at least 0, at least 0 | 0, 12.52, 0.10 |
 
 ## Use
 
-You need the tools of the `chip` machine (xschem, ngspice 45 with OSDI and d_cosim, Icarus Verilog) with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with scikit-rf and pytest, and **signoff**, the sign-off tool installed on the machine. Only a verdict whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the tools of the `chip` machine (xschem, Magic, ngspice 45 with OSDI and d_cosim, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`) with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, scikit-rf, klayout and pytest (matplotlib only for the datasheet curves), and **signoff**, the sign-off tool installed on the machine. Only a verdict whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 Run the whole-circuit calibration at typical (netlists, logic, then the transient; it prints the final code, the clocks and S11):
 
@@ -78,7 +84,21 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 3575b1c took 35.2 minutes and 238 CPU-minutes (user 237.4, system 1.1; `time bash .ci/run` with an empty HOME in a fresh clone, nothing else running). By the run logs (each ngspice run's start and end), the five calibration transients took 101 CPU-minutes (17 to 22 each), the five hold_compare runs 72, comparator_offset 21, comparator 15, and detector, ac, match, startup and sparams 21 together. The CI run on commit 6862e4b took 48.0 minutes and 350 CPU-minutes (calibration 193); the merged fingers of the extracted core (below) made the difference. A second whole run on commit 09e1e60 (the same circuits and benches, a tidier finger-merge script that writes the same netlists) gave exactly the same figures in 39.3 minutes and 273 CPU-minutes (user 271.3, system 1.3; calibration 128, hold_compare 81), so the CPU time of one run varies by about 15% on this machine. That is still over the 150 CPU-minutes aimed at, and on a 2-core machine the run would need about two hours, so it stays in signoff/pending.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 1555cf1 took 39.7 minutes and 273 CPU-minutes (user 16161 s, system 198 s; `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true in a fresh clone with shared/ beside it, nothing else running). Both configurations ended SIGNOFF OPEN, and the four planted faults were caught. The table gives each bench's CPU-minutes from the run logs (from the start of each ngspice run or command to the end of its log, summed over corners and samples; every ngspice run has one thread, while the logic bench runs two searches at a time and the flow uses two cores, so those two read low) against its share of the 150 CPU-minutes that the whole run aims at.
+
+| bench | CPU-minutes | share |
+|---|---|---|
+| calibration, five corners | 104.0 | 80 |
+| hold_compare, comparator_offset (35 runs), comparator | 69.8 + 17.1 + 11.1 = 98.0 | 28 |
+| ac, sparams, match, startup, detector | 6.5 + 1.3 + 4.0 + 2.3 + 5.4 = 19.5 | 10 |
+| montecarlo, 80 samples of 23 to 32 s | 35.5 | 18 |
+| model, five corners | 4.3 | 5 |
+| logic and flow | 0.2 + 2.0 | 6 |
+| the three planted faults of signoff/ampcal.toml (29 runs) | 11.7 | |
+| build, tests, rule check, drawn core | about 3 | 3 |
+| whole run (time) | 273 | 150 |
+
+The run is over its aim by 123 CPU-minutes, and on a 2-core machine it would take about 140 minutes against CI's 120, so the cost stays in signoff/pending. The earlier CI runs took 238 and 273 CPU-minutes without the model, the Monte Carlo, the logic bench and the flow (commits 3575b1c and 09e1e60).
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 

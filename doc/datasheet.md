@@ -1,6 +1,6 @@
 # AMPCAL datasheet
 
-AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit 3575b1c, with the core's parallel fingers merged into one device each (scripts/merge_fingers.py), unless a line names another run. Nothing here comes from the model, which is not built yet.
+AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit 1555cf1, with the core's parallel fingers merged into one device each (scripts/merge_fingers.py), unless a line names another run. The figures of the Model and Monte Carlo sections come from the Verilog-A model, fitted in the same run from block simulations of those netlists at each corner. Every other figure comes from the transistors.
 
 ## Operating conditions
 
@@ -53,6 +53,8 @@ The calibration bench starts from a 1 us supply ramp with RST_N released at its 
 | S11 after calibration (dB) | at most -8 | -24.6 | -17.8 | -17.5 | -26.6 | -34.9 |
 | test-tone gain after calibration (dB) | at least 12 | 18.1 | 16.3 | 16.6 | 18.3 | 18.2 |
 | supply power (mW) | at most 11 at tt | 3.46 | 2.05 | 2.33 | 4.81 | 5.50 |
+| supply power during calibration, reset release to DONE (mW) | | 3.46 | 2.05 | 2.33 | 4.81 | 5.50 |
+| supply power in receive, 50 to 140 ns after DONE (mW) | | 3.30 | 1.99 | 2.27 | 4.49 | 5.17 |
 
 S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At tt and ss_cold it stops one code low or high, where the detector curve is flat near its peak and the decision margin below is small.
 
@@ -112,6 +114,48 @@ The offset sigma is from ten fixed-seed mismatch samples of the comparator_offse
 | input noise, estimate from .noise (mV rms) | 0.20 | 0.15 | 0.21 | 0.18 | 0.24 |
 
 On its narrower side the trim range spans 5.0 sigma of the offset at tt, 4.4 sigma at ss_cold and 4.6 sigma at ss_hot, more than the 4 sigma required. The step is still larger than a fifth of the decisive step at tt, ff_cold and ff_hot, which is listed in signoff/pending.
+
+## Model
+
+model/ampcal.va holds the port, Lg, the pad, the core as nodal admittances at 2.44 GHz, the bank per bit, Ls, the output load with the detector input per code, the core's noise and its gm2 and gm3, and the detector level per code at envelope level. The model bench (scripts/model_bench.py) fits it at each corner from block runs of the same netlists, searches on it with cal_search through d_cosim (Verilator) and the fitted decision errors, and runs the whole path apart as transistors at the model's calibrated code.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain, model against transistors at the model's code (dB) | at most 1 | 0.54 | 0.48 | 0.47 | 0.70 | 0.58 |
+| largest gain difference over all 16 codes (dB) | | 0.60 | 0.53 | 0.49 | 0.87 | 0.74 |
+| gain on the model (dB) | | 18.7 | 17.9 | 17.7 | 18.9 | 19.0 |
+| NF on the model (dB) | | 1.81 | 1.62 | 2.34 | 1.36 | 1.95 |
+| IIP3 on the model (dBm) | at least -12 (stretch) | 3.0 | 0.3 | 0.2 | 5.4 | 5.0 |
+
+IIP3 comes from the gm2 and gm3 of the core's drain-current curve. The model has no output compression, and no two-tone transistor run has checked it.
+
+The model's search without mismatch or noise is set beside the calibration bench on transistors. Both find their S11 minimum on the same code, and they end within one code of each other at every corner, so the model carries the yield row.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S11 minimum, model and transistors | 7 | 5 | 5 | 9 | 9 |
+| detector peak on the model | 7 | 5 | 5 | 11 | 10 |
+| final code, model | 7 | 5 | 5 | 10 | 9 |
+| final code, transistors | 6 | 6 | 5 | 9 | 9 |
+| code error, model | 0 | 0 | 0 | 1 | 0 |
+| code error, transistors | 1 | 1 | 0 | 0 | 0 |
+| clocks, model | 21.2 | 27.2 | 27.2 | 27.2 | 24.2 |
+| clocks, transistors | 24.0 | 24.0 | 27.0 | 24.0 | 24.0 |
+
+The model carries the gate kick of a code change fitted without the tone. It does not carry the gate's drift after the feed short is released with the tone on, nor the tone's gate shift per code, so its level 75 ns after a code change differs from the transistors' in bench/bank_step.sp by up to 0.14 mV after the step from 8 to 7, and by up to 1.5 mV after the step from 7 to 8, which that bench makes only 50 ns after the release (doc/model_checks.md, at tt and ff_hot).
+
+Over 81 spread cases at tt (gm 10%, Cgs 10%, pad 20% and MIM 10% either way, with the search and its errors), 77 end within one code of their S11 minimum and 4 end two codes from it, all with Cgs 10% high. The worst S11 at the final code among them is -16.8 dB.
+
+## Monte Carlo
+
+The montecarlo bench runs 40 fixed-seed mismatch samples at ss_cold and at ss_hot. Every sample reruns the block runs, the comparator trim and bisection, the hold and the noise estimate with its own seed at its own corner, and then searches once on the model with seeded noise on every decision.
+
+| figure | limit | ss_cold | ss_hot |
+|---|---|---|---|
+| samples with S11 at most -8 dB after calibration | at least 38 of 40 | 40 | 40 |
+| S11 after calibration, worst / mean / best (dB) | | -16.6 / -21.2 / -27.3 | -17.0 / -19.6 / -22.0 |
+| samples ending 0 / 1 / 2 or more codes from their S11 minimum | | 25 / 15 / 0 | 28 / 12 / 0 |
+| CPU time per sample, least / mean / most (s) | | 23.7 / 26.9 / 32.1 | 22.9 / 26.0 / 30.3 |
 
 ## Curves
 
