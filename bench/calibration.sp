@@ -11,6 +11,8 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .csparam trace={trace}
 .param cal_en_delay=0
 .csparam cal_en_delay={cal_en_delay}
+.param tmax=100p
+.csparam tmax={tmax}
 
 * Port with the test tone at 2.4403 GHz, off the 20 MHz grid, applied with reset release
 vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 1u 0 {tone_phase})
@@ -96,7 +98,7 @@ reset
 
 * Run past reset release, then to DONE, then a short receive window
 stop when time > 1.2u
-tran 100p 4u
+tran 100p 4u 0 $&tmax
 delete all
 stop when v(done) > 0.6
 resume

@@ -37,7 +37,8 @@ xdet in c0 c1 c2 c3 en quiet det vddd 0 detector
 xhold det trka trkb ha hb vdds 0 sample_hold
 
 .save v(det) v(ha) v(hb) v(xdet.g) i(vdet)
-.tran 30p 1230n
+.param tmax=30p
+.tran 30p 1230n 0 {tmax}
 
 * Measure the quiet level and the level with the tone, code 7, 300 mV
 .meas tran quiet_v avg v(det) from=40n to=60n

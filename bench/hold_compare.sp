@@ -9,6 +9,8 @@ AMPCAL hold_compare: the decision chain around the detector peak, and its residu
 .param c3b0=0 c3b1=0 c3b2=0 c3b3=0 c4b0=0 c4b1=0 c4b2=0 c4b3=0 c5b0=0 c5b1=0 c5b2=0 c5b3=0
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0
 .param vdiff=0 vcm=0.25 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=1
+.param tmax=100p
+.csparam tmax={tmax}
 vdd vdd 0 {vdd}
 vref tref 0 {toneamp}
 rref tref 0 1meg
@@ -355,7 +357,7 @@ echo "running the all-bits step"
 save v(vdd) v(det) v(xdut.ha) v(xdut.hb)
 alterparam mode = 0
 reset
-tran 100p 450n
+tran 100p 450n 0 $&tmax
 let vsup = v(vdd)[0]
 meas tran det_freeze find v(det) at=375n
 meas tran det_settled avg v(det) from=442n to=448n
@@ -376,7 +378,7 @@ delete all
 save v(det) v(ha) v(hb) v(cmp)
 alterparam mode = 2
 reset
-tran 100p 1100n
+tran 100p 1100n 0 $&tmax
 let k = 0
 while k lt 6
   let t_end = 348n + 150n * k
