@@ -355,13 +355,8 @@ def main():
     if spread_misses is not None:
         figures["spread_misses"] = spread_misses
         figures["spread_worst_error"] = worst
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    fit.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except fit.FitError as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fit.run_bench(main, "model bench")

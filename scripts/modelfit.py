@@ -21,6 +21,19 @@ class FitError(Exception):
 
 # Running ngspice
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(main, what):
+    try:
+        main()
+    except FitError as error:
+        print(f"{what} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def environment():
     """Header, netlist and run folder that signoff gives a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")

@@ -72,13 +72,8 @@ def main():
         "bank_step_ff": 1e15 * np.mean([parameters[f"cb{bit + 1}"] / 2 ** bit for bit in range(4)]),
         "cpu_s": total,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    fit.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except fit.FitError as error:
-        print(f"montecarlo sample failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fit.run_bench(main, "montecarlo sample")
