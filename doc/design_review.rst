@@ -185,7 +185,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
 Review of the drawn core
 ------------------------
 
-The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. Its findings W1 to W4 and W6 to W10 are not repaired yet.
+The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. Its findings W1 to W4 and W6 to W10 are not repaired yet. For W1, the step-halving runs of the detector, hold_compare and calibration benches at tt and ff_hot are recorded in doc/step_checks.md, and CI still runs the old steps.
 
 .. list-table::
    :header-rows: 1
