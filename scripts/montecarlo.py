@@ -11,6 +11,8 @@ import model_bench as bench  # noqa: E402
 import modelfit as fit  # noqa: E402
 
 S11_LIMIT_DB = -8
+BISECT_STEPS = 4
+BISECT_WINDOW_V = 1.2e-3
 
 
 def main():
@@ -42,8 +44,8 @@ def main():
 
     # Comparator offset after trim, hold pedestals and residues, decision noise
     print(f"sample {seed}: comparator and hold", flush=True)
-    terms = bench.decision_terms(env, folder, nbisect=4, nother=0, window=1.2e-3)
-    if abs(terms["threshold_v"]) > 1.2e-3 * (1 - 2 ** -4) - 1e-6:
+    terms = bench.decision_terms(env, folder, nbisect=BISECT_STEPS, nother=0, window=BISECT_WINDOW_V)
+    if abs(terms["threshold_v"]) > BISECT_WINDOW_V * (1 - 2 ** -BISECT_STEPS) - 1e-6:
         raise fit.FitError(f"threshold after trim at the edge of the bisection: {terms['threshold_v']:.3g} V")
     clock.mark("decision")
 
@@ -55,12 +57,13 @@ def main():
 
     total = clock.report()
     s11_final = search_s11[final]
+    search_min_code = int(np.argmin(search_s11))
     figures = {
         "s11_pass": 1 if s11_final <= S11_LIMIT_DB else 0,
         "s11_db": s11_final,
         "final_code": final,
-        "s11_min_code": int(np.argmin(search_s11)),
-        "code_error": abs(final - int(np.argmin(search_s11))),
+        "s11_min_code": search_min_code,
+        "code_error": abs(final - search_min_code),
         "clocks": clocks,
         "cal_ok": cal_ok,
         "offset_mv": 1e3 * terms["threshold_v"],
