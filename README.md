@@ -98,7 +98,7 @@ Run the tests:
 | build, tests, rule check, drawn core | about 3 | 3 |
 | whole run (time) | 273 | 150 |
 
-A second CI run on commit 9f3ac9a, after the tone benches gained their tmax parameter at the old steps and two scripts shared their figure report, gave every figure the same in 39.5 minutes and 273 CPU-minutes (user 16173 s, system 190 s; by the run logs calibration 102.3, hold_compare 71.3, Monte Carlo 34.2). The run is over its aim by 123 CPU-minutes, and on a 2-core machine it would take about 140 minutes against CI's 120, so the cost stays in signoff/pending. The earlier CI runs took 238 and 273 CPU-minutes without the model, the Monte Carlo, the logic bench and the flow (commits 3575b1c and 09e1e60).
+A second CI run on commit 9f3ac9a, after the tone benches gained their tmax parameter at the old steps and two scripts shared their figure report, gave every figure the same in 39.5 minutes and 273 CPU-minutes (user 16173 s, system 190 s; by the run logs calibration 102.3, hold_compare 71.3, Monte Carlo 34.2). A third run on commit 993927c, after a tidier Monte Carlo script and text changes, again gave every figure the same in 39.6 minutes and 274 CPU-minutes (user 16268 s, system 197 s; calibration 110.4, hold_compare 67.0, Monte Carlo 36.7 by the run logs). The run is over its aim by 123 CPU-minutes, and on a 2-core machine it would take about 140 minutes against CI's 120, so the cost stays in signoff/pending. The earlier CI runs took 238 and 273 CPU-minutes without the model, the Monte Carlo, the logic bench and the flow (commits 3575b1c and 09e1e60).
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
