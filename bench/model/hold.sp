@@ -4,26 +4,27 @@ AMPCAL model fit: hold pedestals and strobe residues
 vdd vdd 0 {{vdd}}
 
 * Hold and comparator from one level through 5 kohm: A frozen at 100 ns, B at 140 ns, two strobes with a swap
+* Strobes as the logic makes them: 25 ns high, one per 50 ns clock
 vlev lev 0 {vcm}
 rlev lev hin 5k
 xhold hin ta tb ha hb vdd 0 sample_hold
 vta ta 0 pwl(0 {{vdd}} 100n {{vdd}} 100.1n 0)
 vtb tb 0 pwl(0 {{vdd}} 140n {{vdd}} 140.1n 0)
-vst2 st2raw 0 pwl(0 0 150n 0 150.1n {{vdd}} 165n {{vdd}} 165.1n 0 175n 0 175.1n {{vdd}} 190n {{vdd}} 190.1n 0)
+vst2 st2raw 0 pwl(0 0 150n 0 150.1n {{vdd}} 175n {{vdd}} 175.1n 0 200n 0 200.1n {{vdd}} 225n {{vdd}} 225.1n 0)
 xst2 st2 st2raw vdd 0 sg13g2_buf_1
-vsw2 sw2 0 pwl(0 0 170n 0 170.1n {{vdd}})
+vsw2 sw2 0 pwl(0 0 185n 0 185.1n {{vdd}})
 ven2 en2 0 pwl(0 0 2n 0 2.1n {{vdd}})
 xcmp2 ha hb st2 sw2 0 0 0 0 0 vdd en2 hcmp vdd 0 comparator
 
 .control
 save v(ha) v(hb)
-tran 50p 195n 0 1n
+tran 50p 250n 0 1n
 
-* Pedestals and strobe residues against the level
+* Pedestals, and strobe residues where a third strobe would decide
 meas tran ha_held find v(ha) at=149n
 meas tran hb_held find v(hb) at=149n
-meas tran ha_strobed find v(ha) at=194n
-meas tran hb_strobed find v(hb) at=194n
+meas tran ha_strobed find v(ha) at=249.5n
+meas tran hb_strobed find v(hb) at=249.5n
 let pedestal_a = ha_held - {vcm}
 let pedestal_b = hb_held - {vcm}
 let residue_a = (ha_strobed - ha_held) / 2
