@@ -77,6 +77,28 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real gb3 = 0;
     parameter real gb4 = 0;
 
+    // Bank parts to ground at its gate and source ends: floor and the increment of each bit
+    parameter real cbg0 = 0;
+    parameter real cbg1 = 0;
+    parameter real cbg2 = 0;
+    parameter real cbg3 = 0;
+    parameter real cbg4 = 0;
+    parameter real gbg0 = 0;
+    parameter real gbg1 = 0;
+    parameter real gbg2 = 0;
+    parameter real gbg3 = 0;
+    parameter real gbg4 = 0;
+    parameter real cbs0 = 0;
+    parameter real cbs1 = 0;
+    parameter real cbs2 = 0;
+    parameter real cbs3 = 0;
+    parameter real cbs4 = 0;
+    parameter real gbs0 = 0;
+    parameter real gbs1 = 0;
+    parameter real gbs2 = 0;
+    parameter real gbs3 = 0;
+    parameter real gbs4 = 0;
+
     // Detector input: load on OUT, and the divider ratio (series over shunt) per bit
     parameter real cdi0 = 20e-15;
     parameter real cdi1 = 0;
@@ -84,6 +106,10 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real cdi3 = 0;
     parameter real cdi4 = 0;
     parameter real gdi0 = 0;
+    parameter real gdi1 = 0;
+    parameter real gdi2 = 0;
+    parameter real gdi3 = 0;
+    parameter real gdi4 = 0;
     parameter real xd0 = 1.0 from (0:inf);
     parameter real xd1 = 0.1;
     parameter real xd2 = 0.2;
@@ -120,7 +146,7 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
     parameter real kickv = 0;
     parameter real taukick = 50e-9 from (0:inf);
 
-    real w, bit0, bit1, bit2, bit3, ccode, gcode, cdet, gdet, xdiv, divider;
+    real w, bit0, bit1, bit2, bit3, ccode, gcode, cgnd, ggnd, csgnd, gsgnd, cdet, gdet, xdiv, divider;
     real mag2, tr, ti, ur, ui, vgs;
     real ysrcr, ysrci, yppr, yppi, a11r, a11i, a12r, a12i, a13r, a13i, a21r, a21i, a22r, a22i, a23r, a23i;
     real a31r, a31i, a32r, a32i, a33r, a33i, m1r, m1i, m2r, m2i, m3r, m3i, detr, deti, br, bi;
@@ -137,8 +163,12 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
         bit3 = `BIT(V(b3));
         ccode = cb0 + bit0 * cb1 + bit1 * cb2 + bit2 * cb3 + bit3 * cb4 + V(shift) * 1e-15;
         gcode = gb0 + bit0 * gb1 + bit1 * gb2 + bit2 * gb3 + bit3 * gb4;
+        cgnd = cgate + cbg0 + bit0 * cbg1 + bit1 * cbg2 + bit2 * cbg3 + bit3 * cbg4;
+        ggnd = ggate + gbg0 + bit0 * gbg1 + bit1 * gbg2 + bit2 * gbg3 + bit3 * gbg4;
+        csgnd = csrc + cbs0 + bit0 * cbs1 + bit1 * cbs2 + bit2 * cbs3 + bit3 * cbs4;
+        gsgnd = gsrc + gbs0 + bit0 * gbs1 + bit1 * gbs2 + bit2 * gbs3 + bit3 * gbs4;
         cdet = cdi0 + bit0 * cdi1 + bit1 * cdi2 + bit2 * cdi3 + bit3 * cdi4;
-        gdet = gdi0;
+        gdet = gdi0 + bit0 * gdi1 + bit1 * gdi2 + bit2 * gdi3 + bit3 * gdi4;
         xdiv = xd0 + bit0 * xd1 + bit1 * xd2 + bit2 * xd3 + bit3 * xd4;
         divider = xdiv / (1 + xdiv);
         if (dg15 > 0)
@@ -160,7 +190,7 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
             I(pad) <+ (gpad + gin) * V(pad) + (cpad + cin) * ddt(V(pad));
             I(pad) <+ white_noise(4 * `P_K * $temperature * (gpad + gin), "pad");
             I(pad, g) <+ gdc * V(pad, g) + cdc * ddt(V(pad, g));
-            I(g) <+ ggate * V(g) + cgate * ddt(V(g));
+            I(g) <+ ggnd * V(g) + ddt(cgnd * V(g));
             I(g) <+ white_noise(ing, "gate");
             I(g, s) <+ (ggs + gcode) * V(g, s) + ddt((cgs + ccode) * V(g, s));
             I(g, s) <+ white_noise(4 * `P_K * $temperature * gcode, "bank");
@@ -170,7 +200,7 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
             I(out, s) <+ -gmscale * (gmb * V(s) + cmb * ddt(V(s)));
             I(out, s) <+ white_noise(ind, "drain");
             I(s) <+ gsg * V(g) + csg * ddt(V(g)) + gso * V(out) + cso * ddt(V(out));
-            I(s) <+ gsrc * V(s) + csrc * ddt(V(s));
+            I(s) <+ gsgnd * V(s) + ddt(csgnd * V(s));
             V(s, lsm) <+ ls * ddt(I(s, lsm));
             V(lsm) <+ w * ls / qls * I(lsm);
             V(lsm) <+ white_noise(4 * `P_K * $temperature * w * ls / qls, "ls");
@@ -206,8 +236,8 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
         gmi = gmscale * w * cm;
         gmbr = gmscale * gmb;
         gmbi = gmscale * w * cmb;
-        a11r = gdc + ggate + ygsr + ggd - ur;
-        a11i = w * (cdc + cgate + cgd) + ygsi - ui;
+        a11r = gdc + ggnd + ygsr + ggd - ur;
+        a11i = w * (cdc + cgnd + cgd) + ygsi - ui;
         a12r = -ygsr;
         a12i = -ygsi;
         a13r = -ggd;
@@ -218,8 +248,8 @@ module ampcal_model(port, out, b0, b1, b2, b3, den, quiet, tone, shift, det);
         `CDIV(1, 0, w * ls / qls, w * ls, tr, ti)
         a21r = gsg - ygsr - gmr;
         a21i = w * csg - ygsi - gmi;
-        a22r = ygsr + gmr + gmbr + gsrc + tr;
-        a22i = ygsi + gmi + gmbi + w * csrc + ti;
+        a22r = ygsr + gmr + gmbr + gsgnd + tr;
+        a22i = ygsi + gmi + gmbi + w * csgnd + ti;
         a23r = gso;
         a23i = w * cso;
         `CDIV(1, 0, w * ld / qld, w * ld, tr, ti)

@@ -258,12 +258,11 @@ def linear_fit(values, omega=OMEGA):
     pad = complex_value(values, "yp")
     mixer = complex_value(values, "ym")
 
-    # Bank: the gate-source element per bit, its parts to ground folded into the core as averages
+    # Bank: the gate-source element and the parts to ground at each end, per bit
     bank_gs = table(values, "yc")
-    bank_gate = table(values, "ycg") - bank_gs
-    source_ends = [complex(*need(values, f"ycs_re_{code}", f"ycs_im_{code}")) for code in (0, 15)]
-    bank_source = np.mean(source_ends) - bank_gs
     bank, bank_residue = two_port_bank(bank_gs)
+    bank_gate, _ = two_port_bank(table(values, "ycg") - bank_gs)
+    bank_source, _ = two_port_bank(table(values, "ycs") - bank_gs)
 
     # Detector input: load per bit in the calibration state, divider ratio per bit
     load, load_residue = two_port_bank(table(values, "yd"))
@@ -275,16 +274,16 @@ def linear_fit(values, omega=OMEGA):
         "cpad": pad.imag / omega, "gpad": pad.real, "cmix": mixer.imag / omega, "gmix": mixer.real,
     }
     parameters.update(core)
-    parameters["ggate"] += bank_gate.real.mean()
-    parameters["cgate"] += bank_gate.imag.mean() / omega
-    parameters["gsrc"] += bank_source.real.mean()
-    parameters["csrc"] += bank_source.imag.mean() / omega
     for bit in range(5):
         parameters[f"cb{bit}"] = bank[bit].imag / omega
         parameters[f"gb{bit}"] = bank[bit].real
+        parameters[f"cbg{bit}"] = bank_gate[bit].imag / omega
+        parameters[f"gbg{bit}"] = bank_gate[bit].real
+        parameters[f"cbs{bit}"] = bank_source[bit].imag / omega
+        parameters[f"gbs{bit}"] = bank_source[bit].real
         parameters[f"cdi{bit}"] = load[bit].imag / omega
+        parameters[f"gdi{bit}"] = load[bit].real
         parameters[f"xd{bit}"] = ratios[bit]
-    parameters["gdi0"] = load[0].real
     for code in range(16):
         parameters[f"dg{code}"] = drive[code]
     residues = {"bank_fit_residue": bank_residue, "load_fit_residue": load_residue,

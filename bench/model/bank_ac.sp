@@ -65,22 +65,27 @@ while code lt 16
   let code = code + 1
 end
 
-* Bank from the source side at codes 0 and 15, whose mean is that of all 16 for a bank linear in its bits
+* Bank from the source side at every code
 alter vbg acmag = 0
 alter vbs acmag = 1
-foreach code 0 15
-  let bit = $code * {vdd} / 15
-  alter vc0 dc = $&bit
-  alter vc1 dc = $&bit
-  alter vc2 dc = $&bit
-  alter vc3 dc = $&bit
+let code = 0
+while code lt 16
+  let bit0 = (code - 2 * floor(code / 2)) * {vdd}
+  let bit1 = (floor(code / 2) - 2 * floor(code / 4)) * {vdd}
+  let bit2 = (floor(code / 4) - 2 * floor(code / 8)) * {vdd}
+  let bit3 = floor(code / 8) * {vdd}
+  alter vc0 dc = $&bit0
+  alter vc1 dc = $&bit1
+  alter vc2 dc = $&bit2
+  alter vc3 dc = $&bit3
   ac lin 1 2.44e9 2.44e9
   let y = -i(vbs)
   let yre = real(y)
   let yim = imag(y)
-  echo "ycs_re_$code = $&yre"
-  echo "ycs_im_$code = $&yim"
+  echo "ycs_re_$&code = $&yre"
+  echo "ycs_im_$&code = $&yim"
   destroy
+  let code = code + 1
 end
 
 .endc

@@ -184,3 +184,9 @@ The detector peak sits 0 or 1 code above the S11 minimum in most spread cases at
 | 5 fF | 5 / 47 / 29 / 0 | 3 (24, 26, 54) | 6 against 7 |
 
 A smaller shunt moves the detector peak down, as expected, but the shunt is a small part of the gate's capacitance, so 5 fF is needed to bring every case within one code, and it then puts the transistor detector peak one code below the S11 minimum at tt. The three misses left at 8 and 5 fF all have their S11 minimum on code 5. An ideal decision chain ends each of them on code 6, and the real one stays on the start code 7 because the step down is about 0.3 mV against the held level's rise per strobe, the trim residue and the noise. The shunt stays at 10 fF, and the remaining misses wait for the decision chain's repair.
+
+## Strobe residue read while the comparator's tail recovered
+The model's hold deck (bench/model/hold.sp) strobed the comparator twice, 25 ns apart with 15 ns high, and read the held levels 4 ns after the second reset. It gave 0.22 mV per strobe at tt, and the model loop added that at every strobe, so a held level gained 0.44 mV on a fresh challenger over two votes. The saved waveforms (HA, HB, the comparator's input gates GA and GB, its tail) of a copy at tt show the cause: during evaluation the floating input gates follow the tail up to about 765 mV, and when the input switches close after the reset the tail is still about 90 mV high, so the held level jumps by 0.7 mV and then falls back with the tail, with a time constant of about 7 ns. Within 50 ns it is back within 0.02 mV, and after 250 ns within 0.003 mV of where it started. The deck now strobes as the logic does (25 ns high, one per 50 ns clock) and reads the levels 50 ns after the second strobe rises, where a third strobe would decide: 0.008 and 0.011 mV per strobe at tt (`signoff sim signoff/ampcal.toml model --corner tt`). Spread cases 24 and 54, which missed on the decision chain, now end within one code.
+
+## Model gain slope from averaged bank parts and one detector conductance
+With the residue fixed, the model's detector peak still sat 0.44 code above its S11 minimum at tt, where the transistors' peak (the rectifier input's amplitude in the ac bench) sits on it, and the model's gain fell 4.55 dB from code 0 to 15 against 5.15 dB on the transistors. A nodal solution of the measured block admittances in Python gave the transistors' slope, so the error was in the model's form, not in the blocks. Two parts that follow the code were held fixed: the bank's parts to ground (97 to 22 fF at the gate end, 104 to 243 fF at the source end over the codes) were folded into the core as their mean, and the detector's input conductance (154 to 515 uS) was its floor alone, which left the output tank more lightly loaded at high codes. Both are now fitted per bit. The model's gain now agrees with the transistor path within 0.27 dB at every code and corner (0.78 dB before), and its search ends on 7, 5, 5, 9 and 9 at tt, ss_cold, ss_hot, ff_cold and ff_hot (model bench at each corner). The spread cases then miss in 3 of 81, each on a detector peak 2 codes from its S11 minimum (doc/attempts/review_spread_code_2.md).
