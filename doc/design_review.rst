@@ -71,7 +71,7 @@ Cases from the second review
    * - C2
      - The one-code allowance is spent twice, by the detector maximum and by a search that stops one code short.
      - serious
-     - *open* for the spread. The divider puts the detector peak on the S11-minimum code at all five corners (ac bench), and the calibration bench meets the one-code total there. The model bench runs the 81 spread cases at tt with the search and its errors (trim residue, pedestals, strobe residues, seeded noise): 4 cases end 2 codes from their S11 minimum, all with Cgs 10% high. Three of them end one code from it with an ideal decision chain, because the step down from the start code is about 0.3 mV, and one ends on a detector peak 2 codes above the S11 minimum. A smaller or larger divider shunt did not clear them (doc/failures.md). The repair belongs to the decision chain.
+     - *open* for the spread, out of reach after three recorded attempts (doc/attempts/review_spread_code_1.md to _3.md). The divider puts the detector peak on the S11-minimum code at all five corners (ac bench), and the calibration bench meets the one-code total there. The model bench runs the 81 spread cases at tt with the search and its errors (trim residue, pedestals, strobe residues, seeded noise). With the strobe residue read where the next strobe decides and the model's bank and detector load fitted per bit, 3 cases end 2 codes from their S11 minimum, each on its detector peak. Cgs 10% high alone moves the peak 0.42 code above the minimum on the transistors, and no divider law that follows the code alone holds all 81 cases within one code (attempt 3).
      - review_spread_code row (model bench at tt), listed in signoff/pending; model_code row at every corner; ac and calibration benches.
    * - C3
      - The comparator is trimmed at the quiet level and decides 60 mV higher.
