@@ -144,7 +144,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
    * - V1
      - The decisive step (the detector difference between the codes two and one away from its peak) is smaller than the errors at the decision. At ff_cold codes 7 and 8 settled only 0.3 mV apart and the search ended two codes short. The first comparison switches all four bank bits, and the bank kick scales like the step.
      - serious
-     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. The gate-feed short at every step rectified the tone and left the M1 gate 30 mV low for about 150 ns; the feed is now shorted only while RST_N is low, and the kick at the freeze fell from 1.52 to 0.07 mV at tt and from 4.6 to 0.08 mV at ss_cold (commit babbac0). The divider's code inverters are sized with their units (inv_1 to inv_8): the inv_1 on bit 3 could not hold eight switch gates at RF ground, so code 8 drove the detector about 1% less than a smooth curve and code 7 was a local peak at ff_hot; with a fifth fixed unit the detector peak now sits on the S11 minimum at all five corners (commit 565cd32). *Open*: the margin is 0.08 (ff_hot) to 1.45 (ss_cold); the decisive step is 0.24 mV at ff_hot, where the curve is flat over three codes, and the carried residue, the take error, the trim step and the noise are each of that order. The row is out of reach after three recorded attempts (doc/attempts/). The search ends within one code of the S11 minimum at all five corners (cal_code met).
+     - The follower now runs near cut-off (9 uA, weak inversion) as a peak rectifier, and the test tone is -16 dBm, which keeps the LNA's compression well below 0.5 dB (schematic of the first circuit, commit 243b1fd, in a scratch compression deck run with signoff sim, not committed; at ss_cold and code 7: 0.05 dB at -16 dBm, 0.57 dB at -12 dBm; at ff_cold 0.07 dB at -16 dBm). The detector bench reads 76 to 89 mV of DC change for 300 mV at its input over the corners, against 9 to 12.6 mV for 100 mV before. Each bank unit has a delayed tail switch that leaves only its own charge on the off node. The gate-feed short at every step rectified the tone and left the M1 gate 30 mV low for about 150 ns; the feed is now shorted only while RST_N is low, and the kick at the freeze fell from 1.52 to 0.07 mV at tt and from 4.6 to 0.08 mV at ss_cold (commit babbac0). The divider's code inverters are sized with their units (inv_1 to inv_8): the inv_1 on bit 3 could not hold eight switch gates at RF ground, so code 8 drove the detector about 1% less than a smooth curve and code 7 was a local peak at ff_hot; with a fifth fixed unit the detector peak now sits on the S11 minimum at all five corners (commit 565cd32). *Open*: the margin is 0.08 (ff_hot) to 1.45 (ss_cold); the decisive step is 0.24 mV at ff_hot, where the curve is flat over three codes, and the carried residue, the take error, the trim step and the noise are each of that order. Its three records no longer stand (W2 below, doc/attempts/decision_margin_superseded.md). The search ends within one code of the S11 minimum at all five corners (cal_code met).
      - decision_margin row (hold_compare bench) at every corner, gating; cal_code row.
    * - V2
      - Every strobe lifts both held levels by about 100 mV and leaves an unequal residue; each input swap shares charge between the held levels through the comparator's input.
@@ -185,7 +185,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
 Review of the drawn core
 ------------------------
 
-The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. Its findings W1 to W4 and W6 to W10 are not repaired yet. For W1, the step-halving runs of the detector, hold_compare and calibration benches at tt and ff_hot are recorded in doc/step_checks.md, and CI still runs the old steps.
+The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. W5 is repaired; W1 to W4, W6 to W8 and W10 are not yet, and W9's table is in the datasheet. For W1, the step-halving runs of the detector, hold_compare and calibration benches at tt and ff_hot are recorded in doc/step_checks.md, and CI still runs the old steps.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +201,13 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
      - moderate
      - IDLE is left straight into the first trim clock, CODE is 15 for the last synchroniser clock so the bank is precharged as after reset, and the detector and comparator are enabled from the first synchroniser stage, 125 ns before the first trim strobe. After reset release the logic is unchanged clock for clock (400 reset-release calibrations with random comparator decisions against the logic of commit 3fec958). A calibration bench run at ss_cold from a CAL_EN rise ended as the reset-release run does (code 6, 24.0 clocks, doc/calibration_runs.md). The bias at the first trim strobe was not read, and 125 ns is short of the 160 to 240 ns that the review gives for it to charge.
      - logic bench (longest_clocks from reset release and from a CAL_EN rise, at most 40; enable_lead_ns); tests/test_reset_release.py; the recorded calibration run.
+   * - W2
+     - The out-of-reach record of decision_margin rested on a flat detector top at ff_hot that is mostly the step error of W1, and its largest error term at the fast corners, the take error, was never attempted.
+     - serious
+     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). The re-measurement at the converged step and three new attempts are not done.
+     - decision_margin at every corner (hold_compare), listed in signoff/pending.
+   * - W3
+     - The take error is the detector still settling after a code change, with a tail near 72 ns, and it favours the next challenger.
+     - serious
+     - *open*. The tail is in the detector's divider and gate bias, not in the follower, the hold or the comparator (doc/failures.md, "Detector tail after a code change"). The repair is not made.
+     - take_error_mv in hold_compare, decision_margin; the scratch runs in doc/failures.md.

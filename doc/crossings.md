@@ -71,4 +71,4 @@ The divider's code inverters and its fixed units changed in commit 565cd32, and 
 | comparator / hold switches, highest passing level (V) | 0.400 / 0.400 | 0.900 / 1.025 or more | 0.675 / 0.600 | |
 | level window (mV) | 165 | 280 | 236 | at least 100 |
 
-The sample at ff_hot_low that put the detector peak two codes from the S11 minimum before the change now stays within one code. The misses that remain are those listed above: the bank step at the best-case capacitor crossings, the hold residue at ff_hot_wcs, and the decision margin, which is out of reach at every corner (doc/attempts/).
+The sample at ff_hot_low that put the detector peak two codes from the S11 minimum before the change now stays within one code. The misses that remain are those listed above: the bank step at the best-case capacitor crossings, the hold residue at ff_hot_wcs, and the decision margin, which is not met at any corner (its out-of-reach records have since been superseded, doc/attempts/decision_margin_superseded.md).

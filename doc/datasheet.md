@@ -66,7 +66,7 @@ The largest blocker allowed during calibration is -40 dBm at 2.2 GHz (available 
 
 ## Decision chain
 
-The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. The decision margin is the decisive step over the sum of the errors; it must be at least 3 and is not met at any corner (out of reach after three recorded attempts, doc/attempts/). The bench runs its tone transients at a 100 ps step, which is not converged: at 20 ps the decisive step is 0.91 mV at tt and 0.81 mV at ff_hot, and the margin 0.37 and 0.26 (runs outside CI on commit 1565031, doc/step_checks.md), so the small ff_hot figures below are mostly step error.
+The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. The decision margin is the decisive step over the sum of the errors; it must be at least 3 and is not met at any corner; the row's former out-of-reach records rested on the step error below and are superseded (doc/attempts/decision_margin_superseded.md). The bench runs its tone transients at a 100 ps step, which is not converged: at 20 ps the decisive step is 0.91 mV at tt and 0.81 mV at ff_hot, and the margin 0.37 and 0.26 (runs outside CI on commit 1565031, doc/step_checks.md), so the small ff_hot figures below are mostly step error.
 
 | figure (mV unless stated) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -190,3 +190,15 @@ The model's hold deck (bench/model/hold.sp) strobed the comparator twice, 25 ns 
 
 ## Model gain slope from averaged bank parts and one detector conductance
 With the residue fixed, the model's detector peak still sat 0.44 code above its S11 minimum at tt, where the transistors' peak (the rectifier input's amplitude in the ac bench) sits on it, and the model's gain fell 4.55 dB from code 0 to 15 against 5.15 dB on the transistors. A nodal solution of the measured block admittances in Python gave the transistors' slope, so the error was in the model's form, not in the blocks. Two parts that follow the code were held fixed: the bank's parts to ground (97 to 22 fF at the gate end, 104 to 243 fF at the source end over the codes) were folded into the core as their mean, and the detector's input conductance (154 to 515 uS) was its floor alone, which left the output tank more lightly loaded at high codes. Both are now fitted per bit. The model's gain now agrees with the transistor path within 0.27 dB at every code and corner (0.78 dB before), and its search ends on 7, 5, 5, 9 and 9 at tt, ss_cold, ss_hot, ff_cold and ff_hot (model bench at each corner). The spread cases then miss in 3 of 81, each on a detector peak 2 codes from its S11 minimum (doc/attempts/review_spread_code_2.md).
+
+## Detector tail after a code change
+The review of the drawn core found the held level still 0.53 mV short 75 ns after a code change at ff_hot, a tail near 72 ns (W3). Scratch decks outside CI, on the netlists of the model bench runs at tt and ff_hot on commit d43c645 (detector and both hold branches tracking, no comparator, 20 ps maximum step, levels averaged over five tone periods), read these errors against the settled level:
+
+| run | step | error 75 ns after | 100 ns | 150 ns |
+|---|---|---|---|---|
+| tt, code 7 to 8 at a fixed tone | 7.71 mV | 0.57 mV | 0.27 mV | 0.08 mV |
+| ff_hot, code 7 to 8 at a fixed tone | 7.99 mV | 0.24 mV | 0.09 mV | 0.02 mV |
+| tt, tone 1% up at code 7 | 1.98 mV | 0.02 mV | -0.02 mV | -0.02 mV |
+| ff_hot, tone 1% up at code 9 | 2.17 mV | -0.08 mV | -0.07 mV | -0.03 mV |
+
+The follower settles a tone step in 13 to 20 ns at tt, so the tail comes with the code change. The follower gate's DC (G through a 5 ns RC) dips 0.5 mV when the divider switches and recovers with a time constant near 40 ns, and its bias VB dips 1.7 mV with it: G is fed through R3 from VB, whose diode and 48 um rppd make it a high impedance. A 2 pF MIM added on VB leaves G with a 0.15 mV part that then takes about 150 ns, and the error at 75 ns falls only from 0.57 to 0.52 mV at tt. The follower's source is 0.36 mV short at 75 ns, more than G's 0.15 mV, so a part of the tail is not explained yet. Candidates: the divider switches' charge on G (dummy switches on each unit) and a bias for G that does not hang on VB. Nothing is changed yet.
