@@ -37,7 +37,10 @@ xdet in c0 c1 c2 c3 en quiet det vddd 0 detector
 xhold det trka trkb ha hb vdds 0 sample_hold
 
 .save v(det) v(ha) v(hb) v(xdet.g) i(vdet)
-.param tmax=30p
+
+* Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
+.option method=trap
+.param tmax=15p
 .tran 30p 1230n 0 {tmax}
 
 * Measure the quiet level and the level with the tone, code 7, 300 mV

@@ -1,6 +1,6 @@
 # Maximum time step of the tone transients
 
-A peak rectifier's level depends on how finely ngspice resolves each peak of the 2.44 GHz tone, so every transient that carries the tone needs a maximum step (TMAX) at which halving it moves no printed figure by more than 0.05 mV, or a tenth of the decisive step where that is smaller. The benches detector, hold_compare and calibration take it from their deck parameter `tmax`, whose default is the step that each took before (30 ps for detector, 100 ps for hold_compare and calibration, the step ngspice chose without a TMAX). bench/bank_step.sp runs at 20 ps (doc/model_checks.md). CI still runs the defaults; the runs below were made outside CI to choose the new steps, and none of them has been adopted yet.
+A peak rectifier's level depends on how finely ngspice resolves each peak of the 2.44 GHz tone, so every transient that carries the tone needs a maximum step (TMAX) at which halving it moves no printed figure by more than 0.05 mV, or a tenth of the decisive step where that is smaller. The benches detector, hold_compare and calibration take it from their deck parameter `tmax`. The detector bench runs at its converged step (trap, 15 ps). hold_compare and calibration still default to 100 ps (the step ngspice chose without a TMAX), and bench/bank_step.sp runs at 20 ps (doc/model_checks.md). The runs below were made outside CI to choose the steps.
 
 Every run below is on commit 1565031, with lna_core, bias and cap_bank extracted and the other cells from their schematics. You can repeat each one from a clone after `make all`, for example:
 
@@ -10,18 +10,19 @@ The runs at the default step gave the same figures as the CI run on commit 1555c
 
 ## detector
 
-The deck drives the detector through 50 ohm with a behavioural tone at 300 to 450 mV and reads its levels.
+The deck drives the detector through 50 ohm with a behavioural tone at 300 to 450 mV and reads its levels. With the gear rule the levels kept moving as the step shrank, because gear damps each tone peak a little and the rectifier holds that loss. The trapezoidal rule (`.option method=trap` in the deck) reaches the same levels at a coarser step. The deck now runs trap at 15 ps.
 
-| figure | tt, 30 ps | tt, 15 ps | tt, 7.5 ps | ff_hot, 30 ps | ff_hot, 15 ps | ff_hot, 7.5 ps |
-|---|---|---|---|---|---|---|
-| quiet level (mV) | 153.79 | 153.18 | 153.02 | 186.41 | 185.92 | 185.80 |
-| level with 300 mV at the input (mV) | 240.24 | 241.51 | 241.64 | 265.16 | 266.24 | 266.32 |
-| DC change for 300 mV (mV) | 86.45 | 88.33 | 88.63 | 78.76 | 80.32 | 80.53 |
-| step for 1% more input (mV) | 7.019 | 7.113 | 7.121 | 6.561 | 6.709 | 6.721 |
-| settling error 60 ns after that step (mV) | -0.197 | -0.201 | -0.201 | -0.102 | -0.098 | -0.099 |
-| DC change for 450 mV (mV) | 154.05 | 157.81 | 158.16 | 143.99 | 147.40 | 147.74 |
+| figure | tt, gear 30 ps | tt, gear 7.5 ps | tt, gear 3.75 ps | tt, trap 15 ps | tt, trap 7.5 ps | ff_hot, trap 15 ps | ff_hot, trap 7.5 ps |
+|---|---|---|---|---|---|---|---|
+| quiet level (mV) | 153.79 | 153.02 | 152.97 | 153.02 | 152.98 | 185.80 | 185.76 |
+| level with 300 mV at the input (mV) | 240.24 | 241.64 | 241.66 | 241.66 | 241.66 | 266.34 | 266.33 |
+| DC change for 300 mV (mV) | 86.45 | 88.63 | 88.68 | 88.64 | 88.69 | 80.54 | 80.57 |
+| step for 1% more input (mV) | 7.019 | 7.121 | 7.122 | 7.121 | 7.122 | 6.721 | 6.721 |
+| settling error 60 ns after that step (mV) | -0.197 | -0.201 | -0.201 | -0.201 | -0.201 | -0.098 | -0.099 |
+| gate amplitude at code 15, peak to peak (mV) | | 469.2 | 469.3 | 469.21 | 469.26 | 467.38 | 467.42 |
+| run time, one thread (s) | 56 | 181 | 365 | 91 | 182 | | |
 
-From 15 to 7.5 ps the differences that a decision rests on (the step and its settling error) move by at most 0.012 mV, but the absolute levels still move by 0.08 to 0.35 mV.
+From trap 15 ps to 7.5 ps no printed figure moves by more than 0.047 mV at either corner (the gate amplitude at code 15 at ff_hot), and trap at 30 ps still moves the quiet level by 0.18 mV at tt, so 15 ps is the step. The gear runs at tt are scratch copies of the signoff deck, the trap runs `signoff sim signoff/ampcal.toml detector --corner CORNER --at tmax=STEP -j 1` on commit 45baf1b with this deck.
 
 ## hold_compare
 
