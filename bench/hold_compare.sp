@@ -9,8 +9,11 @@ AMPCAL hold_compare: the decision chain around the detector peak, and its residu
 .param c3b0=0 c3b1=0 c3b2=0 c3b3=0 c4b0=0 c4b1=0 c4b2=0 c4b3=0 c5b0=0 c5b1=0 c5b2=0 c5b3=0
 .param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0
 .param vdiff=0 vcm=0.25 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=1
-.param tmax=100p
+.param tmax=20p
 .csparam tmax={tmax}
+
+* Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
+.option method=trap
 vdd vdd 0 {vdd}
 vref tref 0 {toneamp}
 rref tref 0 1meg
@@ -201,7 +204,9 @@ let hb_strobed = 0
 let ha_frozen = 0
 let ha_strobed = 0
 let ha_last = 0
-let hb_last = 0
+let ha_start = 0
+let start_mv = 0
+let freeze_mv = 0
 let tlatch = 0
 let scale = 0
 let amp_now = 0
@@ -361,13 +366,16 @@ tran 100p 450n 0 $&tmax
 let vsup = v(vdd)[0]
 meas tran det_freeze find v(det) at=375n
 meas tran det_settled avg v(det) from=442n to=448n
-meas tran hb_frozen find v(xdut.hb) at=376n
-meas tran hb_strobed find v(xdut.hb) at=449n
-meas tran ha_frozen find v(xdut.ha) at=226n
-meas tran ha_strobed find v(xdut.ha) at=449n
+
+* Strobe residue: each held level 5 ns into the first and the second strobe, where the comparator decides with
+* its input switches open; a read outside a strobe would count the switches' opening charge that closing takes back
+meas tran hb_frozen find v(xdut.hb) at=380n
+meas tran hb_strobed find v(xdut.hb) at=430n
+meas tran ha_frozen find v(xdut.ha) at=380n
+meas tran ha_strobed find v(xdut.ha) at=430n
 let kick_mv = abs(det_freeze - det_settled) * 1e3
-let strobe_mv = abs(hb_strobed - hb_frozen) / 2 * 1e3
-let strobe_a_mv = abs(ha_strobed - ha_frozen) / 2 * 1e3
+let strobe_mv = abs(hb_strobed - hb_frozen) * 1e3
+let strobe_a_mv = abs(ha_strobed - ha_frozen) * 1e3
 if strobe_a_mv gt strobe_mv
   let strobe_mv = strobe_a_mv
 end
@@ -389,9 +397,11 @@ while k lt 6
   let hb_end[k] = hb_now
   let k = k + 1
 end
-meas tran ha_last find v(ha) at=1026n
-meas tran hb_last find v(hb) at=1026n
-let carried_mv = abs(ha_last - hb_last) * 1e3
+* Carried residue: A's drift from its freeze to the last strobe; start error: A's freeze against the settled peak level
+meas tran ha_start find v(ha) at=276n
+meas tran ha_last find v(ha) at=1025n
+let carried_mv = abs(ha_last - ha_start) * 1e3
+let start_mv = abs(ha_start - level[5]) * 1e3
 let take_mv = 0
 let k = 1
 while k lt 5
@@ -590,7 +600,11 @@ if margin_bottom_mv lt level_margin_mv
 end
 
 * Sum the residual errors with two votes per decision; the trim leaves up to one step
-let errors_mv = lsb_mv + strobe_mv + carried_mv + take_mv + kick_mv + 3 * noise_mv / sqrt(2)
+let freeze_mv = take_mv
+if start_mv gt freeze_mv
+  let freeze_mv = start_mv
+end
+let errors_mv = lsb_mv + strobe_mv + carried_mv + freeze_mv + kick_mv + 3 * noise_mv / sqrt(2)
 let decision_margin = decisive_mv / errors_mv
 let kick_fraction = kick_mv / decisive_mv
 let strobe_fraction = strobe_mv / decisive_mv
@@ -600,6 +614,7 @@ echo "trim_step_mv = $&lsb_mv"
 echo "strobe_residue_mv = $&strobe_mv"
 echo "carried_residue_mv = $&carried_mv"
 echo "take_error_mv = $&take_mv"
+echo "start_error_mv = $&start_mv"
 echo "kick_mv = $&kick_mv"
 echo "noise_mv = $&noise_mv"
 echo "offset_16_mv = $&offset_16_mv"

@@ -1,6 +1,6 @@
 # Maximum time step of the tone transients
 
-A peak rectifier's level depends on how finely ngspice resolves each peak of the 2.44 GHz tone, so every transient that carries the tone needs a maximum step (TMAX) at which halving it moves no printed figure by more than 0.05 mV, or a tenth of the decisive step where that is smaller. The benches detector, hold_compare and calibration take it from their deck parameter `tmax`. The detector bench runs at its converged step (trap, 15 ps). hold_compare and calibration still default to 100 ps (the step ngspice chose without a TMAX), and bench/bank_step.sp runs at 20 ps (doc/model_checks.md). The runs below were made outside CI to choose the steps.
+A peak rectifier's level depends on how finely ngspice resolves each peak of the 2.44 GHz tone, so every transient that carries the tone needs a maximum step (TMAX) at which halving it moves no printed figure by more than 0.05 mV, or a tenth of the decisive step where that is smaller. The benches detector, hold_compare and calibration take it from their deck parameter `tmax`. The detector bench runs at its converged step (trap, 15 ps). hold_compare runs at its converged step (trap, 20 ps), calibration still defaults to 100 ps (the step ngspice chose without a TMAX), and bench/bank_step.sp runs at 20 ps (doc/model_checks.md). The runs below were made outside CI to choose the steps.
 
 Every run below is on commit 1565031, with lna_core, bias and cap_bank extracted and the other cells from their schematics. You can repeat each one from a clone after `make all`, for example:
 
@@ -26,19 +26,23 @@ From trap 15 ps to 7.5 ps no printed figure moves by more than 0.047 mV at eithe
 
 ## hold_compare
 
-The bench runs two transients with the tone: the whole path through the all-bits step 7 to 8 (450 ns), and the detector, hold and comparator with the behavioural tone through the codes around the peak (1100 ns). The comparator and hold window walks carry no tone and keep their own steps.
+The bench runs two transients with the tone: the whole path through the all-bits step 7 to 8 (450 ns), and the detector, hold and comparator with the behavioural tone through the codes around the peak (1100 ns). The comparator and hold window walks carry no tone. The deck now integrates with the trapezoidal rule at 20 ps. It reads the residue per strobe 5 ns into the first and second strobes, where the comparator decides with its input switches open, and the carried residue as A's drift from its freeze to the last strobe. Both were read before at times that counted the input switches' opening charge, or the start level's error, into them.
 
-| figure | tt, 100 ps | tt, 20 ps | tt, 10 ps | ff_hot, 100 ps | ff_hot, 20 ps | ff_hot, 10 ps |
-|---|---|---|---|---|---|---|
-| decisive step (mV) | 1.221 | 0.906 | 0.937 | 0.168 | 0.813 | 0.804 |
-| carried residue (mV) | 0.743 | 0.685 | 0.692 | 0.763 | 0.833 | 0.827 |
-| take error (mV) | 0.793 | 0.832 | 0.840 | 0.816 | 0.844 | 0.837 |
-| residue per strobe (mV) | 0.100 | 0.100 | 0.109 | 0.163 | 0.160 | 0.165 |
-| bank kick at the freeze (mV) | 0.157 | 0.157 | 0.162 | 0.467 | 0.467 | 0.462 |
-| top level, tone at the peak code (mV) | 285.63 | 290.16 | 290.57 | 328.21 | 332.17 | 332.56 |
-| decision margin | 0.489 | 0.366 | 0.374 | 0.055 | 0.258 | 0.256 |
+The gear runs are the ones recorded before on commit 1565031, with the old reads. The trap runs are `signoff sim signoff/ampcal.toml hold_compare --corner CORNER --at tmax=STEP -j 1` with this deck on commit eb987cd.
 
-At 100 ps the decisive step at ff_hot reads 0.17 mV against 0.80 to 0.81 mV at 20 and 10 ps, so the flat top over codes 8 to 10 that the decision margin's out-of-reach record names is mostly the step error. From 20 to 10 ps every difference moves by at most 0.031 mV (the decisive step at tt), within 0.05 mV and within a tenth of the decisive step. The top level still moves by 0.4 mV, which matters only to the level window (space of 240 mV or more), and a 5 ps run was not made. With the converged step the margin is 0.37 at tt and 0.26 at ff_hot, against 0.49 and 0.06 in CI.
+| figure | tt, gear 20 ps | tt, gear 10 ps | tt, trap 40 ps | tt, trap 20 ps | tt, trap 10 ps | ff_hot, gear 20 ps | ff_hot, gear 10 ps | ff_hot, trap 40 ps | ff_hot, trap 20 ps | ff_hot, trap 10 ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| decisive step (mV) | 0.906 | 0.937 | 1.079 | 0.944 | 0.943 | 0.813 | 0.804 | 0.684 | 0.800 | 0.803 |
+| carried residue (mV) | | | 0.435 | 0.435 | 0.435 | | | 0.359 | 0.365 | 0.361 |
+| take error (mV) | 0.832 | 0.840 | 0.872 | 0.845 | 0.843 | 0.844 | 0.837 | 0.859 | 0.835 | 0.830 |
+| start level's error (mV) | | | 0.026 | 0.034 | 0.033 | | | 0.046 | 0.036 | 0.033 |
+| residue per strobe (mV) | | | 0.028 | 0.026 | 0.015 | | | 0.079 | 0.084 | 0.075 |
+| bank kick at the freeze (mV) | 0.157 | 0.162 | 0.167 | 0.167 | 0.169 | 0.467 | 0.462 | 0.441 | 0.453 | 0.456 |
+| top level, tone at the peak code (mV) | 290.16 | 290.57 | 290.26 | 290.62 | 290.63 | 332.17 | 332.56 | 332.15 | 332.61 | 332.62 |
+| decision margin | 0.366 | 0.374 | 0.489 | 0.433 | 0.435 | 0.258 | 0.256 | 0.265 | 0.310 | 0.313 |
+| run time, one thread (s) | | | 500 | 534 | 694 | | | 586 | 631 | 780 |
+
+From trap 20 ps to 10 ps no figure moves by more than 0.011 mV (the residue per strobe), within 0.05 mV and within a tenth of the decisive step. At 40 ps the decisive step moves by 0.14 mV at tt and 0.12 mV at ff_hot, so 20 ps is the step. The comparator figures (trim step, noise, offset, level window) do not change with the tone's step. The run time hardly falls from 20 to 40 ps, since the comparator walks take most of it.
 
 ## calibration
 
