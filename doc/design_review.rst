@@ -204,7 +204,7 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
    * - W2
      - The out-of-reach record of decision_margin rested on a flat detector top at ff_hot that is mostly the step error of W1, and its largest error term at the fast corners, the take error, was never attempted.
      - serious
-     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). The re-measurement at the converged step and three new attempts are not done.
+     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). At the converged step (trap, 20 ps) the strobe residue is 0.026 mV at tt and 0.084 mV at ff_hot when read inside two strobes, and the carried residue (0.44 and 0.36 mV) comes from the swap handing the comparator's input gates between the two holds, which pulls the incumbent towards each challenger by about 12% of their difference per strobe (doc/failures.md). The margin is 0.43 at tt and 0.31 at ff_hot (doc/step_checks.md). Three new attempts are not made yet.
      - decision_margin at every corner (hold_compare), listed in signoff/pending.
    * - W3
      - The take error is the detector still settling after a code change, with a tail near 72 ns, and it favours the next challenger.

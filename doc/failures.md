@@ -202,3 +202,14 @@ The review of the drawn core found the held level still 0.53 mV short 75 ns afte
 | ff_hot, tone 1% up at code 9 | 2.17 mV | -0.08 mV | -0.07 mV | -0.03 mV |
 
 The follower settles a tone step in 13 to 20 ns at tt, so the tail comes with the code change. The follower gate's DC (G through a 5 ns RC) dips 0.5 mV when the divider switches and recovers with a time constant near 40 ns, and its bias VB dips 1.7 mV with it: G is fed through R3 from VB, whose diode and 48 um rppd make it a high impedance. A 2 pF MIM added on VB leaves G with a 0.15 mV part that then takes about 150 ns, and the error at 75 ns falls only from 0.57 to 0.52 mV at tt. The follower's source is 0.36 mV short at 75 ns, more than G's 0.15 mV, so a part of the tail is not explained yet. Candidates: the divider switches' charge on G (dummy switches on each unit) and a bias for G that does not hang on VB. Nothing is changed yet.
+
+## Held levels pulled together by the comparator's inputs
+hold_compare's carried residue (the incumbent A's drift from its freeze to its last strobe) is 0.44 mV at tt and 0.36 mV at ff_hot (trap, 20 ps, doc/step_checks.md). A scratch copy of the model's hold deck at tt without the tone (commit ffee549's netlists, A frozen at 250 mV, B tracking 1 mV below it, then eight strobes 50 ns apart with the swap toggling between votes, levels read 5 ns into each strobe) shows two causes:
+
+| case | A minus B at the first strobe | after seven more strobes | A's move while B tracked |
+|---|---|---|---|
+| B 1 mV below A | 1.022 mV | 0.422 mV | -0.021 mV |
+| B 1 mV above A | -0.918 mV | -0.380 mV | +0.021 mV |
+| B at A's level | 0.051 mV | 0.021 mV | |
+
+Each swap hands the comparator's input gates (about 0.14 pF each) from one hold capacitor to the other, so A and B move towards each other by about 12% of their difference per strobe. A held incumbent therefore drifts towards every challenger it meets. The held A also follows B by about 2% while B tracks, through the input pair's gate capacitances and their common tail. The permanent residue of a strobe itself is 0.003 mV. Candidates: hold capacitors several times larger (which slows the take), a smaller input pair (more noise and offset), or a buffer between the holds and the comparator. Nothing is changed yet.
