@@ -204,7 +204,7 @@ The review of the drawn core found the held level still 0.53 mV short 75 ns afte
 The follower settles a tone step in 13 to 20 ns at tt, so the tail comes with the code change. The follower gate's DC (G through a 5 ns RC) dips 0.5 mV when the divider switches and recovers with a time constant near 40 ns, and its bias VB dips 1.7 mV with it: G is fed through R3 from VB, whose diode and 48 um rppd make it a high impedance. A 2 pF MIM added on VB leaves G with a 0.15 mV part that then takes about 150 ns, and the error at 75 ns falls only from 0.57 to 0.52 mV at tt. The follower's source is 0.36 mV short at 75 ns, more than G's 0.15 mV, so a part of the tail is not explained yet. Candidates: the divider switches' charge on G (dummy switches on each unit) and a bias for G that does not hang on VB. Nothing is changed yet.
 
 ## Held levels pulled together by the comparator's inputs
-hold_compare's carried residue (the incumbent A's drift from its freeze to its last strobe) is 0.44 mV at tt and 0.36 mV at ff_hot (trap, 20 ps, doc/step_checks.md). A scratch copy of the model's hold deck at tt without the tone (commit ffee549's netlists, A frozen at 250 mV, B tracking 1 mV below it, then eight strobes 50 ns apart with the swap toggling between votes, levels read 5 ns into each strobe) shows two causes:
+hold_compare's carried residue (the incumbent A's drift from its freeze to its last strobe) is 0.44 mV at tt and 0.36 mV at ff_hot (trap, 20 ps, doc/step_checks.md). A scratch copy of the model's hold deck at tt without the tone (the netlists of a model bench run at tt on commit d43c645, A frozen at 250 mV, B tracking 1 mV below it, then eight strobes 50 ns apart with the swap toggling between votes, levels read 5 ns into each strobe) shows two causes:
 
 | case | A minus B at the first strobe | after seven more strobes | A's move while B tracked |
 |---|---|---|---|
