@@ -102,9 +102,10 @@ def decision_terms(env, folder, vcm=0.25, nbisect=6, nother=6, lsb=0.28e-3, peri
     values = fit.read_values(fit.run_deck(text, "decision", folder))
 
     # Hold cells in a deck of their own, since two comparators in one transient share every time step
-    values.update(fit.read_values(fit.run_deck(fit.fill("hold.sp", env, vcm=vcm), "hold", folder)))
+    values.update(fit.read_values(fit.run_deck(fit.fill("hold.sp", env, vcm=vcm, vcm_low=vcm - 1e-3), "hold",
+                                                     folder)))
     names = ("trim_code", "threshold_32_v", "threshold_v", "lsb_v", "pedestal_a_v", "pedestal_b_v",
-             "residue_a_v", "residue_b_v", "hold_residue_mv", "noise_v", "integration_s")
+             "residue_a_v", "residue_b_v", "hold_residue_mv", "coupling", "swap_ratio", "noise_v", "integration_s")
     return dict(zip(names, fit.need(values, *names)))
 
 
@@ -189,6 +190,15 @@ def kick_check(env, folder, card, osdi, temp):
     return fit.need(values, "model_up_error_mv", "model_down_error_mv", "model_level_step_mv")
 
 
+def gate_capacitances(terms, hold=1e-12):
+    """Comparator gate capacitance that the swap hands between the holds, and the coupling between them, that give
+    the measured fraction of A - B left after one swap and A's share of B's step."""
+    ratio = min(max(terms["swap_ratio"], 0.0), 1.0)
+    flying = hold * (1 - ratio) / (1 + ratio)
+    coupling = min(max(terms["coupling"], 0.0), 0.5)
+    return {"cflying": f"{flying:.4g}", "ccouple": f"{coupling * (hold + flying) / (1 - coupling):.4g}"}
+
+
 def search(env, folder, card, osdi, temp, terms, noise=0.0, seed=1, shift=0.0, name="model_search"):
     """One search of the model loop; returns the final code, clocks, CAL_OK, and the level and S11 per code."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -196,7 +206,7 @@ def search(env, folder, card, osdi, temp, terms, noise=0.0, seed=1, shift=0.0, n
                     tone=tone_volts(TONE_DBM), shift=shift, threshold=terms["threshold_32_v"], lsb=terms["lsb_v"],
                     noise=noise, pedestal_a=terms["pedestal_a_v"], pedestal_b=terms["pedestal_b_v"],
                     residue_a=terms["residue_a_v"], residue_b=terms["residue_b_v"], half=vdd / 2, step="1n",
-                    seed=seed)
+                    seed=seed, **gate_capacitances(terms))
     values = fit.read_values(fit.run_deck(text, name, folder))
     final, clocks, cal_ok = fit.need(values, "model_final_code", "model_clocks", "model_cal_ok")
     if abs(final - round(final)) > 0.05:
@@ -301,7 +311,7 @@ def main():
         # A trim step of 1 uV leaves no threshold after the loop's own trim; with the real step a zero threshold sits on
         # a trim boundary and leaves up to one step
         ideal = {**terms, "threshold_32_v": 0.0, "lsb_v": 1e-6, "pedestal_a_v": 0.0, "pedestal_b_v": 0.0,
-                 "residue_a_v": 0.0, "residue_b_v": 0.0}
+                 "residue_a_v": 0.0, "residue_b_v": 0.0, "coupling": 0.0, "swap_ratio": 1.0}
         for index, case in enumerate(itertools.product((-1, 0, 1), repeat=4)):
             case_card = folder / "spread_card.spice"
             fit.write_card(spread_card(parameters, case), case_card)
@@ -320,7 +330,7 @@ def main():
                 # Rerun a miss with an ideal decision chain, and print the levels around the start code
                 ideal_final, _, _, _, _ = search(env, folder, case_card, osdi, temp, ideal, name="spread_ideal")
                 steps = " ".join(f"{1e3 * (case_levels[code] - case_levels[7]):+.3f}" for code in range(4, 12))
-                print(f"spread {index + 1} miss: final {ideal_final} with no offset, pedestal, residue or noise; "
+                print(f"spread {index + 1} miss: final {ideal_final} with no offset, pedestal, residue, sharing or noise; "
                       f"levels of codes 4 to 11 against code 7 (mV): {steps}", flush=True)
         clock.mark("spread")
 
@@ -343,7 +353,7 @@ def main():
         "detector_step_mv": 1e3 * (levels[final] - levels[max(final - 1, 0)]),
         "trim_code": terms["trim_code"], "threshold_mv": 1e3 * terms["threshold_v"],
         "lsb_mv": 1e3 * terms["lsb_v"], "noise_mv": 1e3 * terms["noise_v"],
-        "hold_residue_mv": terms["hold_residue_mv"],
+        "hold_residue_mv": terms["hold_residue_mv"], "swap_ratio": terms["swap_ratio"], "coupling": terms["coupling"],
         "tau_up_ns": 1e9 * tauup, "tau_down_ns": 1e9 * taudown,
         "kick_gate_5ns_mv": kick_early_mv, "kick_gate_75ns_mv": kick_late_mv,
         "kick_tau_ns": 1e9 * parameters["taukick"],

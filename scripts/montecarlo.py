@@ -71,6 +71,7 @@ def main():
         "pedestal_difference_mv": 1e3 * (terms["pedestal_a_v"] - terms["pedestal_b_v"]),
         "residue_difference_mv": 1e3 * (terms["residue_a_v"] - terms["residue_b_v"]),
         "hold_residue_mv": terms["hold_residue_mv"],
+        "swap_ratio": terms["swap_ratio"],
         "noise_mv": 1e3 * terms["noise_v"],
         "bank_step_ff": 1e15 * np.mean([parameters[f"cb{bit + 1}"] / 2 ** bit for bit in range(4)]),
         "cpu_s": total,

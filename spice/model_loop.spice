@@ -16,12 +16,14 @@
 * | noise | 0 | rms decision noise (V), a new gaussian value every 50 ns from trrandom, seeded by .option seed |
 * | pedestal_a, pedestal_b | 0 | step of HA and HB when their branch stops tracking (V) |
 * | residue_a, residue_b | 0 | step of HA and HB at every strobe while held (V) |
+* | cflying | 0 | comparator gate capacitance that the swap hands from one hold to the other (F) |
+* | ccouple | 0 | coupling between HA and HB through the comparator's input pair (F) |
 * The model card ampcal_fit must be defined by the testbench, and the OSDI file loaded with pre_osdi.
 * Digital nodes inside follow the logic's vector order of logic/cal_search_cosim.sv.
 
 .subckt model_loop CLK RST_N CAL_EN CODE_EXT0 CODE_EXT1 CODE_EXT2 CODE_EXT3 CODE0 CODE1 CODE2 CODE3 DONE CAL_OK
 + DET HA HB CMP vdd={vdd} tone=0.1 shift=0 threshold=0 lsb=0.28m noise=0 pedestal_a=0 pedestal_b=0
-+ residue_a=0 residue_b=0
++ residue_a=0 residue_b=0 cflying=0 ccouple=0
 
 * Bridge the logic's inputs
 ain [CLK RST_N CAL_EN CODE_EXT0 CODE_EXT1 CODE_EXT2 CODE_EXT3]
@@ -51,6 +53,17 @@ sa DET HA ta 0 loop_switch
 sb DET HB tb 0 loop_switch
 ca HA 0 1p
 cb HB 0 1p
+
+* Comparator gates: each swap hands them from one hold to the other, break before make
+bswapn swapn 0 v = 1 - v(swap)
+cga ga 0 {cflying + 1e-18}
+cgb gb 0 {cflying + 1e-18}
+sga1 ga HA swapn 0 loop_gate
+sga2 ga HB swap 0 loop_gate
+sgb1 gb HB swapn 0 loop_gate
+sgb2 gb HA swap 0 loop_gate
+.model loop_gate sw vt=0.6 vh=0 ron=100 roff=1e13
+cab HA HB {ccouple + 1e-18}
 .model loop_switch sw vt=0.5 vh=0 ron=2k roff=1e13
 
 * Pedestal when a branch stops tracking, residue at every strobe: a 1 ns current pulse that puts the step's charge on the 1 pF

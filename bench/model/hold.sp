@@ -5,7 +5,7 @@ vdd vdd 0 {{vdd}}
 
 * Hold and comparator from one level through 5 kohm: A frozen at 100 ns, B at 140 ns, two strobes with a swap
 * Strobes as the logic makes them: 25 ns high, one per 50 ns clock
-vlev lev 0 {vcm}
+vlev lev 0 pwl(0 {vcm} 110n {vcm} 110.1n {vcm})
 rlev lev hin 5k
 xhold hin ta tb ha hb vdd 0 sample_hold
 vta ta 0 pwl(0 {{vdd}} 100n {{vdd}} 100.1n 0)
@@ -35,5 +35,19 @@ echo "pedestal_b_v = $&pedestal_b"
 echo "residue_a_v = $&residue_a"
 echo "residue_b_v = $&residue_b"
 echo "hold_residue_mv = $&hold_residue_mv"
+
+* Same run with B tracking 1 mV lower: A's share of B's step, and the fraction of A - B left after one swap
+alter @vlev[pwl] = [ 0 {vcm} 110n {vcm} 110.1n {vcm_low} ]
+tran 50p 250n 0 1n
+meas tran a_before find v(ha) at=109n
+meas tran a_after find v(ha) at=139n
+meas tran a_first find v(ha) at=155n
+meas tran b_first find v(hb) at=155n
+meas tran a_second find v(ha) at=205n
+meas tran b_second find v(hb) at=205n
+let coupling = (a_before - a_after) / 1e-3
+let swap_ratio = (a_second - b_second) / (a_first - b_first)
+echo "coupling = $&coupling"
+echo "swap_ratio = $&swap_ratio"
 .endc
 .end

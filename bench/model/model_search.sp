@@ -22,7 +22,7 @@ vclk clk 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 24.5n 50n)
 vrst rst 0 pwl(0 0 200n 0 200.5n {{vdd}})
 xloop clk rst vdd 0 0 0 0 k0 k1 k2 k3 done calok det ha hb cmp model_loop tone={tone} shift={shift}
 + threshold={threshold} lsb={lsb} noise={noise} pedestal_a={pedestal_a} pedestal_b={pedestal_b}
-+ residue_a={residue_a} residue_b={residue_b}
++ residue_a={residue_a} residue_b={residue_b} cflying={cflying} ccouple={ccouple}
 
 .control
 pre_osdi {osdi}

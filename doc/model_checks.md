@@ -53,3 +53,7 @@ A sample took 65 to 71 s before. It still takes about twice the 13 s that the pl
 | decision noise | 0.141 to 0.151 mV rms | 0.199 to 0.211 mV rms |
 
 These figures are from the model with each sample's own block runs. The bisection reads the threshold after trim to 0.15 mV, so its values lie on a grid of odd multiples of 0.075 mV.
+
+## Held levels pulled together by the swap
+
+The model's hold deck (bench/model/hold.sp) runs a second time with B tracking 1 mV below A, and prints A's share of B's step (coupling) and the fraction of A minus B left after one swap (swap_ratio). At tt these are 0.0174 and 0.881 (`signoff sim signoff/ampcal.toml model --corner tt`, schematic hold and comparator). The model loop turns them into a capacitance that each swap hands from one hold to the other (64 fF against the 1 pF holds) and a coupling capacitance between the holds (19 fF). Every Monte Carlo sample measures both for its own seed. With them the 81 spread cases at tt end as before (3 misses, the same cases).
