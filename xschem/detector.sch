@@ -60,46 +60,63 @@ so every unit gate sees the same RF ground} -880 -420 0 0 0.2 0.2 {}
 T {Bias} 0 -960 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 1 {name=M1
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
-C {lab_pin.sym} 380 -800 0 0 {name=l9 lab=VDD}
-T {M1 W 2u L 1u
-4 uA reference, long for matching} 440 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 -800 0 0 {name=l400 lab=VDD}
+T {M1 W 4u L 1u
+reference diode, long for matching} 440 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=M14
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} 720 -800 0 1 {name=l401 lab=VDD}
+T {M14 W 4u L 1u
+copies M1 into M15} 760 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=M2
 l=1u
-w=2u
+w=4u
 ng=1
-m=1
+m=6
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
-C {lab_pin.sym} 920 -800 0 1 {name=l10 lab=VDD}
-T {M2 W 2u L 1u
-copies M1, 4 uA into the replica} 980 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 -800 0 0 {name=l402 lab=VP}
+C {lab_pin.sym} 920 -800 0 1 {name=l403 lab=VDD}
+T {M2 6 x W 4u L 1u
+24 uA into the replica, so VB is
+low impedance and G recovers
+from a code step within 15 ns} 980 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=M11
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
-C {lab_pin.sym} 1980 -800 0 0 {name=l11 lab=VP}
-C {lab_pin.sym} 2020 -800 0 1 {name=l12 lab=VDD}
-T {M11 W 2u L 1u
+C {lab_pin.sym} 1980 -800 0 0 {name=l404 lab=VP}
+C {lab_pin.sym} 2020 -800 0 1 {name=l405 lab=VDD}
+T {M11 W 4u L 1u
 copies M1 for the sink} 2080 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=M3
 l=0.13u
@@ -112,56 +129,78 @@ ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
-C {lab_pin.sym} -20 -800 0 0 {name=l13 lab=ENI}
-C {lab_pin.sym} 20 -800 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} -20 -800 0 0 {name=l406 lab=ENI}
+C {lab_pin.sym} 20 -800 0 1 {name=l407 lab=VDD}
 T {M3 W 0.5u L 0.13u
 mirrors off only} 60 -790 0 0 0.2 0.2 {}
 N -40 -870 20 -870 {}
 N 20 -870 380 -870 {}
-N 380 -870 920 -870 {}
+N 380 -870 720 -870 {}
+N 720 -870 920 -870 {}
 N 920 -870 2020 -870 {}
-C {lab_pin.sym} -40 -870 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} -40 -870 0 0 {name=l408 lab=VDD}
 N 20 -830 20 -870 {}
 N 380 -830 380 -870 {}
+N 720 -830 720 -870 {}
 N 920 -830 920 -870 {}
 N 2020 -830 2020 -870 {}
 N 420 -800 600 -800 {}
-N 600 -800 880 -800 {}
+N 600 -800 680 -800 {}
 N 600 -800 600 -740 {}
 N 600 -740 380 -740 {}
-C {lab_pin.sym} 600 -740 0 1 {name=l16 lab=VP}
+C {lab_pin.sym} 600 -740 0 1 {name=l409 lab=VP}
 N 380 -770 380 -740 {}
 N 380 -740 380 -710 {}
 N 380 -710 380 -670 {}
 N 20 -770 20 -710 {}
 N 20 -710 380 -710 {}
-C {sg13g2_pr/rppd.sym} 380 -640 0 0 {name=R1
-w=0.5e-6
-l=144e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-hide_texts=true
-}
-C {sg13g2_pr/rppd.sym} 380 -540 0 0 {name=R2
-w=0.5e-6
-l=144e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-hide_texts=true
-}
-N 380 -610 380 -590 {}
-N 380 -590 380 -570 {}
-C {lab_pin.sym} 380 -590 0 0 {name=l17 lab=NR}
-T {R1, R2 0.5u x 144u each
-148 kohm for 4 uA} 160 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -440 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -640 0 0 {name=M16
 l=0.13u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=3.04e-12 as=4.24e-12 pd=17.52u ps=26.12u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} 340 -640 0 0 {name=l410 lab=NB}
+C {lab_pin.sym} 380 -640 0 1 {name=l411 lab=VSS}
+T {M16 W 16u ng 4
+wide for headroom
+at 1.08 V} 160 -700 0 0 0.2 0.2 {}
+N 380 -610 380 -590 {}
+C {lab_pin.sym} 380 -590 0 0 {name=l412 lab=NA}
+C {sg13g2_pr/rppd.sym} 380 -560 0 0 {name=R1
+w=0.5e-6
+l=110e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+N 380 -530 380 -510 {}
+C {lab_pin.sym} 380 -510 0 0 {name=l413 lab=NR}
+C {sg13g2_pr/rppd.sym} 380 -480 0 0 {name=R2
+w=0.5e-6
+l=110e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+N 380 -450 380 -430 {}
+C {lab_pin.sym} 380 -430 0 1 {name=l414 lab=VSS}
+T {R1, R2 0.5u x 110u each
+114 kohm: Vgs of M15
+over R is 4 uA} 120 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -560 0 0 {name=M15
+l=2u
 w=1u
 ng=1
 m=1
@@ -171,23 +210,104 @@ ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
-N 380 -510 380 -490 {}
-N 380 -490 380 -470 {}
-C {lab_pin.sym} 380 -490 0 0 {name=l18 lab=NE}
-C {lab_pin.sym} 340 -440 0 0 {name=l19 lab=ENI}
-C {lab_pin.sym} 380 -440 0 1 {name=l20 lab=VSS}
-N 380 -410 380 -390 {}
-C {lab_pin.sym} 380 -390 0 1 {name=l21 lab=VSS}
-T {M4 W 1u L 0.13u
-cuts the reference} 440 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -560 0 0 {name=M5
-l=0.13u
-w=7u
-ng=4
+C {lab_pin.sym} 540 -560 0 0 {name=l415 lab=NA}
+C {lab_pin.sym} 580 -560 0 1 {name=l416 lab=VSS}
+N 720 -770 720 -620 {}
+N 720 -620 580 -620 {}
+N 580 -620 580 -590 {}
+C {lab_pin.sym} 720 -700 0 1 {name=l417 lab=NB}
+N 580 -530 580 -510 {}
+C {lab_pin.sym} 580 -510 0 1 {name=l418 lab=VSS}
+T {M15 W 1u L 2u
+long, so its Vgs at 4 uA
+barely moves with temperature} 600 -480 0 0 0.2 0.2 {}
+T {Start-up} 0 -1260 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1150 0 0 {name=M19
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} -20 -1150 0 0 {name=l419 lab=ENB}
+C {lab_pin.sym} 20 -1180 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 20 -1150 0 1 {name=l421 lab=VDD}
+N 20 -1120 20 -1090 {}
+C {lab_pin.sym} 20 -1090 0 1 {name=l422 lab=NS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1060 0 0 {name=M23
+l=0.5u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=1.33e-12 as=1.855e-12 pd=8.52u ps=12.62u
+ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} 180 -1060 0 0 {name=l423 lab=NA}
+C {lab_pin.sym} 220 -1090 0 1 {name=l424 lab=NS}
+C {lab_pin.sym} 220 -1060 0 1 {name=l425 lab=VSS}
+C {lab_pin.sym} 220 -1030 0 1 {name=l426 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1060 0 0 {name=M24
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} 380 -1060 0 0 {name=l427 lab=ENB}
+C {lab_pin.sym} 420 -1090 0 1 {name=l428 lab=NS}
+C {lab_pin.sym} 420 -1060 0 1 {name=l429 lab=VSS}
+C {lab_pin.sym} 420 -1030 0 1 {name=l430 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1060 0 0 {name=M18
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.051e-12 as=0.051e-12 pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} 580 -1060 0 0 {name=l431 lab=NS}
+C {lab_pin.sym} 620 -1090 0 1 {name=l432 lab=VP}
+C {lab_pin.sym} 620 -1060 0 1 {name=l433 lab=VSS}
+C {lab_pin.sym} 620 -1030 0 1 {name=l434 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1060 0 0 {name=M17
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+hide_texts=true
+}
+C {lab_pin.sym} 780 -1060 0 0 {name=l435 lab=ENB}
+C {lab_pin.sym} 820 -1090 0 1 {name=l436 lab=NB}
+C {lab_pin.sym} 820 -1060 0 1 {name=l437 lab=VSS}
+C {lab_pin.sym} 820 -1030 0 1 {name=l438 lab=VSS}
+T {M19 W 0.15u L 10u raises NS and M18 pulls VP down, so the loop leaves its zero state.
+M23 drops NS once NA is up. M24 and M17 hold NS and NB low while EN is low.} 0 -1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -560 0 0 {name=M5
+l=0.13u
+w=42u
+ng=24
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=7.98e-12 as=8.505e-12 pd=51.12u ps=55.22u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
@@ -201,11 +321,11 @@ C {lab_pin.sym} 920 -560 0 1 {name=l22 lab=VSS}
 N 920 -530 920 -500 {}
 N 920 -500 920 -470 {}
 C {lab_pin.sym} 920 -500 0 0 {name=l23 lab=VM}
-T {M5 W 7u L 0.13u ng 4
+T {M5 W 42u L 0.13u ng 24
 M20 density, DET quiet at VM} 980 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 -440 0 0 {name=R9
 w=0.5e-6
-l=48.38e-6
+l=8.06e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -215,8 +335,8 @@ hide_texts=true
 }
 N 920 -410 920 -390 {}
 C {lab_pin.sym} 920 -390 0 1 {name=l24 lab=VSS}
-T {R9 0.5u x 48.38u
-25 kohm: quiet level near 0.1 V,
+T {R9 0.5u x 8.06u
+4.2 kohm: quiet level near 0.1 V,
 low for the hold switches} 720 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -560 0 0 {name=M12
 l=1u
