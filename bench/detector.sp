@@ -36,7 +36,7 @@ xb7 trkb tbs vddl 0 sg13g2_buf_1
 xdet in c0 c1 c2 c3 en quiet det vddd 0 detector
 xhold det trka trkb ha hb vdds 0 sample_hold
 
-.save v(det) v(ha) v(hb) v(xdet.g) i(vdet)
+.save v(det) v(ha) v(hb) v(xdet.g) i(vdet) @n.xdet.xm20.nsg13_lv_nmos[ids]
 
 * Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
 .option method=trap
@@ -65,6 +65,11 @@ xhold det trka trkb ha hb vdds 0 sample_hold
 .meas tran supply_a avg i(vdet) from=100n to=180n
 .meas tran current_ua param='-supply_a*1e6'
 
+* Read the follower's own current, designed for 9 uA at every corner
+.meas tran follower_a avg @n.xdet.xm20.nsg13_lv_nmos[ids] from=100n to=180n
+.meas tran follower_ua param='follower_a*1e6'
+.meas tran follower_dev_pct param='(follower_ua/9-1)*100'
+
 * Step one code up with 1% more tone at 180 ns and back at 300 ns.
 * The strobe values average five tone periods, so the ripple is left out.
 .meas tran up_strobe avg v(det) from=239n to=241.049n
@@ -75,6 +80,13 @@ xhold det trka trkb ha hb vdds 0 sample_hold
 .meas tran settle_up_mv param='(up_strobe-up_final)*1e3'
 .meas tran settle_down_mv param='(down_strobe-down_final)*1e3'
 .meas tran settle_err_mv param='abs(settle_up_mv) > abs(settle_down_mv) ? settle_up_mv : settle_down_mv'
+
+* Read the same steps where the logic freezes a level, 75 ns after the code change
+.meas tran up_freeze avg v(det) from=252.951n to=255n
+.meas tran down_freeze avg v(det) from=372.951n to=375n
+.meas tran freeze_up_mv param='(up_freeze-up_final)*1e3'
+.meas tran freeze_down_mv param='(down_freeze-down_final)*1e3'
+.meas tran freeze_err_mv param='abs(freeze_up_mv) > abs(freeze_down_mv) ? freeze_up_mv : freeze_down_mv'
 
 * Compare the tone at the rectifier gate, code 15 over code 0
 .meas tran gate0_pp pp v(xdet.g) from=460n to=480n
