@@ -90,7 +90,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=M2
 l=1u
 w=4u
 ng=1
-m=6
+m=12
 model=sg13_lv_pmos
 spiceprefix=X
 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u
@@ -99,10 +99,10 @@ hide_texts=true
 }
 C {lab_pin.sym} 880 -800 0 0 {name=l402 lab=VP}
 C {lab_pin.sym} 920 -800 0 1 {name=l403 lab=VDD}
-T {M2 6 x W 4u L 1u
-24 uA into the replica, so VB is
-low impedance and G recovers
-from a code step within 15 ns} 980 -940 0 0 0.2 0.2 {}
+T {M2 12 x W 4u L 1u
+48 uA into the replica: VB must be
+low impedance to drain the charge
+a code step leaves on G} 980 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=M11
 l=1u
 w=4u
@@ -302,12 +302,12 @@ T {M19 W 0.15u L 10u raises NS and M18 pulls VP down, so the loop leaves its zer
 M23 drops NS once NA is up. M24 and M17 hold NS and NB low while EN is low.} 0 -1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -560 0 0 {name=M5
 l=0.13u
-w=42u
-ng=24
+w=84u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=7.98e-12 as=8.505e-12 pd=51.12u ps=55.22u
+ad=15.96e-12 as=16.485e-12 pd=102.24u ps=106.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 hide_texts=true
 }
@@ -321,11 +321,11 @@ C {lab_pin.sym} 920 -560 0 1 {name=l22 lab=VSS}
 N 920 -530 920 -500 {}
 N 920 -500 920 -470 {}
 C {lab_pin.sym} 920 -500 0 0 {name=l23 lab=VM}
-T {M5 W 42u L 0.13u ng 24
+T {M5 W 84u L 0.13u ng 48
 M20 density, DET quiet at VM} 980 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 -440 0 0 {name=R9
 w=0.5e-6
-l=8.06e-6
+l=4.03e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -335,8 +335,8 @@ hide_texts=true
 }
 N 920 -410 920 -390 {}
 C {lab_pin.sym} 920 -390 0 1 {name=l24 lab=VSS}
-T {R9 0.5u x 8.06u
-4.2 kohm: quiet level near 0.1 V,
+T {R9 0.5u x 4.03u
+2.1 kohm: quiet level near 0.1 V,
 low for the hold switches} 720 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -560 0 0 {name=M12
 l=1u
