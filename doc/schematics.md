@@ -44,7 +44,7 @@ The `sed` lines uncomment the `.subckt` and `.ends` lines, which xschem comments
 
 These results are from netgen 1.5.321 on the schematics of commit ac4652f. To see that the setup catches a difference, single changes were made to a copy of a new netlist and compared the same way. A width, ng or ad changed on one device, a resistor length, a MIM width or a wire-load value each gave "Property errors were found", and a deleted wire load, a deleted divider unit, a trim unit moved from DB to DA or a divider inverter of the wrong drive each gave "Netlists do not match".
 
-The detector's bias was redrawn on commit a6d8b05 (a Vgs/R reference and a replica at six times the current). Its drawn netlist was compared the same way with a written one (build/runs/w3/det_written.spice, the netlist of the scratch simulations of that change with the junction sizes added), and netgen reports "Circuits match uniquely" with 91 devices and 35 nets on each side. The table row above is the earlier drawing.
+The detector's bias was redrawn on commits a6d8b05 and d23e5b5 (a Vgs/R reference and a replica at twelve times its current). The drawn netlist of d23e5b5 was compared the same way with a written one (build/runs/w3/det_written.spice, the netlist of the scratch simulations of that change with the junction sizes added), and netgen reports "Circuits match uniquely" with 91 devices and 35 nets on each side. The table row above is the earlier drawing.
 
 The comparator, detector and hold_compare benches at tt print the same figures on the drawn schematics as on the written ones (`signoff sim signoff/ampcal.toml BENCH --corner tt`, run on commit 3fec958 and again on the drawn schematics). The run logs differ only in ngspice's timing and memory lines.
 
