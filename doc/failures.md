@@ -205,9 +205,11 @@ The follower settles a tone step in 13 to 20 ns at tt, so the tail comes with th
 
 Saving G, VB, Y and the divider's X nodes through 4 ns averaging filters in scratch copies of those decks showed the cause (build/runs/w3/base_tt and base_ff, detector schematic on commit eb987cd, both branches tracking, trapezoidal rule at 20 ps). An off unit's X node does not rest at IN's DC level. On the positive peaks of IN its switch conducts a little, and against the keeper X settles 29 mV above IN at tt and 120 mV above at ff_hot. A code change therefore moves the DC level of every unit that switches, by about -40 mV for the eight units of bit 3 and +26 to +34 mV for the seven units that open at 7 to 8, and the net charge lands on G. The X nodes settle within 15 ns, but G, the quiet capacitor C1 (its bottom plate held at 0 V by R8) and VB share the charge and can drain it only through the replica, M5 and the 25 kohm R9, about 33 kohm in all. That is the 40 to 60 ns tail. Dummy switches would not remove it, since the X levels differ in the settled states, and keepers strong enough to hold X within a few mV would load the off units at 2.44 GHz and bend the divider's law.
 
-VB was made low impedance instead. M2 feeds the replica with six times the reference current (24 uA), M5 is six times as wide (42 um in 24 fingers, the current density of M20) and R9 a sixth as long (8.06 um, 4.2 kohm), so VM and the quiet level stay near 0.1 V and 0.15 V. In the same scratch decks (build/runs/w3/B_tt and B_ff, commit a6d8b05), G is 0.02 mV from its settled level 75 ns after the step at tt, against 0.16 mV before, and settled at ff_hot. What is left is the detector's own settling, the follower's conductance near cut-off (about 4 kohm at 9 uA) against the ripple ladder and the hold capacitors. With both branches tracking (3 pF) its time constant is near 22 ns, so the 7.7 mV step of these decks still leaves 0.48 mV on DET at tt and 0.29 mV at ff_hot. That part scales with the step. The detector bench, with one branch tracking as in a search, reads 0.06 mV at tt and 0.13 mV at ss_hot 75 ns after its 7 mV step (freeze_err_mv, runs build/runs/w34b_det_CORNER).
+VB was made low impedance instead. M2 first fed the replica with six times the reference current (24 uA), with M5 six times as wide and R9 a sixth as long, so VM and the quiet level stayed near 0.1 V and 0.15 V. In the same scratch decks (build/runs/w3/B_tt and B_ff, commit a6d8b05) G was then 0.02 mV from its settled level 75 ns after the step at tt, against 0.16 mV before, and settled at ff_hot. What is left there is the detector's own settling, the follower's conductance near cut-off (about 4 kohm at 9 uA) against the ripple ladder and the hold capacitors. With both branches tracking (3 pF) its time constant is near 22 ns, so the 7.7 mV step of these decks still leaves 0.48 mV on DET at tt and 0.29 mV at ff_hot. That part scales with the step, and near the peak neighbouring codes differ by only about 1 mV.
 
-In hold_compare at 20 ps the take error fell from 0.83 to 0.45 mV at tt and from 0.84 to 0.41 mV at ff_hot, and the decision margin rose from 0.37 to 0.71 and from 0.26 to 0.44 (runs build/runs/w34_hc_tt and w34_hc_ff_hot, schematic detector on commit a6d8b05). The take error is the held level after both strobes against DET at the end of the step, so it also holds the hold pedestal and the strobes' disturbance. A copy of the bench's decision transient at tt that prints them apart (build/runs/w3/hc, hc_old and hc_new) gives, for the four steps, DET at the freeze against DET 73 ns later of 0.54, -0.27, -0.43 and -0.12 mV with the old bias and 0.12, -0.08, -0.09 and 0.00 mV with the new one, a pedestal of 0.24 mV on HB at every step, and 0.02 to 0.13 mV of movement on HB during the strobes. The detector's part therefore meets a tenth of the 1.23 mV decisive step at tt, but only just. Its waveform still shows a tail near 25 ns on S1 with the sign of the kick, which fits the quiet capacitor C1 draining through R8, R3 and VB (about 21 kohm).
+hold_compare's take error is the held level after both strobes against DET at the end of the step, so it also holds the hold pedestal and the strobes' disturbance. A copy of the bench's decision transient at tt prints these apart (build/runs/w3/hc, schematic detector). DET at the freeze stood 0.54, -0.27, -0.43 and -0.12 mV from DET 73 ns later in the four steps with the old bias (hc_old) and 0.12, -0.08, -0.09 and 0.00 mV with the six-fold replica (hc_new). HB carries a 0.24 mV pedestal at every step and moves by 0.02 to 0.13 mV during the strobes. With VB held by an ideal source the detector's part fell to 0.04 mV (hc_vbideal), so VB still mattered, and a twelve-fold replica gave 0.07, -0.05, -0.05 and 0.01 mV (hc_r12). That is the design (commit d23e5b5): 48 uA in the replica, M5 84 um in 48 fingers and R9 4.03 um (2.1 kohm). Two tries in the same copy were rejected. Cutting R8 from 10 to 3 kohm, to drain C1 faster, moved the detector's part by at most 0.012 mV (hc_r8), and a 1 pF C10 raised it to 0.13 mV (hc_c10).
+
+With the twelve-fold replica hold_compare at 20 ps reads a take error of 0.40 mV at tt against 0.83 mV before, a decisive step of 1.23 mV and a decision margin of 0.74 against 0.37 (run build/runs/w3x_hc_tt, schematic detector). The detector's part of the take error is within a tenth of the decisive step. The rest is the 0.24 mV hold pedestal and the held level's movement during the strobes, which the bench's figure also holds.
 
 ## Follower current followed the supply
 The bias of the detector took its reference from a PMOS diode at VDD over 296 kohm of rppd, so the reference current was (VDD - Vsg) / R and the follower ran at about 6.4, 9.5 and 13.2 uA at ss_cold, tt and ff_hot against the 9 uA of its comments (design review, W4). The reference is now the Vgs of M15 across R1 and R2 (114 kohm), held by a loop of M14 and M16 with a start-up (M18, M19, M23), and M11, M12 and M21 scale its 4 uA to 9 uA. M15 is 1 um by 2 um, so its Vgs at 4 uA moves little with temperature (0.466 V at ss_cold and 0.465 V at ss_hot), and the resistor's corner spread goes in the same direction as the threshold's. A first cut with M15 4 um by 1 um and 52 kohm ran from 20% below to 15% above its tt current over the corners, because its Vgs falls by about 0.6 mV/K, and with 1 um by 4 um M16's gate rose to within 20 mV of VDD at ss_cold (scratch operating points from build/runs/w3/refgen.py). The detector bench now prints the follower's own current (follower_ua).
