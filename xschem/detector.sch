@@ -219,8 +219,8 @@ C {lab_pin.sym} 720 -700 0 1 {name=l417 lab=NB}
 N 580 -530 580 -510 {}
 C {lab_pin.sym} 580 -510 0 1 {name=l418 lab=VSS}
 T {M15 W 1u L 2u
-long, so its Vgs at 4 uA
-barely moves with temperature} 600 -480 0 0 0.2 0.2 {}
+at 4 uA its Vgs barely
+moves with temperature} 600 -480 0 0 0.2 0.2 {}
 T {Start-up} 0 -1260 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1150 0 0 {name=M19
 l=10u
