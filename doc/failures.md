@@ -209,7 +209,7 @@ VB was made low impedance instead. M2 first fed the replica with six times the r
 
 hold_compare's take error is the held level after both strobes against DET at the end of the step, so it also holds the hold pedestal and the strobes' disturbance. A copy of the bench's decision transient at tt prints these apart (build/runs/w3/hc, schematic detector). DET at the freeze stood 0.54, -0.27, -0.43 and -0.12 mV from DET 73 ns later in the four steps with the old bias (hc_old) and 0.12, -0.08, -0.09 and 0.00 mV with the six-fold replica (hc_new). HB carries a 0.24 mV pedestal at every step and moves by 0.02 to 0.13 mV during the strobes. With VB held by an ideal source the detector's part fell to 0.04 mV (hc_vbideal), so VB still mattered, and a twelve-fold replica gave 0.07, -0.05, -0.05 and 0.01 mV (hc_r12). That is the design (commit d23e5b5): 48 uA in the replica, M5 84 um in 48 fingers and R9 4.03 um (2.1 kohm). Two tries in the same copy were rejected. Cutting R8 from 10 to 3 kohm, to drain C1 faster, moved the detector's part by at most 0.012 mV (hc_r8), and a 1 pF C10 raised it to 0.13 mV (hc_c10).
 
-With the twelve-fold replica hold_compare at 20 ps reads a take error of 0.40 mV at tt against 0.83 mV before, a decisive step of 1.23 mV and a decision margin of 0.74 against 0.37 (run build/runs/w3x_hc_tt, schematic detector). The detector's part of the take error is within a tenth of the decisive step. The rest is the 0.24 mV hold pedestal and the held level's movement during the strobes, which the bench's figure also holds.
+With the twelve-fold replica hold_compare at 20 ps reads a take error of 0.40 mV at tt and 0.37 mV at ff_hot against 0.83 and 0.84 mV before, decisive steps of 1.23 and 0.90 mV, and a decision margin of 0.74 and 0.46 against 0.37 and 0.26 (runs build/runs/w3x_hc_tt and w3x_hc_ff_hot, schematic detector). In the scratch copy at ff_hot the detector's part is 0.05, -0.03, -0.03 and -0.01 mV (hc_r12_ffh), so at both corners it is within a tenth of the decisive step. The rest is the 0.24 mV hold pedestal and the held level's movement during the strobes, which the bench's figure also holds.
 
 ## Follower current followed the supply
-The bias of the detector took its reference from a PMOS diode at VDD over 296 kohm of rppd, so the reference current was (VDD - Vsg) / R and the follower ran at about 6.4, 9.5 and 13.2 uA at ss_cold, tt and ff_hot against the 9 uA of its comments (design review, W4). The reference is now the Vgs of M15 across R1 and R2 (114 kohm), held by a loop of M14 and M16 with a start-up (M18, M19, M23), and M11, M12 and M21 scale its 4 uA to 9 uA. M15 is 1 um by 2 um, so its Vgs at 4 uA moves little with temperature (0.466 V at ss_cold and 0.465 V at ss_hot), and the resistor's corner spread goes in the same direction as the threshold's. A first cut with M15 4 um by 1 um and 52 kohm ran from 20% below to 15% above its tt current over the corners, because its Vgs falls by about 0.6 mV/K, and with 1 um by 4 um M16's gate rose to within 20 mV of VDD at ss_cold (scratch operating points from build/runs/w3/refgen.py). The detector bench now prints the follower's own current (follower_ua).
+The bias of the detector took its reference from a PMOS diode at VDD over 296 kohm of rppd, so the reference current was (VDD - Vsg) / R and the follower ran at about 6.4, 9.5 and 13.2 uA at ss_cold, tt and ff_hot against the 9 uA of its comments (design review, W4). The reference is now the Vgs of M15 across R1 and R2 (114 kohm), held by a loop of M14 and M16 with a start-up (M18, M19, M23), and M11, M12 and M21 scale its 4 uA to 9 uA. M15 is 1 um by 2 um, so its Vgs at 4 uA moves little with temperature (0.466 V at ss_cold and 0.465 V at ss_hot), and the resistor's corner spread goes in the same direction as the threshold's. A first cut with M15 4 um by 1 um and 52 kohm ran from 20% below to 15% above its tt current over the corners, because its Vgs falls by about 0.6 mV/K, and with 1 um by 4 um M16's gate rose to within 20 mV of VDD at ss_cold (scratch operating points from build/runs/w3/refgen.py). The detector bench now prints the follower's own current (follower_ua), 8.0, 8.9 and 9.4 uA at ss_cold, tt and ff_hot (runs build/runs/w3x_det_CORNER, schematic detector on commit d23e5b5).
