@@ -108,7 +108,7 @@ model/ampcal.va is a Verilog-A model of the LNA and its detector, compiled with 
 
 Every parameter is fitted at the corner by scripts/model_bench.py from block runs through signoff's header and netlist (bench/model/): the core with its bias (a 4 by 4 admittance matrix, the gm curve and .noise), the bank and the detector input at every code, the bench parts, the M1 gate after a code step from 7 to 8 without the tone (bench/model/bank_kick.sp), the detector alone with a tone stepped by 1% (20 ps maximum step), the comparator strobed every 50 ns as the logic's clock does for the trim threshold, the trim step and the decision noise, and the hold cells for the pedestals and the strobe residues. The comparator and the hold each run in their own deck, because two comparators in one transient share every time step and the joint run took twice as long as the two apart. The model's own equations then combine them with the port, pad, Lg, Ls, Ld and the mixer load. The whole path as transistors is run apart (bench/model/path_ac.sp) for the gain at the model's calibrated code.
 
-spice/model_loop.spice places the model in a loop with a behavioural hold (two 1 pF branches that follow TRKA and TRKB, with a pedestal at the freeze and a residue at every strobe), a behavioural comparator (threshold set by the trim code, seeded trrandom noise, decided 2 ns after STROBE with SWAP) and cal_search through d_cosim (the Verilator build). A search takes about 0.2 CPU-seconds.
+spice/model_loop.spice places the model in a loop with a behavioural hold (two 1 pF branches that follow TRKA and TRKB, with a pedestal at the freeze, a residue at every strobe, and the comparator gate capacitance that each swap hands from one branch to the other), a behavioural comparator (threshold set by the trim code, seeded trrandom noise, decided 2 ns after STROBE with SWAP) and cal_search through d_cosim (the Verilator build). A search takes about 0.2 CPU-seconds.
 
 | bench | command | prints |
 |---|---|---|
