@@ -14,6 +14,9 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .param tmax=100p
 .csparam tmax={tmax}
 
+* Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
+.option method=trap
+
 * Port with the test tone at 2.4403 GHz, off the 20 MHz grid, applied with reset release
 vs src 0 dc 0 ac 2 sin(0 {toneamp} 2.4403e9 1u 0 {tone_phase})
 rs src port 50
@@ -92,7 +95,7 @@ end
 echo "s11_min_code = $&best"
 
 save v(rst_n) v(done) v(calok) v(code0) v(code1) v(code2) v(code3) v(out) v(vdd) i(vdd) v(tref)
-save v(xdut.take) v(xdut.trka) v(xdut.det) v(xdut.xanalog.ha) v(xdut.xanalog.hb)
+save v(xdut.take) v(xdut.trka) v(xdut.trkb) v(xdut.strobe) v(xdut.swap) v(xdut.det) v(xdut.xanalog.ha) v(xdut.xanalog.hb)
 alterparam mode = 0
 reset
 
@@ -206,6 +209,43 @@ let power_rx_mw = p_rx * 1e3
 echo "power_cal_mw = $&power_cal_mw"
 echo "power_rx_mw = $&power_rx_mw"
 echo "take_error_mv = $&take_error"
+
+* Detector and held levels at every strobe of the tone check and the search
+* A trim strobe finds both branches tracking and is skipped. A failed meas keeps its old value, so the time is cleared first.
+let k = 1
+let decisions = 0
+let t_last = 0
+while k le 60
+  let t_strobe = -1
+  meas tran t_strobe when v(xdut.strobe)=$&half rise=$&k
+  if t_strobe le t_last
+    break
+  end
+  let t_last = t_strobe
+  let t_branch = t_strobe + 2e-9
+  meas tran trka_strobe find v(xdut.trka) at=$&t_branch
+  meas tran trkb_strobe find v(xdut.trkb) at=$&t_branch
+  if trka_strobe lt half and trkb_strobe lt half
+    let decisions = decisions + 1
+    meas tran det_strobe find v(xdut.det) at=$&t_strobe
+    meas tran ha_strobe find v(xdut.xanalog.ha) at=$&t_strobe
+    meas tran hb_strobe find v(xdut.xanalog.hb) at=$&t_strobe
+    meas tran swap_strobe find v(xdut.swap) at=$&t_branch
+    meas tran c0_strobe find v(code0) at=$&t_strobe
+    meas tran c1_strobe find v(code1) at=$&t_strobe
+    meas tran c2_strobe find v(code2) at=$&t_strobe
+    meas tran c3_strobe find v(code3) at=$&t_strobe
+    let code_strobe = (c0_strobe gt half) + 2 * (c1_strobe gt half) + 4 * (c2_strobe gt half) + 8 * (c3_strobe gt half)
+    let swapped = swap_strobe gt half
+    let t_ns = t_strobe * 1e9
+    let det_mv = det_strobe * 1e3
+    let ha_mv = ha_strobe * 1e3
+    let hb_mv = hb_strobe * 1e3
+    let held_difference_mv = (ha_strobe - hb_strobe) * 1e3
+    echo "strobe $&decisions at $&t_ns ns code $&code_strobe swap $&swapped det $&det_mv ha $&ha_mv hb $&hb_mv ha-hb $&held_difference_mv mV"
+  end
+  let k = k + 1
+end
 
 * Write the levels and the code for the datasheet trace when trace=1
 if trace > 0
