@@ -6,6 +6,9 @@ AMPCAL bank_step: detector level, gate bias and output amplitude 75 ns after a b
 .param tmax=20p
 .csparam tmax={tmax}
 
+* Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
+.option method=trap
+
 * Tone, IP in its search state, code 15, 7, 8, then 7
 vs src 0 dc 0 sin(0 {toneamp} 2.4403e9)
 rs src port 50

@@ -16,6 +16,9 @@ import modelfit as fit  # noqa: E402
 TONE_DBM = -16
 IIP3_TONE_DBM = -30
 
+# Maximum step of the detector tone decks; a step check passes another one with `--at tmax=STEP`
+DETECTOR_TMAX = os.environ.get("SIGNOFF_TMAX", "20p")
+
 # Spread cases of the second review: relative changes of gm, Cgs, pad and MIM
 SPREAD = {"gm": 0.10, "cgs": 0.10, "pad": 0.20, "mim": 0.10}
 
@@ -142,7 +145,7 @@ def receive_figures(env, folder, card, osdi, temp):
             for name in ("s11_db", "gain_db", "nf_db")]
 
 
-def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax="20p"):
+def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax=DETECTOR_TMAX):
     """Detector law and settling at one code, driven with the LNA output amplitude that the model gives there."""
     vdd = float(env["SIGNOFF_VDD"])
     amplitude = tone_volts(TONE_DBM) * 10 ** (gain_db / 20) / 2
@@ -163,7 +166,7 @@ def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax="20p"
     return tauup, taudown
 
 
-def fit_detector_law(env, folder, parameters, gain_db, drive, load, code, tmax="20p"):
+def fit_detector_law(env, folder, parameters, gain_db, drive, load, code, tmax=DETECTOR_TMAX):
     """Shorter detector fit for a Monte Carlo sample: the level without the tone, at the LNA output amplitude and
     8% above it. The rise after the step gives both time constants."""
     vdd = float(env["SIGNOFF_VDD"])

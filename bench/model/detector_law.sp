@@ -3,6 +3,9 @@ AMPCAL model fit: detector level at two tone amplitudes, for a Monte Carlo sampl
 .include {netlist}
 vdd vdd 0 {{vdd}}
 
+* Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
+.option method=trap
+
 * Tone on the supply level through 50 ohm, off the clock grid; the amplitude steps by 8% at 120 ns
 vamp amp 0 pwl(0 {a1} 120n {a1} 120.1n {a4} 220n {a4})
 btone tone 0 v = {{vdd}} + v(amp) * sin(2 * 3.14159265358979 * 2.4403e9 * time)

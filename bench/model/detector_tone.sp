@@ -3,6 +3,9 @@ AMPCAL model fit: detector level against the tone amplitude, and its settling af
 .include {netlist}
 vdd vdd 0 {{vdd}}
 
+* Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
+.option method=trap
+
 * Tone on the supply level through 50 ohm, off the clock grid; the amplitude steps every 100 ns from 160 ns
 vamp amp 0 pwl(0 {a1} 160n {a1} 160.1n {a2} 260n {a2} 260.1n {a1} 360n {a1} 360.1n {a4} 460n {a4})
 btone tone 0 v = {{vdd}} + v(amp) * sin(2 * 3.14159265358979 * 2.4403e9 * time)
