@@ -211,17 +211,15 @@ echo "power_rx_mw = $&power_rx_mw"
 echo "take_error_mv = $&take_error"
 
 * Detector and held levels at every strobe of the tone check and the search
-* A trim strobe finds both branches tracking and is skipped. A failed meas keeps its old value, so the time is cleared first.
-let k = 1
+* Count the strobe rises first, since signoff rejects a run with a failed measure. A trim strobe finds both branches tracking and is skipped.
+let strobe_high = v(xdut.strobe) gt half
+let points = length(strobe_high)
+let strobe_rises = strobe_high[1,points - 1] - strobe_high[0,points - 2]
+let strobes = floor(mean(strobe_rises gt 0.5) * (points - 1) + 0.5)
 let decisions = 0
-let t_last = 0
-while k le 60
-  let t_strobe = -1
+let k = 1
+while k le strobes
   meas tran t_strobe when v(xdut.strobe)=$&half rise=$&k
-  if t_strobe le t_last
-    break
-  end
-  let t_last = t_strobe
   let t_branch = t_strobe + 2e-9
   meas tran trka_strobe find v(xdut.trka) at=$&t_branch
   meas tran trkb_strobe find v(xdut.trkb) at=$&t_branch
