@@ -11,7 +11,7 @@ AMPCAL calibration: whole circuit from a supply ramp, logic through d_cosim
 .csparam trace={trace}
 .param cal_en_delay=0
 .csparam cal_en_delay={cal_en_delay}
-.param tmax=100p
+.param tmax=10p
 .csparam tmax={tmax}
 
 * Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
