@@ -202,3 +202,9 @@ The review of the drawn core found the held level still 0.53 mV short 75 ns afte
 | ff_hot, tone 1% up at code 9 | 2.17 mV | -0.08 mV | -0.07 mV | -0.03 mV |
 
 The follower settles a tone step in 13 to 20 ns at tt, so the tail comes with the code change. The follower gate's DC (G through a 5 ns RC) dips 0.5 mV when the divider switches and recovers with a time constant near 40 ns, and its bias VB dips 1.7 mV with it: G is fed through R3 from VB, whose diode and 48 um rppd make it a high impedance. A 2 pF MIM added on VB leaves G with a 0.15 mV part that then takes about 150 ns, and the error at 75 ns falls only from 0.57 to 0.52 mV at tt. The follower's source is 0.36 mV short at 75 ns, more than G's 0.15 mV, so a part of the tail is not explained yet. Candidates: the divider switches' charge on G (dummy switches on each unit) and a bias for G that does not hang on VB. Nothing is changed yet.
+
+## Strobe loop ended on a failed measure
+The first calibration bench that printed the levels at every strobe left its loop at the first strobe rise that the measure could not find. signoff rejects a run in which any measure fails, so both runs at a 10 ps step on commit 2080bd5 (build/runs/w1_cal_tt_trap10p and build/runs/w1_cal_ffhot_trap10p) reported no figure, although their logs print every one. The bench now counts the strobe rises in the saved vector before it reads them.
+
+## Calibration at 5 ps under the trapezoidal rule
+With the trapezoidal rule and a 5 ps maximum step, the calibration bench stopped at 1.1014 us at tt and at 1.1014 us at ff_hot with "Timestep too small" on the branch of vddb, the bench supply of the clock source and the reset buffer (build/runs/w1_cal_tt_trap5p and build/runs/w1_cal_ffhot_trap5p, commit 76dbb06). That is 1.4 ns after the second clock edge past reset release, where the synchronised reset lets the logic drive its outputs through the bridges for the first time. The runs at 20 and 10 ps pass the same edge. The trapezoidal rule does not damp the ringing of a fast edge, and with the step held at 5 ps the solver found no step that converged. It is not repaired, so the bench runs trap at 10 ps and the halving of that step is checked against gear instead (doc/step_checks.md).
