@@ -3,7 +3,7 @@ AMPCAL bank_step: detector level, gate bias and output amplitude 75 ns after a b
 .include ../spice/bench_parts.spice
 .param tone_dbm=-16
 .param toneamp={2 * sqrt(2 * 50 * pow(10, (tone_dbm - 30) / 10))}
-.param tmax=20p
+.param tmax=10p
 .csparam tmax={tmax}
 
 * Integrate the tone with the trapezoidal rule, since gear damps each peak and lowers a rectified level
