@@ -16,8 +16,10 @@ import modelfit as fit  # noqa: E402
 TONE_DBM = -16
 IIP3_TONE_DBM = -30
 
-# Maximum step of the detector tone decks; a step check passes another one with `--at tmax=STEP`
-DETECTOR_TMAX = os.environ.get("SIGNOFF_TMAX", "20p")
+# Maximum steps of the detector tone decks (doc/step_checks.md); a step check passes another one with `--at tmax=STEP`
+# The full fit reads the quiet level with the tone on, which needs the finer step; the sample's law reads it at rest.
+TONE_TMAX = os.environ.get("SIGNOFF_TMAX", "7.5p")
+LAW_TMAX = os.environ.get("SIGNOFF_TMAX", "15p")
 
 # Spread cases of the second review: relative changes of gm, Cgs, pad and MIM
 SPREAD = {"gm": 0.10, "cgs": 0.10, "pad": 0.20, "mim": 0.10}
@@ -145,7 +147,7 @@ def receive_figures(env, folder, card, osdi, temp):
             for name in ("s11_db", "gain_db", "nf_db")]
 
 
-def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax=DETECTOR_TMAX):
+def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax=TONE_TMAX):
     """Detector law and settling at one code, driven with the LNA output amplitude that the model gives there."""
     vdd = float(env["SIGNOFF_VDD"])
     amplitude = tone_volts(TONE_DBM) * 10 ** (gain_db / 20) / 2
@@ -166,7 +168,7 @@ def fit_detector(env, folder, parameters, gain_db, drive, load, code, tmax=DETEC
     return tauup, taudown
 
 
-def fit_detector_law(env, folder, parameters, gain_db, drive, load, code, tmax=DETECTOR_TMAX):
+def fit_detector_law(env, folder, parameters, gain_db, drive, load, code, tmax=LAW_TMAX):
     """Shorter detector fit for a Monte Carlo sample: the level without the tone, at the LNA output amplitude and
     8% above it. The rise after the step gives both time constants."""
     vdd = float(env["SIGNOFF_VDD"])
