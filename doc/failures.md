@@ -206,5 +206,5 @@ The follower settles a tone step in 13 to 20 ns at tt, so the tail comes with th
 ## Strobe loop ended on a failed measure
 The first calibration bench that printed the levels at every strobe left its loop at the first strobe rise that the measure could not find. signoff rejects a run in which any measure fails, so both runs at a 10 ps step on commit 2080bd5 (build/runs/w1_cal_tt_trap10p and build/runs/w1_cal_ffhot_trap10p) reported no figure, although their logs print every one. The bench now counts the strobe rises in the saved vector before it reads them.
 
-## Calibration at 5 ps under the trapezoidal rule
-With the trapezoidal rule and a 5 ps maximum step, the calibration bench stopped at 1.1014 us at tt and at 1.1014 us at ff_hot with "Timestep too small" on the branch of vddb, the bench supply of the clock source and the reset buffer (build/runs/w1_cal_tt_trap5p and build/runs/w1_cal_ffhot_trap5p, commit 76dbb06). That is 1.4 ns after the second clock edge past reset release, where the synchronised reset lets the logic drive its outputs through the bridges for the first time. The runs at 20 and 10 ps pass the same edge. The trapezoidal rule does not damp the ringing of a fast edge, and with the step held at 5 ps the solver found no step that converged. It is not repaired, so the bench runs trap at 10 ps and the halving of that step is checked against gear instead (doc/step_checks.md).
+## Calibration at a 5 ps maximum step
+With a 5 ps maximum step, the calibration bench stopped at 1.1014 us with "Timestep too small" on the branch of vddb, the bench supply of the clock source and the reset buffer: under the trapezoidal rule at tt and ff_hot (build/runs/w1_cal_tt_trap5p and build/runs/w1_cal_ffhot_trap5p, commit 76dbb06), and under gear at tt (build/runs/w1_cal_tt_gear5p, a copy of that deck without its `.option method=trap` under build/w1_gear/). That is 1.4 ns after the second clock edge past reset release, where the synchronised reset lets the logic drive its outputs through the bridges for the first time. The runs at 20 and 10 ps pass the same edge. Since gear stops at the same instant, the integration rule is not the cause, and the cause was not found. The bench runs trap at 10 ps, and the halving of that step is not checked (doc/step_checks.md).

@@ -1,12 +1,25 @@
 # Maximum time step of the tone transients
 
-A peak rectifier's level depends on how finely ngspice resolves each peak of the 2.44 GHz tone, so every transient that carries the tone needs a maximum step (TMAX) at which halving it moves no printed figure by more than 0.05 mV, or a tenth of the decisive step where that is smaller. The benches detector, hold_compare and calibration take it from their deck parameter `tmax`. The detector bench runs at its converged step (trap, 15 ps). hold_compare and calibration still default to 100 ps (the step ngspice chose without a TMAX), and bench/bank_step.sp runs at 20 ps (doc/model_checks.md). The runs below were made outside CI to choose the steps.
+A peak rectifier's level depends on how finely ngspice resolves each peak of the 2.44 GHz tone, so every transient that carries the tone needs a maximum step (TMAX) at which halving it moves no printed figure by more than 0.05 mV, or a tenth of the decisive step where that is smaller. The benches detector, hold_compare, calibration and bank_step take it from their deck parameter `tmax`, and the model fit's detector decks from scripts/model_bench.py. The runs below were made outside CI to choose the steps. Each record names its run folder under build/runs/ and the commit of its deck.
 
-Every run below is on commit 1565031, with lna_core, bias and cap_bank extracted and the other cells from their schematics. You can repeat each one from a clone after `make all`, for example:
+| bench | rule | maximum step | halving checked |
+|---|---|---|---|
+| detector | trap | 15 ps | yes, tt and ff_hot |
+| calibration | trap | 10 ps | no, the bench stops at 5 ps |
+| bank_step | trap | 10 ps | yes for its errors and steps, tt and ff_hot; its absolute levels do not converge |
+| model fit, detector_tone.sp | trap | 7.5 ps | yes, tt and ff_hot |
+| model fit, detector_law.sp (Monte Carlo) | trap | 15 ps | yes, two ss_cold samples |
+| hold_compare | gear | 100 ps | 20 against 10 ps, not adopted |
+
+A bench selects the trapezoidal rule with `.option method=trap` after its includes, which overrides the header's gear. Gear damps each tone peak a little and the rectifier holds that loss, so its levels keep moving as the step shrinks.
+
+Where the tone passes through the LNA (calibration, bank_step and the whole-path part of hold_compare), the levels converge far more slowly than in the decks that drive the detector from a behavioural tone. In bank_step at tt the rms output swing itself moves by 0.26% from 20 to 10 ps and by 0.06% from 10 to 5 ps, which points at the resonant input network and load tank. A second-order rule shifts a resonance by an amount that falls with the square of the step. At tt the moves of bank_step shrink by about that ratio, but at ff_hot its detector levels move nearly as much from 10 to 5 ps as from 20 to 10 ps, so the cause is not settled.
+
+You can repeat each run from a clone after `make all`, for example:
 
     signoff sim signoff/ampcal.toml hold_compare --corner ff_hot --at tmax=20p -j 1 --out build/runs/w1_hc_ffhot_20p
 
-The runs at the default step gave the same figures as the CI run on commit 1555cf1, digit for digit (detector and hold_compare at tt).
+The hold_compare runs are on commit 1565031. Every run here has lna_core, bias and cap_bank extracted and the other cells from their schematics. The runs at the default step gave the same figures as the CI run on commit 1555cf1, digit for digit (detector and hold_compare at tt).
 
 ## detector
 
@@ -42,14 +55,111 @@ At 100 ps the decisive step at ff_hot reads 0.17 mV against 0.80 to 0.81 mV at 2
 
 ## calibration
 
-The whole-circuit transient already takes about 86 timepoints per tone cycle at its default, so a 20 ps maximum step changes little. The bench prints the held level at each take against the settled level, but not the detector and held levels at every decision, so the check below covers the final code, the clocks and the take error only. A 10 ps run was not made.
+The bench runs the whole circuit from the supply ramp with cal_search through d_cosim. Besides the final code, the clocks from reset release to DONE, the held level against the settled level at each take and the supply power, it prints a line for every strobe of the tone check and the search: the code on the bank, whether the comparator inputs are swapped, the detector level and the two held levels (A and B). Strobes 1 and 2 are the tone check, with the start level held on A against the quiet level on B. After that every code is decided by two strobes, the second with the inputs swapped, and the held difference A minus B is what the comparator resolves.
 
-| figure | tt, 100 ps | tt, 20 ps | ff_hot, 100 ps | ff_hot, 20 ps |
+    signoff sim signoff/ampcal.toml calibration --corner tt --at tmax=20p -j 1 --out build/runs/w1_cal_tt_trap20p
+
+| figure | tt, 20 ps | tt, 10 ps | ff_hot, 20 ps | ff_hot, 10 ps |
 |---|---|---|---|---|
 | final code | 6 | 6 | 9 | 9 |
-| clocks | 24.0 | 24.0 | 24.0 | 24.0 |
-| held minus settled level at each take (mV) | 0.594 | 0.594 | 0.130, 0.276 | 0.128, 0.276 |
-| supply power (mW) | 3.4627 | 3.4624 | 5.5039 | 5.5040 |
-| run time, one thread (s) | 1080 | 1395 | 1247 | 1514 |
+| clocks | 24.0236 | 24.0235 | 24.0232 | 24.0232 |
+| held minus settled level at each take (mV) | 0.660 | 0.694 | 0.101, 0.238 | 0.123, 0.231 |
+| supply power (mW) | 3.4626 | 3.4656 | 5.5001 | 5.5027 |
+| test-tone gain (dB) | 18.160 | 18.246 | 18.206 | 18.231 |
+| CPU seconds, one thread | 743 | 982 | 833 | 1013 |
 
-The 100 ps figures are those of the CI run on commit 1555cf1, whose runs shared the machine with the other benches, as the 20 ps runs did.
+Detector level and held difference at each strobe, tt (mV):
+
+| strobe | code | swap | detector, 20 ps | detector, 10 ps | A minus B, 20 ps | A minus B, 10 ps |
+|---|---|---|---|---|---|---|
+| 1 | 7 | 0 | 162.886 | 162.927 | 123.145 | 123.443 |
+| 2 | 7 | 1 | 161.131 | 161.208 | 108.660 | 108.922 |
+| 3 | 8 | 0 | 288.938 | 289.484 | 0.221 | 0.005 |
+| 4 | 8 | 1 | 289.117 | 289.669 | 0.162 | -0.033 |
+| 5 | 6 | 0 | 289.388 | 289.705 | -0.264 | -0.241 |
+| 6 | 6 | 1 | 289.133 | 289.445 | -0.263 | -0.248 |
+| 7 | 5 | 0 | 287.515 | 287.656 | -1.814 | -2.001 |
+| 8 | 5 | 1 | 287.291 | 287.443 | -1.567 | -1.729 |
+
+Detector level and held difference at each strobe, ff_hot (mV):
+
+| strobe | code | swap | detector, 20 ps | detector, 10 ps | A minus B, 20 ps | A minus B, 10 ps |
+|---|---|---|---|---|---|---|
+| 1 | 7 | 0 | 195.783 | 195.743 | 132.083 | 131.889 |
+| 2 | 7 | 1 | 195.584 | 195.490 | 114.507 | 114.337 |
+| 3 | 8 | 0 | 333.444 | 333.028 | -1.762 | -1.660 |
+| 4 | 8 | 1 | 333.570 | 333.248 | -1.541 | -1.473 |
+| 5 | 9 | 0 | 334.064 | 333.828 | 0.786 | 0.905 |
+| 6 | 9 | 1 | 334.173 | 333.969 | 0.701 | 0.814 |
+| 7 | 10 | 0 | 334.121 | 333.891 | -0.092 | -0.130 |
+| 8 | 10 | 1 | 334.224 | 334.064 | -0.091 | -0.141 |
+
+The final code, the clocks, the take error and the power keep their meaning at both steps and agree with the CI run at 100 ps with gear (code 6 and 9 after 24.0 clocks, 3.46 and 5.50 mW). The levels do not converge. From 20 to 10 ps the detector and held levels move by up to 0.56 mV, and the held differences of the search by up to 0.22 mV (0.30 mV in the tone check, whose margin is over 100 mV). At tt the decision of code 8 against the held code 7 goes from 0.22 mV in favour of code 7 to a tie (0.005 and -0.033 mV), and both steps end on code 6. The 20 ps step fails the rule at both corners.
+
+The halving of 10 ps could not be run. At 5 ps the bench stops 1.4 ns after the second clock edge past reset release, with trap at both corners (build/runs/w1_cal_tt_trap5p and w1_cal_ffhot_trap5p) and with gear at tt (build/runs/w1_cal_tt_gear5p), so the step and not the rule is the obstacle (doc/failures.md). SIXPS
+
+The deck therefore defaults to trap at 10 ps, the finest step that runs, and whether that step meets the rule is open. Five corners at 10 ps cost about 83 CPU-minutes, near the calibration's share of 80. At ss_cold the deck at its default (build/runs/w1_cal_sscold_trap10p, commit 3c548c4, 969 CPU-seconds) ends on code 6, one from the S11 minimum at 5, after 24.02 clocks at 2.06 mW, as the CI run with gear at 100 ps did. Code 5 against the held code 6 is nearly a tie there (A minus B -0.059 and -0.015 mV at strobes 7 and 8), which is why a copy of the bench with gear at 20 ps ended on code 5 (W1 of the design review).
+
+The 20 ps runs are on commit 76dbb06. The 10 ps runs are on commit 2080bd5, whose strobe loop ended on a failed measure, so signoff reported no figure for them (doc/failures.md). Their logs (spec/calibration/*/run.log) had printed every figure by then, and the deck differs from 76dbb06 in that loop alone, so the table takes its 10 ps figures from those logs. Every run shared the machine with other workers' runs.
+
+## bank_step
+
+The bench (sweeps/model_checks.toml, outside CI) runs the whole path as transistors with the -16 dBm tone through the codes 15, 7, 8 and 7, and reads the detector level, the M1 gate and the output swing 75 ns after each step against their settled values (doc/model_checks.md). It ran with gear at 20 ps before. The runs below use trap with the deck of commit 49c9e1b, for example:
+
+    signoff sim sweeps/model_checks.toml bank_step --corner ff_hot --at tmax=5p -j 1 --out build/runs/w1_bank_ffhot_trap5p
+
+| figure | tt, 20 ps | tt, 10 ps | tt, 5 ps | ff_hot, 20 ps | ff_hot, 10 ps | ff_hot, 5 ps |
+|---|---|---|---|---|---|---|
+| detector error 75 ns after 7 to 8 (mV) | -1.520 | -1.534 | -1.534 | 0.676 | 0.717 | 0.714 |
+| detector error 75 ns after 8 to 7 (mV) | -0.156 | -0.149 | -0.148 | 0.231 | 0.237 | 0.237 |
+| settled level, code 8 minus code 7 (mV) | -0.426 | -0.290 | -0.247 | 2.198 | 2.127 | 2.164 |
+| gate shift at the step (mV) | 3.152 | 3.167 | 3.168 | -2.268 | -2.284 | -2.294 |
+| gate 75 ns after 7 to 8, against settled (mV) | -2.388 | -2.385 | -2.428 | 1.271 | 1.223 | 1.191 |
+| gate 75 ns after 8 to 7, against settled (mV) | -0.453 | -0.467 | -0.466 | -0.074 | -0.080 | -0.078 |
+| output swing 75 ns after 7 to 8, against settled (%) | -0.635 | -0.688 | -0.686 | 0.197 | 0.192 | 0.192 |
+| output swing, code 8 against code 7 (%) | -3.919 | -3.846 | -3.822 | -2.922 | -2.872 | -2.850 |
+| settled detector level, code 8 (mV) | 288.876 | 289.406 | 289.565 | 333.856 | 333.519 | 333.304 |
+| settled rms output swing, code 8 (mV) | 266.832 | 267.534 | 267.685 | 299.299 | 298.452 | 298.078 |
+| CPU seconds, one thread | 323 | 355 | 704 | 362 | 375 | 716 |
+
+From 10 to 5 ps every error, step and swing figure of the bench moves by at most 0.044 mV (the settled step at tt) and 0.024 points of a percent, within the rule at both corners, where 20 to 10 ps moved the settled step by 0.136 mV at tt. The deck therefore defaults to trap at 10 ps. The absolute levels that the bench also prints from its measures do not converge: from 10 to 5 ps the settled detector levels still move by 0.12 to 0.16 mV at tt and 0.21 to 0.25 mV at ff_hot, and the output swing by 0.09 to 0.46 mV. At ff_hot these moves hardly shrink with the step, so no step run here makes them meet the rule, and the bench's absolute levels should not be quoted. BANK2P5
+
+## Detector decks of the model fit
+
+The model bench fits the detector law (quiet level, kd1, kd2) and the settling time constants at the model's S11 minimum from bench/model/detector_tone.sp, once per corner. Each Monte Carlo sample fits a shorter law from bench/model/detector_law.sp, which reads its quiet level from the operating point. Both decks drive the detector from a behavioural tone through 50 ohm, as the detector bench does, and both now integrate with the trapezoidal rule. scripts/model_bench.py sets their maximum steps (`TONE_TMAX` and `LAW_TMAX`), and `--at tmax=STEP` passes one step to both:
+
+    signoff sim signoff/ampcal.toml model --corner tt --at tmax=7.5p -j 1 --out build/runs/w1_model_tt_trap7p5
+
+The runs below use the decks of commit 49c9e1b, with the extracted core, bias and bank and the other cells from their schematics. The levels are those of the tone deck's log, the law and the time constants those of the fitted card, and the model levels those that the bench prints per code.
+
+| figure | tt, 15 ps | tt, 7.5 ps | tt, 3.75 ps | ff_hot, 15 ps | ff_hot, 7.5 ps | ff_hot, 3.75 ps |
+|---|---|---|---|---|---|---|
+| quiet level (mV) | 166.078 | 165.992 | 165.971 | 202.701 | 202.619 | 202.599 |
+| level at the tone amplitude (mV) | 300.010 | 300.011 | 300.011 | 344.158 | 344.173 | 344.177 |
+| level 8% above it (mV) | 316.715 | 316.721 | 316.722 | 361.920 | 361.948 | 361.955 |
+| kd1 | 0.24962 | 0.25005 | 0.25016 | 0.21393 | 0.21400 | 0.21403 |
+| kd2 | 0.89282 | 0.89244 | 0.89233 | 0.88058 | 0.88144 | 0.88158 |
+| tau_up_ns | 16.608 | 16.608 | 16.594 | 22.504 | 22.503 | 22.535 |
+| tau_down_ns | 16.936 | 16.935 | 16.918 | 16.165 | 16.178 | 16.146 |
+| final code | 7 | 7 | 7 | 9 | 9 | 9 |
+| detector step at the final code (mV) | 0.268 | 0.268 | 0.268 | 0.582 | 0.583 | 0.584 |
+| largest move of a model level from the step before (mV) | | 0.013 | 0.003 | | 0.028 | 0.006 |
+| CPU seconds of the detector fit | 24.3 | 47.3 | 89.5 | 24.7 | 48.4 | 9PU |
+| CPU seconds of the run | 67.6 | 87.7 | 130.1 | 50.5 | 74.9 | 115.8 |
+
+From 15 to 7.5 ps the quiet level moves by 0.086 mV at tt and 0.082 mV at ff_hot, more than the rule allows, while every other figure moves by at most 0.028 mV (a model level at ff_hot) and the final code and the decisive step do not change. From 7.5 to 3.75 ps the quiet level moves by 0.021 and 0.020 mV, and every model level by at most 0.006 mV, so the full fit runs at 7.5 ps. The quiet window (56 to 60 ns) is the only one read with the quiet switch on and the tone present, and it is the figure that needs the finer step. The time constants move by up to 0.03 ns from 7.5 to 3.75 ps at ff_hot. The 7.5 ps step costs about 24 CPU-seconds more per corner than 15 ps, about 2 CPU-minutes over five corners. The ff_hot runs report no spread_misses, since the bench runs the spread cases at tt only, and signoff marks that row not measured there.
+
+Each Monte Carlo sample reads its quiet level from the operating point, so its law deck was checked on its own with `signoff sim signoff/ampcal.toml montecarlo --corner ss_cold --samples 2 --at tmax=STEP -j 1` (commit 49c9e1b). The run before the change (gear at 20 ps) is build/runs/w1_mc_sscold_before.
+
+| figure, sample 1 / sample 2 | gear, 20 ps | trap, 30 ps | trap, 15 ps | trap, 7.5 ps |
+|---|---|---|---|---|
+| level at the tone amplitude (mV) | 238.496 / 248.505 | 238.977 / 248.929 | 238.997 / 249.052 | 239.000 / 249.057 |
+| level 8% above it (mV) | 251.039 / 261.776 | 251.461 / 262.138 | 251.588 / 262.412 | 251.593 / 262.419 |
+| level 75 ns after the step (mV) | 251.052 / 261.800 | 251.474 / 262.160 | 251.601 / 262.435 | 251.605 / 262.443 |
+| rise time constant (ns) | 9.902 / 10.852 | 9.921 / 10.690 | 9.871 / 10.856 | 9.858 / 10.863 |
+| final code | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 |
+| CPU seconds of the detector law | 8.2 / 9.6 | 6.2 / 6.4 | 10.5 / 10.8 | 20.0 / 20.2 |
+| CPU seconds of the sample (cpu_s) | 24.7 / 25.6 | 21.3 / 21.6 | 25.7 / 26.2 | 35.3 / 35.5 |
+
+From 15 to 7.5 ps no level moves by more than 0.007 mV, and from 30 to 15 ps the level 8% above moves by 0.13 and 0.27 mV, so the law runs at 15 ps. Gear at 20 ps read every tone level 0.50 to 0.64 mV low. A sample now costs about 1 CPU-second more than with gear at 20 ps (25.7 and 26.2 s against 24.7 and 25.6 s), and still about twice the 13 s planned.
+
