@@ -5,7 +5,7 @@ A peak rectifier's level depends on how finely ngspice resolves each peak of the
 | bench | rule | maximum step | halving checked |
 |---|---|---|---|
 | detector | trap | 15 ps | yes, tt and ff_hot |
-| calibration | trap | 10 ps | no, the bench stops at 5 ps |
+| calibration | trap | 10 ps | 10 against 6 ps at tt and ff_hot, not met (the bench stops at 5 ps) |
 | bank_step | trap | 10 ps | yes for its errors and steps, tt and ff_hot; its absolute levels do not converge |
 | model fit, detector_tone.sp | trap | 7.5 ps | yes, tt and ff_hot |
 | model fit, detector_law.sp (Monte Carlo) | trap | 15 ps | yes, two ss_cold samples |
@@ -59,46 +59,46 @@ The bench runs the whole circuit from the supply ramp with cal_search through d_
 
     signoff sim signoff/ampcal.toml calibration --corner tt --at tmax=20p -j 1 --out build/runs/w1_cal_tt_trap20p
 
-| figure | tt, 20 ps | tt, 10 ps | ff_hot, 20 ps | ff_hot, 10 ps |
-|---|---|---|---|---|
-| final code | 6 | 6 | 9 | 9 |
-| clocks | 24.0236 | 24.0235 | 24.0232 | 24.0232 |
-| held minus settled level at each take (mV) | 0.660 | 0.694 | 0.101, 0.238 | 0.123, 0.231 |
-| supply power (mW) | 3.4626 | 3.4656 | 5.5001 | 5.5027 |
-| test-tone gain (dB) | 18.160 | 18.246 | 18.206 | 18.231 |
-| CPU seconds, one thread | 743 | 982 | 833 | 1013 |
+| figure | tt, 20 ps | tt, 10 ps | tt, 6 ps | ff_hot, 20 ps | ff_hot, 10 ps | ff_hot, 6 ps |
+|---|---|---|---|---|---|---|
+| final code | 6 | 6 | 6 | 9 | 9 | 9 |
+| clocks | 24.0236 | 24.0235 | 24.0235 | 24.0232 | 24.0232 | 24.0230 |
+| held minus settled level at each take (mV) | 0.660 | 0.694 | 0.691 | 0.101, 0.238 | 0.123, 0.231 | 0.121, 0.242 |
+| supply power (mW) | 3.4626 | 3.4656 | 3.4664 | 5.5001 | 5.5027 | 5.5036 |
+| test-tone gain (dB) | 18.160 | 18.246 | 18.245 | 18.206 | 18.231 | 18.221 |
+| CPU seconds, one thread | 743 | 982 | 1585 | 833 | 1013 | 1622 |
 
 Detector level and held difference at each strobe, tt (mV):
 
-| strobe | code | swap | detector, 20 ps | detector, 10 ps | A minus B, 20 ps | A minus B, 10 ps |
-|---|---|---|---|---|---|---|
-| 1 | 7 | 0 | 162.886 | 162.927 | 123.145 | 123.443 |
-| 2 | 7 | 1 | 161.131 | 161.208 | 108.660 | 108.922 |
-| 3 | 8 | 0 | 288.938 | 289.484 | 0.221 | 0.005 |
-| 4 | 8 | 1 | 289.117 | 289.669 | 0.162 | -0.033 |
-| 5 | 6 | 0 | 289.388 | 289.705 | -0.264 | -0.241 |
-| 6 | 6 | 1 | 289.133 | 289.445 | -0.263 | -0.248 |
-| 7 | 5 | 0 | 287.515 | 287.656 | -1.814 | -2.001 |
-| 8 | 5 | 1 | 287.291 | 287.443 | -1.567 | -1.729 |
+| strobe | code | swap | detector, 20 ps | detector, 10 ps | detector, 6 ps | A minus B, 20 ps | A minus B, 10 ps | A minus B, 6 ps |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 0 | 162.886 | 162.927 | 162.979 | 123.145 | 123.443 | 123.506 |
+| 2 | 7 | 1 | 161.131 | 161.208 | 161.238 | 108.660 | 108.922 | 108.980 |
+| 3 | 8 | 0 | 288.938 | 289.484 | 289.627 | 0.221 | 0.005 | 0.000 |
+| 4 | 8 | 1 | 289.117 | 289.669 | 289.804 | 0.162 | -0.033 | -0.035 |
+| 5 | 6 | 0 | 289.388 | 289.705 | 289.768 | -0.264 | -0.241 | -0.170 |
+| 6 | 6 | 1 | 289.133 | 289.445 | 289.496 | -0.263 | -0.248 | -0.184 |
+| 7 | 5 | 0 | 287.515 | 287.656 | 287.673 | -1.814 | -2.001 | -2.050 |
+| 8 | 5 | 1 | 287.291 | 287.443 | 287.445 | -1.567 | -1.729 | -1.774 |
 
 Detector level and held difference at each strobe, ff_hot (mV):
 
-| strobe | code | swap | detector, 20 ps | detector, 10 ps | A minus B, 20 ps | A minus B, 10 ps |
-|---|---|---|---|---|---|---|
-| 1 | 7 | 0 | 195.783 | 195.743 | 132.083 | 131.889 |
-| 2 | 7 | 1 | 195.584 | 195.490 | 114.507 | 114.337 |
-| 3 | 8 | 0 | 333.444 | 333.028 | -1.762 | -1.660 |
-| 4 | 8 | 1 | 333.570 | 333.248 | -1.541 | -1.473 |
-| 5 | 9 | 0 | 334.064 | 333.828 | 0.786 | 0.905 |
-| 6 | 9 | 1 | 334.173 | 333.969 | 0.701 | 0.814 |
-| 7 | 10 | 0 | 334.121 | 333.891 | -0.092 | -0.130 |
-| 8 | 10 | 1 | 334.224 | 334.064 | -0.091 | -0.141 |
+| strobe | code | swap | detector, 20 ps | detector, 10 ps | detector, 6 ps | A minus B, 20 ps | A minus B, 10 ps | A minus B, 6 ps |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 0 | 195.783 | 195.743 | 195.721 | 132.083 | 131.889 | 131.706 |
+| 2 | 7 | 1 | 195.584 | 195.490 | 195.460 | 114.507 | 114.337 | 114.180 |
+| 3 | 8 | 0 | 333.444 | 333.028 | 332.849 | -1.762 | -1.660 | -1.694 |
+| 4 | 8 | 1 | 333.570 | 333.248 | 333.067 | -1.541 | -1.473 | -1.503 |
+| 5 | 9 | 0 | 334.064 | 333.828 | 333.657 | 0.786 | 0.905 | 0.933 |
+| 6 | 9 | 1 | 334.173 | 333.969 | 333.821 | 0.701 | 0.814 | 0.843 |
+| 7 | 10 | 0 | 334.121 | 333.891 | 333.752 | -0.092 | -0.130 | -0.157 |
+| 8 | 10 | 1 | 334.224 | 334.064 | 333.947 | -0.091 | -0.141 | -0.170 |
 
-The final code, the clocks, the take error and the power keep their meaning at both steps and agree with the CI run at 100 ps with gear (code 6 and 9 after 24.0 clocks, 3.46 and 5.50 mW). The levels do not converge. From 20 to 10 ps the detector and held levels move by up to 0.56 mV, and the held differences of the search by up to 0.22 mV (0.30 mV in the tone check, whose margin is over 100 mV). At tt the decision of code 8 against the held code 7 goes from 0.22 mV in favour of code 7 to a tie (0.005 and -0.033 mV), and both steps end on code 6. The 20 ps step fails the rule at both corners.
+The final code, the clocks, the take error and the power keep their meaning at every step and agree with the CI run at 100 ps with gear (code 6 and 9 after 24.0 clocks, 3.46 and 5.50 mW). The levels do not converge. From 20 to 10 ps the detector and held levels move by up to 0.56 mV, and the held differences of the search by up to 0.22 mV (0.30 mV in the tone check, whose margin is over 100 mV). At tt the decision of code 8 against the held code 7 goes from 0.22 mV in favour of code 7 to a tie (0.005 and -0.033 mV), and both steps end on code 6. The 20 ps step fails the rule at both corners.
 
-The halving of 10 ps could not be run. At 5 ps the bench stops 1.4 ns after the second clock edge past reset release, with trap at both corners (build/runs/w1_cal_tt_trap5p and w1_cal_ffhot_trap5p) and with gear at tt (build/runs/w1_cal_tt_gear5p), so the step and not the rule is the obstacle (doc/failures.md). SIXPS
+The halving of 10 ps could not be run. At 5 ps the bench stops 1.4 ns after the second clock edge past reset release, with trap at both corners (build/runs/w1_cal_tt_trap5p and w1_cal_ffhot_trap5p) and with gear at tt (build/runs/w1_cal_tt_gear5p), so the step and not the rule is the obstacle (doc/failures.md). A run at 6 ps passes that edge at both corners (build/runs/w1_cal_tt_trap6p and w1_cal_ffhot_trap6p, commit 3c548c4), and from 10 to 6 ps, a little less than a halving, the detector levels still move by up to 0.14 mV at tt and 0.18 mV at ff_hot, the held levels by up to 0.21 mV, and the held differences of the search by up to 0.071 mV (code 6 against the held code 7 at tt) and 0.034 mV at ff_hot. The take error moves by at most 0.011 mV, and the code, the clocks and the power do not change.
 
-The deck therefore defaults to trap at 10 ps, the finest step that runs, and whether that step meets the rule is open. Five corners at 10 ps cost about 83 CPU-minutes, near the calibration's share of 80. At ss_cold the deck at its default (build/runs/w1_cal_sscold_trap10p, commit 3c548c4, 969 CPU-seconds) ends on code 6, one from the S11 minimum at 5, after 24.02 clocks at 2.06 mW, as the CI run with gear at 100 ps did. Code 5 against the held code 6 is nearly a tie there (A minus B -0.059 and -0.015 mV at strobes 7 and 8), which is why a copy of the bench with gear at 20 ps ended on code 5 (W1 of the design review).
+Trap at 10 ps therefore does not meet the rule either. The deck defaults to it all the same, because five corners at 10 ps cost about 83 CPU-minutes, near the calibration's share of 80, where 6 ps would cost about 135 and still not be shown to converge. The step that meets the rule, and a way to pay for it, are open. At ss_cold the deck at its default (build/runs/w1_cal_sscold_trap10p, commit 3c548c4, 969 CPU-seconds) ends on code 6, one from the S11 minimum at 5, after 24.02 clocks at 2.06 mW, as the CI run with gear at 100 ps did. Code 5 against the held code 6 is nearly a tie there (A minus B -0.059 and -0.015 mV at strobes 7 and 8), so a small change of the levels can turn it, as in the copy of the bench with gear at 20 ps that ended on code 5 (W1 of the design review).
 
 The 20 ps runs are on commit 76dbb06. The 10 ps runs are on commit 2080bd5, whose strobe loop ended on a failed measure, so signoff reported no figure for them (doc/failures.md). Their logs (spec/calibration/*/run.log) had printed every figure by then, and the deck differs from 76dbb06 in that loop alone, so the table takes its 10 ps figures from those logs. Every run shared the machine with other workers' runs.
 
@@ -122,7 +122,7 @@ The bench (sweeps/model_checks.toml, outside CI) runs the whole path as transist
 | settled rms output swing, code 8 (mV) | 266.832 | 267.534 | 267.685 | 299.299 | 298.452 | 298.078 |
 | CPU seconds, one thread | 323 | 355 | 704 | 362 | 375 | 716 |
 
-From 10 to 5 ps every error, step and swing figure of the bench moves by at most 0.044 mV (the settled step at tt) and 0.024 points of a percent, within the rule at both corners, where 20 to 10 ps moved the settled step by 0.136 mV at tt. The deck therefore defaults to trap at 10 ps. The absolute levels that the bench also prints from its measures do not converge: from 10 to 5 ps the settled detector levels still move by 0.12 to 0.16 mV at tt and 0.21 to 0.25 mV at ff_hot, and the output swing by 0.09 to 0.46 mV. At ff_hot these moves hardly shrink with the step, so no step run here makes them meet the rule, and the bench's absolute levels should not be quoted. BANK2P5
+From 10 to 5 ps every error, step and swing figure of the bench moves by at most 0.044 mV (the settled step at tt) and 0.024 points of a percent, within the rule at both corners, where 20 to 10 ps moved the settled step by 0.136 mV at tt. The deck therefore defaults to trap at 10 ps. The absolute levels that the bench also prints from its measures do not converge: from 10 to 5 ps the settled detector levels still move by 0.12 to 0.16 mV at tt and 0.21 to 0.25 mV at ff_hot, and the output swing by 0.09 to 0.46 mV. At ff_hot these moves hardly shrink with the step, so no step run here makes them meet the rule, and the bench's absolute levels should not be quoted. A run at 2.5 ps at tt (build/runs/w1_bank_tt_trap2p5, 1423 CPU-seconds) moves every absolute level and swing by at most 0.038 mV from 5 ps, but the gate 75 ns after the 7 to 8 step by 0.057 mV, so at tt a 5 ps step meets the rule except for that gate figure. ff_hot was not run at 2.5 ps.
 
 ## Detector decks of the model fit
 
