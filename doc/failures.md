@@ -101,7 +101,7 @@ The waveforms of the hold_compare decisions at tt show the held level falling by
 The gates would have to return to their own held level before the switches close. It is listed in signoff/pending.
 
 ## Trapezoidal integration reordered the levels around the detector peak
-To cut the cost of the tone transients, trapezoidal integration was tried in place of gear. The calibration at tt took 31% fewer timepoints and ended on the same code, but in hold_compare at ss_cold the detector levels of the codes around the peak came out in another order than the ac bench gives (code 5 1.6 mV above the peak code 6, and a decisive step of 4.5 mV against 1.4 mV with gear). Until the cause is found, every bench keeps gear.
+To cut the cost of the tone transients, trapezoidal integration was tried in place of gear. The calibration at tt took 31% fewer timepoints and ended on the same code, but in hold_compare at ss_cold the detector levels of the codes around the peak came out in another order than the ac bench gives (code 5 1.6 mV above the peak code 6, and a decisive step of 4.5 mV against 1.4 mV with gear). Until the cause is found, every bench keeps gear. Those runs had no maximum step, so ngspice stepped up to 100 ps against the 410 ps tone period. With a maximum step the detector bench, the calibration, bank_step and the model's detector decks now run trap (doc/step_checks.md). The calibration at ss_cold with trap at 10 ps ends on code 6, as CI did with gear (build/runs/w1_cal_sscold_trap10p), and hold_compare at ss_cold has not been run with trap and a maximum step.
 
 ## Code inverters of the divider too weak at RF
 At ff_hot the search ended on code 7 against the S11 minimum at 9, with decisions that were right: the ac bench read the detector drive at code 8 0.16% below code 7 (5.429 against 5.438 V), so code 7 was a local peak. The same dip at code 8, about 1% below a smooth curve, showed at every corner (ac bench, signoff sim on commit 34655c7, extracted core). Saving the LNA output and the divider's gate node per code showed both falling at code 8. Decoupling the bank's bit lines with an ideal 100 pF changed nothing; decoupling the divider's four CB lines removed the dip. Each CB line was driven by an inv_1, whose output resistance is of the order of the reactance of eight switch gates at 2.44 GHz, so the gates of bit 3 followed the signal and its units coupled less than those of the lower bits. The inverters are now inv_1, inv_2, inv_4 and inv_8, one size a unit, and the curve is smooth (scratch decks from the ac bench at tt and ff_hot). With the dip gone the peak sat about 0.8 code above the S11 minimum, so a fifth fixed unit flattens the divider's law; the detector peak is then on the S11 minimum at all five corners (ac bench, signoff sim on commit 565cd32).
@@ -224,3 +224,9 @@ hold_compare's carried residue (the incumbent A's drift from its freeze to its l
 | B at A's level | 0.051 mV | 0.021 mV | |
 
 Each swap hands the comparator's input gates (about 0.14 pF each) from one hold capacitor to the other, so A and B move towards each other by about 12% of their difference per strobe. A held incumbent therefore drifts towards every challenger it meets. The held A also follows B by about 2% while B tracks, through the input pair's gate capacitances and their common tail. The permanent residue of a strobe itself is 0.003 mV. Candidates: hold capacitors several times larger (which slows the take), a smaller input pair (more noise and offset), or a buffer between the holds and the comparator. Nothing is changed yet.
+
+## Strobe loop ended on a failed measure
+The first calibration bench that printed the levels at every strobe left its loop at the first strobe rise that the measure could not find. signoff rejects a run in which any measure fails, so both runs at a 10 ps step on commit 2080bd5 (build/runs/w1_cal_tt_trap10p and build/runs/w1_cal_ffhot_trap10p) reported no figure, although their logs print every one. The bench now counts the strobe rises in the saved vector before it reads them.
+
+## Calibration at a 5 ps maximum step
+With a 5 ps maximum step, the calibration bench stopped at 1.1014 us with "Timestep too small" on the branch of vddb, the bench supply of the clock source and the reset buffer: under the trapezoidal rule at tt and ff_hot (build/runs/w1_cal_tt_trap5p and build/runs/w1_cal_ffhot_trap5p, commit 76dbb06), and under gear at tt (build/runs/w1_cal_tt_gear5p, a copy of that deck without its `.option method=trap` under build/w1_gear/). That is 1.4 ns after the second clock edge past reset release, where the synchronised reset lets the logic drive its outputs through the bridges for the first time. The runs at 20 and 10 ps pass the same edge. Since gear stops at the same instant, the integration rule is not the cause, and the cause was not found. The bench runs trap at 10 ps, and the halving of that step is not checked (doc/step_checks.md).
