@@ -134,6 +134,7 @@ let outamp = vector(16)
 let near = vector(6)
 let level = vector(6)
 let hb_end = vector(6)
+let inject = vector(6)
 let threshold = vector(2)
 let code = 0
 let peak = 0
@@ -197,6 +198,8 @@ let strobe_fraction = 0
 let trim_fraction = 0
 let level_now = 0
 let hb_now = 0
+let ha_out = 0
+let ha_in = 0
 let det_freeze = 0
 let det_settled = 0
 let hb_frozen = 0
@@ -393,10 +396,15 @@ while k lt 6
   let t_from = t_end - 4n
   meas tran level_now avg v(det) from=$&t_from to=$&t_end
   meas tran hb_now find v(hb) at=$&t_end
+  let t_look = t_end - 25n
+  meas tran ha_out find v(ha) at=$&t_look
+  meas tran ha_in find v(ha) at=$&t_end
   let level[k] = level_now
   let hb_end[k] = hb_now
+  let inject[k] = ha_in - ha_out
   let k = k + 1
 end
+* Take error: B inside the second strobe against DET, less the opening charge that A takes at that strobe too
 * Carried residue: A's drift from its freeze to the last strobe; start error: A's freeze against the settled peak level
 meas tran ha_start find v(ha) at=276n
 meas tran ha_last find v(ha) at=1025n
@@ -405,7 +413,7 @@ let start_mv = abs(ha_start - level[5]) * 1e3
 let take_mv = 0
 let k = 1
 while k lt 5
-  let error = abs(hb_end[k] - level[k]) * 1e3
+  let error = abs(hb_end[k] - inject[k] - level[k]) * 1e3
   if error gt take_mv
     let take_mv = error
   end

@@ -206,8 +206,18 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
      - serious
      - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). At the converged step (trap, 20 ps) the strobe residue is 0.026 mV at tt and 0.084 mV at ff_hot when read inside two strobes, and the carried residue (0.44 and 0.36 mV) comes from the swap handing the comparator's input gates between the two holds, which pulls the incumbent towards each challenger by about 12% of their difference per strobe (doc/failures.md). The margin is 0.43 at tt and 0.31 at ff_hot (doc/step_checks.md). Three new attempts are not made yet.
      - decision_margin at every corner (hold_compare), listed in signoff/pending.
+   * - W1
+     - The tone transients were not converged in time step: hold_compare and calibration took 100 ps steps against a 410 ps tone period, and the detector level moved by millivolts with the step.
+     - serious
+     - The tone benches integrate with the trapezoidal rule, which does not damp the tone's peaks as gear does, at the step where halving it moves no printed figure by more than 0.05 mV: detector 15 ps, hold_compare 20 ps (doc/step_checks.md, halving runs at tt and ff_hot). The calibration bench, bench/bank_step.sp and the model's detector decks are recorded there too.
+     - the step-halving records in doc/step_checks.md; every tone bench in CI at its recorded step.
    * - W3
      - The take error is the detector still settling after a code change, with a tail near 72 ns, and it favours the next challenger.
      - serious
-     - *open*. The tail is in the detector's divider and gate bias, not in the follower, the hold or the comparator (doc/failures.md, "Detector tail after a code change"). The repair is not made.
-     - take_error_mv in hold_compare, decision_margin; the scratch runs in doc/failures.md.
+     - A code change moved the DC level of the switched divider units' X nodes, since an off unit's X rests 29 to 120 mV above IN, and the net charge on G drained through the 33 kohm replica that sets VB. The replica now runs at 48 uA (M5 84 um, R9 2.1 kohm), so VB is about 3 kohm, and the detector is within 0.07 mV of its later level at the freeze at tt and 0.05 mV at ff_hot, against decisive steps of 1.23 and 0.90 mV (doc/failures.md). hold_compare's take error compares B inside the second strobe with DET less the opening charge that A takes at the same strobe, since the decision sees both held levels with it.
+     - take_error_mv and start_error_mv in hold_compare; freeze_err_mv in the detector bench; decision_margin.
+   * - W4
+     - The detector's follower current followed the supply, at 6.4 to 13.2 uA against 9 uA.
+     - moderate
+     - M15's Vgs across R1 and R2 (114 kohm), held by M14 and M16 with a start-up, gives 4 uA, scaled to 9 uA for the follower. The follower runs at 8.0 to 9.4 uA over the five corners (detector bench, schematic).
+     - follower_ua and follower_dev_pct in the detector bench at every corner.
