@@ -185,7 +185,7 @@ The first circuit was read from its netlists and from the calibration waveforms 
 Review of the drawn core
 ------------------------
 
-The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. W5 is repaired; W1 to W4, W6 to W8 and W10 are not yet, and W9's table is in the datasheet. For W1, the step-halving runs of the detector, hold_compare and calibration benches at tt and ff_hot are recorded in doc/step_checks.md, and CI still runs the old steps.
+The drawn core was read from a clean-clone CI run on commit 31e3abd, from its netlists, benches and logic, and from copies of the hold_compare deck at ff_hot. W3, W4 and W5 are repaired and W1 partly; W2 has its first new attempt, W9's table is in the datasheet, and W6 to W8 and W10 are not repaired yet. The step-halving runs of W1 are recorded in doc/step_checks.md.
 
 .. list-table::
    :header-rows: 1
@@ -204,12 +204,12 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
    * - W2
      - The out-of-reach record of decision_margin rested on a flat detector top at ff_hot that is mostly the step error of W1, and its largest error term at the fast corners, the take error, was never attempted.
      - serious
-     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). At the converged step (trap, 20 ps) the strobe residue is 0.026 mV at tt and 0.084 mV at ff_hot when read inside two strobes, and the carried residue (0.44 and 0.36 mV) comes from the swap handing the comparator's input gates between the two holds, which pulls the incumbent towards each challenger by about 12% of their difference per strobe (doc/failures.md). The margin is 0.43 at tt and 0.31 at ff_hot (doc/step_checks.md). Three new attempts are not made yet.
+     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). At the converged step (trap, 20 ps) the strobe residue is 0.026 mV at tt and 0.084 mV at ff_hot when read inside two strobes, and the carried residue (0.44 and 0.36 mV) comes from the swap handing the comparator's input gates between the two holds, which pulls the incumbent towards each challenger by about 12% of their difference per strobe (doc/failures.md). The margin was 0.43 at tt and 0.31 at ff_hot at the converged step (doc/step_checks.md), and with W3's repair and the take error read like with like it is 0.95 and 0.53 (hold_compare runs outside CI on commit ccbceb8). Attempt 1, hold capacitors of 2 and 4 pF against the carried residue, is recorded and not kept (doc/attempts/decision_margin_1.md); two more are to be made.
      - decision_margin at every corner (hold_compare), listed in signoff/pending.
    * - W1
      - The tone transients were not converged in time step: hold_compare and calibration took 100 ps steps against a 410 ps tone period, and the detector level moved by millivolts with the step.
      - serious
-     - The tone benches integrate with the trapezoidal rule, which does not damp the tone's peaks as gear does, at the step where halving it moves no printed figure by more than 0.05 mV: detector 15 ps, hold_compare 20 ps (doc/step_checks.md, halving runs at tt and ff_hot). The calibration bench, bench/bank_step.sp and the model's detector decks are recorded there too.
+     - *partly repaired*. The tone benches integrate with the trapezoidal rule, which does not damp the tone's peaks as gear does. At the step where halving it moves no printed figure by more than 0.05 mV run the detector (15 ps), hold_compare (20 ps) and the model fit's detector decks (7.5 ps, and 15 ps for the Monte Carlo law). bench/bank_step.sp meets the rule at 10 ps on its errors and steps but not on its absolute levels. The calibration bench runs at 10 ps, where its levels still move by up to 0.18 mV and its held differences by 0.071 mV at 6 ps, and at 5 ps it stops on a too small time step (doc/step_checks.md, doc/failures.md).
      - the step-halving records in doc/step_checks.md; every tone bench in CI at its recorded step.
    * - W3
      - The take error is the detector still settling after a code change, with a tail near 72 ns, and it favours the next challenger.
