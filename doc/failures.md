@@ -101,7 +101,7 @@ The waveforms of the hold_compare decisions at tt show the held level falling by
 The gates would have to return to their own held level before the switches close. It is listed in signoff/pending.
 
 ## Trapezoidal integration reordered the levels around the detector peak
-To cut the cost of the tone transients, trapezoidal integration was tried in place of gear. The calibration at tt took 31% fewer timepoints and ended on the same code, but in hold_compare at ss_cold the detector levels of the codes around the peak came out in another order than the ac bench gives (code 5 1.6 mV above the peak code 6, and a decisive step of 4.5 mV against 1.4 mV with gear). Until the cause is found, every bench keeps gear. Those runs had no maximum step, so ngspice stepped up to 100 ps against the 410 ps tone period. With a maximum step the detector bench, the calibration, bank_step and the model's detector decks now run trap (doc/step_checks.md). The calibration at ss_cold with trap at 10 ps ends on code 6, as CI did with gear (build/runs/w1_cal_sscold_trap10p), and hold_compare at ss_cold has not been run with trap and a maximum step.
+To cut the cost of the tone transients, trapezoidal integration was tried in place of gear. The calibration at tt took 31% fewer timepoints and ended on the same code, but in hold_compare at ss_cold the detector levels of the codes around the peak came out in another order than the ac bench gives (code 5 1.6 mV above the peak code 6, and a decisive step of 4.5 mV against 1.4 mV with gear). Until the cause is found, every bench keeps gear. Those runs had no maximum step, so ngspice stepped up to 100 ps against the 410 ps tone period. With a maximum step the detector bench, the calibration, bank_step and the model's detector decks now run trap (doc/step_checks.md). The calibration at ss_cold with trap at 10 ps ends on code 6, as CI did with gear (build/runs/w1_cal_sscold_trap10p), and hold_compare with trap at its 20 ps step puts the levels around the peak in the ac bench's order at ss_cold and ss_hot (peak code 5, then 4 and 6 at 0.5 and 0.7 mV below it at ss_cold; runs build/runs/w3m_hc_ss_cold and w3m_hc_ss_hot on commit ccbceb8).
 
 ## Code inverters of the divider too weak at RF
 At ff_hot the search ended on code 7 against the S11 minimum at 9, with decisions that were right: the ac bench read the detector drive at code 8 0.16% below code 7 (5.429 against 5.438 V), so code 7 was a local peak. The same dip at code 8, about 1% below a smooth curve, showed at every corner (ac bench, signoff sim on commit 34655c7, extracted core). Saving the LNA output and the divider's gate node per code showed both falling at code 8. Decoupling the bank's bit lines with an ideal 100 pF changed nothing; decoupling the divider's four CB lines removed the dip. Each CB line was driven by an inv_1, whose output resistance is of the order of the reactance of eight switch gates at 2.44 GHz, so the gates of bit 3 followed the signal and its units coupled less than those of the lower bits. The inverters are now inv_1, inv_2, inv_4 and inv_8, one size a unit, and the curve is smooth (scratch decks from the ac bench at tt and ff_hot). With the dip gone the peak sat about 0.8 code above the S11 minimum, so a fifth fixed unit flattens the divider's law; the detector peak is then on the S11 minimum at all five corners (ac bench, signoff sim on commit 565cd32).
