@@ -104,9 +104,9 @@ The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI d
 
 ## Model
 
-model/ampcal.va is a Verilog-A model of the LNA and its detector, compiled with OpenVAF (`make model`). It holds the 50 ohm port, Lg, the pad, the core as nodal admittances at 2.44 GHz (DC block, gate, Cgs, Cgd, gm with its phase, body transconductance, source and output), the bank between gate and source with a floor and one increment per bit, Ls, the output load (Ld with Rd, the mixer input and the detector input per bit), the drain and gate noise of the core, and gm2 and gm3 from the drain current curve. The same network is solved as phasors inside the model, so the detector level follows each code at envelope level: the divider gain per code, a quadratic law of the amplitude at the follower gate, a charge and a discharge time constant, and a 1 ns filter. A code change moves the M1 gate by a shift proportional to the change of bank capacitance (kickv), which recovers through the gate feed (taukick) and scales gm through gm2. The tone amplitude and a Ct offset (shift, in fF) are inputs, and the instance parameter rf = 0 leaves the RF branches out. The divider gain is a table of 16 values (dg0 to dg15) because the ratio of its series and shunt capacitance is not linear in the bits. A per-bit fit was up to 3% off at the codes around the peak (29% at code 0). When dg15 is 0, the per-bit ratios xd0 to xd4 are used instead, as the logic bench does.
+model/ampcal.va is a Verilog-A model of the LNA and its detector, compiled with OpenVAF (`make model`). It holds the 50 ohm port, Lg, the pad, the core as nodal admittances at 2.44 GHz (DC block, gate, Cgs, Cgd, gm with its phase, body transconductance, source and output), the bank between gate and source and its parts to ground at both ends, each with a floor and one increment per bit, Ls, the output load (Ld with Rd, the mixer input and the detector input's capacitance and conductance per bit), the drain and gate noise of the core, and gm2 and gm3 from the drain current curve. The same network is solved as phasors inside the model, so the detector level follows each code at envelope level: the divider gain per code, a quadratic law of the amplitude at the follower gate, a charge and a discharge time constant, and a 1 ns filter. A code change moves the M1 gate by a shift proportional to the change of bank capacitance (kickv), which recovers through the gate feed (taukick) and scales gm through gm2. The tone amplitude and a Ct offset (shift, in fF) are inputs, and the instance parameter rf = 0 leaves the RF branches out. The divider gain is a table of 16 values (dg0 to dg15) because the ratio of its series and shunt capacitance is not linear in the bits. A per-bit fit was up to 3% off at the codes around the peak (29% at code 0). When dg15 is 0, the per-bit ratios xd0 to xd4 are used instead, as the logic bench does.
 
-Every parameter is fitted at the corner by scripts/model_bench.py from block runs through signoff's header and netlist (bench/model/): the core with its bias (a 4 by 4 admittance matrix, the gm curve and .noise), the bank and the detector input at every code, the bench parts, the M1 gate after a code step from 7 to 8 without the tone (bench/model/bank_kick.sp), the detector alone with a tone stepped by 1% (20 ps maximum step), the comparator strobed every 50 ns as the logic's clock does for the trim threshold, the trim step and the decision noise, and the hold cells for the pedestals and the strobe residues. The comparator and the hold each run in their own deck, because two comparators in one transient share every time step and the joint run took twice as long as the two apart. The model's own equations then combine them with the port, pad, Lg, Ls, Ld and the mixer load. The whole path as transistors is run apart (bench/model/path_ac.sp) for the gain at the model's calibrated code.
+Every parameter is fitted at the corner by scripts/model_bench.py from block runs through signoff's header and netlist (bench/model/): the core with its bias (a 4 by 4 admittance matrix, the gm curve and .noise), the bank and the detector input at every code, the bench parts, the M1 gate after a code step from 7 to 8 without the tone (bench/model/bank_kick.sp), the detector alone with a tone stepped by 1% (trapezoidal rule, 7.5 ps maximum step), the comparator strobed every 50 ns as the logic's clock does for the trim threshold, the trim step and the decision noise, and the hold cells for the pedestals, the strobe residues, and the share of the comparator gates that each swap hands from one hold to the other. The comparator and the hold each run in their own deck, because two comparators in one transient share every time step and the joint run took twice as long as the two apart. The model's own equations then combine them with the port, pad, Lg, Ls, Ld and the mixer load. The whole path as transistors is run apart (bench/model/path_ac.sp) for the gain at the model's calibrated code.
 
 spice/model_loop.spice places the model in a loop with a behavioural hold (two 1 pF branches that follow TRKA and TRKB, with a pedestal at the freeze, a residue at every strobe, and the comparator gate capacitance that each swap hands from one branch to the other), a behavioural comparator (threshold set by the trim code, seeded trrandom noise, decided 2 ns after STROBE with SWAP) and cal_search through d_cosim (the Verilator build). A search takes about 0.2 CPU-seconds.
 
