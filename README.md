@@ -42,28 +42,28 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 
 ## Results
 
-Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 1555cf1, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only, parallel fingers merged) and the other cells from their schematics. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the model and Monte Carlo figures from the Verilog-A model fitted in the same run, the others from the ac, sparams, startup, hold_compare, comparator_offset, logic and flow benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
+Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 1b4cbef, at tt, with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only, parallel fingers merged) and the other cells from their schematics. The calibration figures come from the calibration bench (whole circuit from a 1 us supply ramp, tone at -16 dBm and 2.4403 GHz, logic through d_cosim), the model and Monte Carlo figures from the Verilog-A model fitted in the same run, the others from the ac, sparams, startup, hold_compare, comparator_offset, logic and flow benches. doc/datasheet.md has the other corners. What is not met is listed in signoff/pending, and `.ci/run` prints that list; the run ended SIGNOFF OPEN for both configurations.
 
 | figure | limit | tt |
 |---|---|---|
-| S11 after calibration at 2.44 GHz (dB) | at most -8 | -24.6 (code 6) |
+| S11 after calibration at 2.44 GHz (dB) | at most -8 | -22.2 (code 8) |
 | calibration code against the S11 minimum (codes) | at most 1 | 1 (0 or 1 at all five corners) |
-| calibration clocks from reset release | at most 40 | 24.0 (27.0 at most over the corners) |
-| test-tone gain after calibration (dB) | at least 12 | 18.1 |
-| supply power, larger of calibration and receive (mW) | at most 11 | 3.46 |
+| calibration clocks from reset release | at most 40 | 21.0 (27.0 at most over the corners) |
+| test-tone gain after calibration (dB) | at least 12 | 17.6 |
+| supply power, larger of calibration and receive (mW) | at most 11 | 3.50 |
 | gain, worst code within one of the S11 minimum (dB) | at least 12 | 17.8 |
 | NF from .noise, same codes (dB) | at most 4 | 2.18 |
 | least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 14.1 |
 | largest abs(Delta), same range | below 1 | 0.945 |
 | bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
-| decision margin (project row) | at least 3 | 0.49, not met (0.06 to 1.22 over the corners, at an unconverged 100 ps step; new attempts to make) |
-| space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 241 (166 at ss_cold) |
+| decision margin (project row) | at least 3 | 0.95, not met (0.53 to 1.17 over the corners; one new attempt recorded) |
+| space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 238 (138 at ss_cold) |
 | comparator offset sigma before trim, 10 samples (mV) | | 1.73 |
 | comparator trim range over offset sigma, narrower side | at least 4 | 5.0 (4.4 at ss_cold) |
-| model against transistors on gain (dB) | at most 1 | 0.54 (0.70 at most over the corners) |
+| model against transistors on gain (dB) | at most 1 | 0.25 (0.27 at most over the corners) |
 | Monte Carlo samples with S11 at most -8 dB after calibration, on the model | at least 38 of 40 at ss_cold and ss_hot | 40 and 40 |
-| IIP3 on the model (dBm, stretch) | at least -12 | 3.0 (0.2 at ss_hot) |
-| spread cases ending more than one code from their S11 minimum, on the model (project row) | 0 of 81 | 4, not met |
+| IIP3 on the model (dBm, stretch) | at least -12 | 3.0 (0.1 at ss_cold and ss_hot) |
+| spread cases ending more than one code from their S11 minimum, on the model (project row) | 0 of 81 | 3, not met (out of reach after three recorded attempts) |
 | search logic: failed checks, unknown outputs after reset, longest search (clocks) | 0, 0, at most 40 | 0, 0, 40 |
 | routed search logic: violations, setup and hold slack at the slow and fast corners with a 5% derate (ns) | 0, at least 0, at least 0 | 0, 12.52, 0.10 |
 
@@ -84,21 +84,21 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 1555cf1 took 39.7 minutes and 273 CPU-minutes (user 16161 s, system 198 s; `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true in a fresh clone with shared/ beside it, nothing else running). Both configurations ended SIGNOFF OPEN, and the four planted faults were caught. The table gives each bench's CPU-minutes from the run logs (from the start of each ngspice run or command to the end of its log, summed over corners and samples; every ngspice run has one thread, while the logic bench runs two searches at a time and the flow uses two cores, so those two read low) against its share of the 150 CPU-minutes that the whole run aims at.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 1b4cbef took 35.8 minutes and 251 CPU-minutes (user 14838 s, system 204 s; `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true in a fresh clone with shared/ beside it, nothing else running). Both configurations ended SIGNOFF OPEN, and the four planted faults were caught. The table gives each bench's CPU-minutes from the run logs (from the start of each ngspice run or command to the end of its log, summed over corners and samples; every ngspice run has one thread, while the logic bench runs two searches at a time and the flow uses two cores, so those two read low) against its share of the 150 CPU-minutes that the whole run aims at. The tone benches now run the trapezoidal rule at their converged steps (doc/step_checks.md), the calibration at 10 ps.
 
 | bench | CPU-minutes | share |
 |---|---|---|
-| calibration, five corners | 104.0 | 80 |
-| hold_compare, comparator_offset (35 runs), comparator | 69.8 + 17.1 + 11.1 = 98.0 | 28 |
-| ac, sparams, match, startup, detector | 6.5 + 1.3 + 4.0 + 2.3 + 5.4 = 19.5 | 10 |
-| montecarlo, 80 samples of 23 to 32 s | 35.5 | 18 |
-| model, five corners | 4.3 | 5 |
+| calibration, five corners | 91.9 | 80 |
+| hold_compare, comparator_offset (35 runs), comparator | 50.6 + 14.9 + 10.3 = 75.8 | 28 |
+| ac, sparams, match, startup, detector | 6.1 + 1.1 + 3.3 + 2.2 + 8.2 = 20.9 | 10 |
+| montecarlo, 80 samples of 28 to 39 s | 41.5 | 18 |
+| model, five corners | 7.7 | 5 |
 | logic and flow | 0.2 + 2.0 | 6 |
-| the three planted faults of signoff/ampcal.toml (29 runs) | 11.7 | |
+| the three planted faults of signoff/ampcal.toml | 14.8 | |
 | build, tests, rule check, drawn core | about 3 | 3 |
-| whole run (time) | 273 | 150 |
+| whole run (time) | 251 | 150 |
 
-A second CI run on commit 9f3ac9a, after the tone benches gained their tmax parameter at the old steps and two scripts shared their figure report, gave every figure the same in 39.5 minutes and 273 CPU-minutes (user 16173 s, system 190 s; by the run logs calibration 102.3, hold_compare 71.3, Monte Carlo 34.2). A third run on commit 993927c, after a tidier Monte Carlo script and text changes, again gave every figure the same in 39.6 minutes and 274 CPU-minutes (user 16268 s, system 197 s; calibration 110.4, hold_compare 67.0, Monte Carlo 36.7 by the run logs). The run is over its aim by 123 CPU-minutes, and on a 2-core machine it would take about 140 minutes against CI's 120, so the cost stays in signoff/pending. The earlier CI runs took 238 and 273 CPU-minutes without the model, the Monte Carlo, the logic bench and the flow (commits 3575b1c and 09e1e60).
+The run is over its aim by 101 CPU-minutes, and on a 2-core machine it would take about 130 minutes against CI's 120, so the cost stays in signoff/pending. The earlier CI runs on commits 1555cf1, 9f3ac9a and 993927c took 273 to 274 CPU-minutes with the tone benches at gear and their old steps (hold_compare and calibration at 100 ps).
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
@@ -116,7 +116,7 @@ spice/model_loop.spice places the model in a loop with a behavioural hold (two 1
 | montecarlo | `signoff sim signoff/ampcal.toml montecarlo --corner ss_cold,ss_hot -j 3` | s11_pass, code_error, offset_mv and the other terms of each sample, and the CPU-seconds of each part |
 | bank_step | `signoff sim sweeps/model_checks.toml bank_step --corner tt,ff_hot -j 2` | the transistor bank step with the tone that the model's kick is checked against, run outside CI |
 
-The Monte Carlo sample reruns the block runs and the gate kick with its own seed at its corner, a shorter detector law (the level without the tone, at the LNA output amplitude and 8% above it, 220 ns of tone), the comparator trim as the logic does it with four bisection steps over +-1.2 mV (0.15 mV), the hold with its pedestals and residues, and the noise estimate, then searches once with seeded noise on every decision. A sample takes 22 to 41 CPU-seconds against the 13 that the plan allows, and all 80 samples meet S11 <= -8 dB (doc/model_checks.md).
+The Monte Carlo sample reruns the block runs and the gate kick with its own seed at its corner, a shorter detector law (the level without the tone, at the LNA output amplitude and 8% above it, 220 ns of tone), the comparator trim as the logic does it with four bisection steps over +-1.2 mV (0.15 mV), the hold with its pedestals, residues and swap handoff, and the noise estimate, then searches once with seeded noise on every decision. A sample took 28 to 39 CPU-seconds in the CI run on commit 1b4cbef against the 13 that the plan allows, and all 80 samples meet S11 <= -8 dB (doc/model_checks.md).
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # AMPCAL datasheet
 
-AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit 1555cf1, with the core's parallel fingers merged into one device each (scripts/merge_fingers.py), unless a line names another run. The figures of the Model and Monte Carlo sections come from the Verilog-A model, fitted in the same run from block simulations of those netlists at each corner. Every other figure comes from the transistors.
+AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 that tunes its own input match at start-up with a 4-bit MIM bank, an output detector, a StrongARM comparator with a two-branch sample-and-hold, and a hill-climb search. Every figure on this page comes from ngspice with lna_core, bias and cap_bank simulated from their extracted layouts (capacitance only) and the detector, sample-and-hold and comparator from their schematics, in the CI run `bash .ci/run` (`signoff run signoff/ampcal.toml`) on a clean clone of commit 1b4cbef, with the core's parallel fingers merged into one device each (scripts/merge_fingers.py), unless a line names another run. The figures of the Model and Monte Carlo sections come from the Verilog-A model, fitted in the same run from block simulations of those netlists at each corner. Every other figure comes from the transistors.
 
 ## Operating conditions
 
@@ -46,38 +46,41 @@ The calibration bench starts from a 1 us supply ramp with RST_N released at its 
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| final code | | 6 | 6 | 5 | 9 | 9 |
-| code error against the S11 minimum (codes) | at most 1 | 1 | 1 | 0 | 0 | 0 |
-| clocks from reset release | at most 40 | 24.0 | 24.0 | 27.0 | 24.0 | 24.0 |
+| final code | | 8 | 6 | 6 | 10 | 9 |
+| code error against the S11 minimum (codes) | at most 1 | 1 | 1 | 1 | 1 | 0 |
+| clocks from reset release | at most 40 | 21.0 | 24.0 | 24.0 | 27.0 | 24.0 |
 | S11 before calibration, start code 7 (dB) | | -26.3 | -15.8 | -14.9 | -19.7 | -21.6 |
-| S11 after calibration (dB) | at most -8 | -24.6 | -17.8 | -17.5 | -26.6 | -34.9 |
-| test-tone gain after calibration (dB) | at least 12 | 18.1 | 16.3 | 16.6 | 18.3 | 18.2 |
-| supply power (mW) | at most 11 at tt | 3.46 | 2.05 | 2.33 | 4.81 | 5.50 |
-| supply power during calibration, reset release to DONE (mW) | | 3.46 | 2.05 | 2.33 | 4.81 | 5.50 |
-| supply power in receive, 50 to 140 ns after DONE (mW) | | 3.30 | 1.99 | 2.27 | 4.49 | 5.17 |
+| S11 after calibration (dB) | at most -8 | -22.2 | -17.8 | -16.6 | -25.7 | -34.9 |
+| test-tone gain after calibration (dB) | at least 12 | 17.6 | 16.6 | 16.4 | 18.1 | 18.2 |
+| supply power (mW) | at most 11 at tt | 3.50 | 2.12 | 2.38 | 4.86 | 5.55 |
+| supply power during calibration, reset release to DONE (mW) | | 3.50 | 2.12 | 2.38 | 4.86 | 5.55 |
+| supply power in receive, 50 to 140 ns after DONE (mW) | | 3.24 | 2.00 | 2.25 | 4.47 | 5.17 |
 
-S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At tt and ss_cold it stops one code low or high, where the detector curve is flat near its peak and the decision margin below is small.
+S11 before calibration is read on the ac bench at the start code 7; the calibration bench reads S11 after calibration at the final code. The search ends within one code of the S11 minimum at every corner. At four corners it ends one code above it, where the detector curve is flat near its peak and the decision margin below is small. The bench prints the detector level and both held levels at every strobe; at tt code 8 wins over code 7 by 0.23 mV of held difference.
 
 ### Without a tone, and with a blocker
 
 If the tone is missing or too weak, the tone check fails, and the logic applies the stored code 7 and raises DONE with CAL_OK low. With the tone off and with the tone at -45 dBm this happens after 12.0 clocks, and S11 at code 7 is -26.3 dB.
 
-The largest blocker allowed during calibration is -40 dBm at 2.2 GHz (available power at the port, with the -16 dBm test tone). With it the run ends like the run without a blocker (code 6, CAL_OK high, 24.0 clocks, S11 -24.6 dB, test-tone gain 18.1 dB), and the beat between blocker and tone moves a held level by at most 0.19 mV. A -20 dBm blocker also ended on code 6, but only because the beat is nearly locked to the 20 MHz clock in the bench. At an adverse beat phase two held levels can differ by up to 2.1 mV, about twice the decisive step, so -20 dBm is not allowed. These figures come from runs at tt on commit 6c77b51 with the core cells extracted, each on an uncommitted copy of the calibration bench with its parameters set (`blocker_on=1 blocker_dbm=-40` for the limit: `signoff sim build/ampcal_blocker_40.toml calibration --corner tt -j 1 --out /work/runs/r6_blocker_40`). doc/calibration_runs.md lists every run. The limit is shown at tt only. The blocker was not run at -30 dBm or at the other corners, and at ff_hot the decisive step (0.24 mV) is smaller than the 0.37 mV that a -40 dBm beat can put between two held levels at tt.
+The largest blocker allowed during calibration is -40 dBm at 2.2 GHz (available power at the port, with the -16 dBm test tone). With it the run ends like the run without a blocker (code 6, CAL_OK high, 24.0 clocks, S11 -24.6 dB, test-tone gain 18.1 dB), and the beat between blocker and tone moves a held level by at most 0.19 mV. A -20 dBm blocker also ended on code 6, but only because the beat is nearly locked to the 20 MHz clock in the bench. At an adverse beat phase two held levels can differ by up to 2.1 mV, about twice the decisive step, so -20 dBm is not allowed. These figures come from runs at tt on commit 6c77b51 with the core cells extracted, each on an uncommitted copy of the calibration bench with its parameters set (`blocker_on=1 blocker_dbm=-40` for the limit: `signoff sim build/ampcal_blocker_40.toml calibration --corner tt -j 1 --out /work/runs/r6_blocker_40`). doc/calibration_runs.md lists every run. The limit is shown at tt only. The blocker was not run at -30 dBm or at the other corners, and at ff_hot the decisive step (0.89 mV in hold_compare) leaves little room beside the 0.37 mV that a -40 dBm beat can put between two held levels at tt.
 
 ## Decision chain
 
-The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. The decision margin is the decisive step over the sum of the errors; it must be at least 3 and is not met at any corner; the row's former out-of-reach records rested on the step error below and are superseded (doc/attempts/decision_margin_superseded.md). The bench runs its tone transients at a 100 ps step, which is not converged: at 20 ps the decisive step is 0.91 mV at tt and 0.81 mV at ff_hot, and the margin 0.37 and 0.26 (runs outside CI on commit 1565031, doc/step_checks.md), so the small ff_hot figures below are mostly step error.
+The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. Its tone transients run the trapezoidal rule at a 20 ps maximum step, where halving the step moves no figure by more than 0.011 mV (doc/step_checks.md). The decision margin is the decisive step over the sum of the errors. It must be at least 3 and is not met at any corner. The row's former out-of-reach records rested on an unconverged step and are superseded (doc/attempts/decision_margin_superseded.md), and the first new attempt is recorded in doc/attempts/decision_margin_1.md.
 
 | figure (mV unless stated) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| decisive step (codes two and one from the peak, worse side) | 1.22 | 1.75 | 1.48 | 0.65 | 0.17 |
-| bank kick at the freeze of the all-bits step | 0.16 | 0.28 | 0.08 | 0.44 | 0.47 |
-| held level carried through four decisions | 0.74 | 0.15 | 0.51 | 0.57 | 0.76 |
-| held minus settled level at a take | 0.79 | 0.43 | 0.68 | 0.82 | 0.82 |
-| residue per strobe | 0.10 | 0.05 | 0.06 | 0.19 | 0.16 |
-| trim step at the detector level | 0.30 | 0.21 | 0.27 | 0.31 | 0.36 |
-| comparator noise, estimate from .noise (mV rms) | 0.19 | 0.15 | 0.21 | 0.18 | 0.23 |
-| decision margin (ratio) | 0.49 | 1.22 | 0.73 | 0.24 | 0.06 |
+| decisive step (codes two and one from the peak, worse side) | 1.28 | 1.81 | 1.75 | 1.02 | 0.89 |
+| bank kick at the freeze of the all-bits step | 0.06 | 0.09 | 0.08 | 0.19 | 0.22 |
+| incumbent's drift from its freeze to its last strobe (carried residue) | 0.37 | 0.60 | 0.52 | 0.42 | 0.26 |
+| held minus settled level at a take, like with like | 0.19 | 0.27 | 0.31 | 0.22 | 0.20 |
+| start level against its settled value | 0.01 | 0.00 | 0.00 | 0.00 | 0.01 |
+| residue per strobe, read inside two strobes | 0.02 | 0.09 | 0.11 | 0.13 | 0.14 |
+| trim step at the detector level | 0.30 | 0.20 | 0.27 | 0.31 | 0.36 |
+| comparator noise, estimate from .noise (mV rms) | 0.19 | 0.14 | 0.20 | 0.18 | 0.23 |
+| decision margin (ratio) | 0.95 | 1.17 | 1.02 | 0.62 | 0.53 |
+
+The carried residue is the largest term at ss_cold, ss_hot and ff_cold, and three sigma of the noise over two votes at tt and ff_hot. Each input swap hands the comparator's gates from one hold to the other, which pulls the two held levels together by about 12% of their difference per strobe (doc/failures.md).
 
 ## Level window
 
@@ -85,20 +88,25 @@ The same bench walks a comparator copy's common mode and the hold switches' leve
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| quiet level, no tone (V) | | 0.141 | 0.106 | 0.119 | 0.163 | 0.176 |
-| top level, test tone at the peak code (V) | | 0.286 | 0.234 | 0.231 | 0.329 | 0.328 |
-| comparator, highest passing level (V) | | 0.700 | 0.400 | 0.500 | 0.850 | 0.925 |
+| quiet level, no tone (V) | | 0.138 | 0.131 | 0.139 | 0.132 | 0.139 |
+| top level, test tone at the peak code (V) | | 0.288 | 0.262 | 0.255 | 0.308 | 0.299 |
+| comparator, highest passing level (V) | | 0.675 | 0.400 | 0.500 | 0.850 | 0.925 |
 | hold switches, highest passing level (V) | | 0.600 | 0.400 | 0.450 | 1.025 or more | 1.025 or more |
-| space to the nearest limit (mV) | at least 100 | 241 | 166 | 219 | 263 | 276 |
+| space to the nearest limit (mV) | at least 100 | 238 | 138 | 195 | 232 | 239 |
 
 ## Detector
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| DC change for 300 mV at its input, code 7 (mV) | 86.5 | 90.0 | 79.6 | 88.7 | 78.8 |
-| tone ripple on DET over five tone periods (% of the level) | 0.025 | 0.017 | 0.016 | 0.040 | 0.039 |
-| tone ripple on the tracking hold node (uV peak to peak) | 4.4 | 5.7 | 5.9 | 9.1 | 7.5 |
-| DET still settling from 160 to 180 ns, 100 to 120 ns after the quiet switch opens (mV) | 0.19 | 0.39 | 0.41 | 0.10 | 0.07 |
+| DC change for 300 mV at its input, code 7 (mV) | 90.0 | 92.2 | 82.6 | 93.8 | 83.8 |
+| follower current (uA, 9 by design) | 8.90 | 8.00 | 8.53 | 9.24 | 9.36 |
+| DET 75 ns after a code step of about 7 mV, against its level 100 to 120 ns after (mV) | -0.055 | -0.105 | -0.123 | -0.019 | -0.031 |
+| tone ripple on DET over five tone periods (% of the level) | 0.027 | 0.018 | 0.018 | 0.042 | 0.042 |
+| tone ripple on the tracking hold node (uV peak to peak) | 4.3 | 3.6 | 4.2 | 9.2 | 7.7 |
+| DET still settling from 160 to 180 ns, 100 to 120 ns after the quiet switch opens (mV) | 0.14 | 0.27 | 0.31 | 0.04 | 0.06 |
+| detector supply current (uA) | 65.9 | 61.0 | 62.3 | 69.7 | 63.0 |
+
+The follower's current comes from M15's Vgs across 114 kohm of rppd, so it does not follow the supply, and the replica that sets the follower gate's bias runs at 48 uA so that a code change settles within 75 ns. The detector bench runs the trapezoidal rule at 15 ps.
 
 ## Comparator
 
@@ -117,34 +125,37 @@ On its narrower side the trim range spans 5.0 sigma of the offset at tt, 4.4 sig
 
 ## Model
 
-model/ampcal.va holds the port, Lg, the pad, the core as nodal admittances at 2.44 GHz, the bank per bit, Ls, the output load with the detector input per code, the core's noise and its gm2 and gm3, and the detector level per code at envelope level. The model bench (scripts/model_bench.py) fits it at each corner from block runs of the same netlists, searches on it with cal_search through d_cosim (Verilator) and the fitted decision errors, and runs the whole path apart as transistors at the model's calibrated code.
+model/ampcal.va holds the port, Lg, the pad, the core as nodal admittances at 2.44 GHz, the bank and its parts to ground per bit, Ls, the output load with the detector input's capacitance and conductance per bit, the core's noise and its gm2 and gm3, and the detector level per code at envelope level. The model bench (scripts/model_bench.py) fits it at each corner from block runs of the same netlists, searches on it with cal_search through d_cosim (Verilator) and the fitted decision errors, and runs the whole path apart as transistors at the model's calibrated code.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain, model against transistors at the model's code (dB) | at most 1 | 0.54 | 0.48 | 0.47 | 0.70 | 0.58 |
-| largest gain difference over all 16 codes (dB) | | 0.60 | 0.53 | 0.49 | 0.87 | 0.74 |
-| gain on the model (dB) | | 18.7 | 17.9 | 17.7 | 18.9 | 19.0 |
-| NF on the model (dB) | | 1.81 | 1.62 | 2.34 | 1.36 | 1.95 |
-| IIP3 on the model (dBm) | at least -12 (stretch) | 3.0 | 0.3 | 0.2 | 5.4 | 5.0 |
+| gain, model against transistors at the model's code (dB) | at most 1 | 0.25 | 0.23 | 0.22 | 0.27 | 0.26 |
+| largest gain difference over all 16 codes (dB) | | 0.27 | 0.25 | 0.25 | 0.27 | 0.26 |
+| gain on the model (dB) | | 18.4 | 17.6 | 17.4 | 18.8 | 18.6 |
+| NF on the model (dB) | | 1.82 | 1.63 | 2.36 | 1.34 | 1.98 |
+| IIP3 on the model (dBm) | at least -12 (stretch) | 3.0 | 0.1 | 0.1 | 5.3 | 5.1 |
 
 IIP3 comes from the gm2 and gm3 of the core's drain-current curve. The model has no output compression, and no two-tone transistor run has checked it.
 
-The model's search without mismatch or noise is set beside the calibration bench on transistors. Both find their S11 minimum on the same code, and they end within one code of each other at every corner, so the model carries the yield row.
+The model's search without mismatch or noise is set beside the calibration bench on transistors. They end within one code of each other at every corner, so the model carries the yield row. The transistors end one code higher than the model at four corners.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S11 minimum, model and transistors | 7 | 5 | 5 | 9 | 9 |
-| detector peak on the model | 7 | 5 | 5 | 11 | 10 |
-| final code, model | 7 | 5 | 5 | 10 | 9 |
-| final code, transistors | 6 | 6 | 5 | 9 | 9 |
+| S11 minimum, model | 7 | 5 | 5 | 10 | 9 |
+| S11 minimum, transistors | 7 | 5 | 5 | 9 | 9 |
+| detector peak on the model | 7 | 5 | 5 | 9 | 9 |
+| final code, model | 7 | 5 | 5 | 9 | 9 |
+| final code, transistors | 8 | 6 | 6 | 10 | 9 |
 | code error, model | 0 | 0 | 0 | 1 | 0 |
-| code error, transistors | 1 | 1 | 0 | 0 | 0 |
-| clocks, model | 21.2 | 27.2 | 27.2 | 27.2 | 24.2 |
-| clocks, transistors | 24.0 | 24.0 | 27.0 | 24.0 | 24.0 |
+| code error, transistors | 1 | 1 | 1 | 1 | 0 |
+| clocks, model | 21.2 | 27.2 | 27.2 | 24.2 | 24.2 |
+| clocks, transistors | 21.0 | 24.0 | 24.0 | 27.0 | 24.0 |
+
+The model's hold carries the pedestals, the residue per strobe and the comparator gates that each swap hands from one hold to the other, all measured by the hold deck at the corner (swap_ratio 0.868 to 0.918 over the Monte Carlo samples).
 
 The model carries the gate kick of a code change fitted without the tone. It does not carry the gate's drift after the feed short is released with the tone on, nor the tone's gate shift per code, so its level 75 ns after a code change differs from the transistors' in bench/bank_step.sp by up to 0.14 mV after the step from 8 to 7, and by up to 1.5 mV after the step from 7 to 8, which that bench makes only 50 ns after the release (doc/model_checks.md, at tt and ff_hot).
 
-Over 81 spread cases at tt (gm 10%, Cgs 10%, pad 20% and MIM 10% either way, with the search and its errors), 77 end within one code of their S11 minimum and 4 end two codes from it, all with Cgs 10% high. The worst S11 at the final code among them is -16.8 dB.
+Over 81 spread cases at tt (gm 10%, Cgs 10%, pad 20% and MIM 10% either way, with the search and its errors), 78 end within one code of their S11 minimum and 3 end two codes from it (cases 27, 55 and 64), each on its detector peak. Cgs 10% high alone moves the detector peak 0.42 code above the S11 minimum on the transistors, and no divider law that follows the code alone holds every case within one code (doc/attempts/review_spread_code_3.md).
 
 ## Monte Carlo
 
@@ -153,9 +164,9 @@ The montecarlo bench runs 40 fixed-seed mismatch samples at ss_cold and at ss_ho
 | figure | limit | ss_cold | ss_hot |
 |---|---|---|---|
 | samples with S11 at most -8 dB after calibration | at least 38 of 40 | 40 | 40 |
-| S11 after calibration, worst / mean / best (dB) | | -16.6 / -21.2 / -27.3 | -17.0 / -19.6 / -22.0 |
-| samples ending 0 / 1 / 2 or more codes from their S11 minimum | | 25 / 15 / 0 | 28 / 12 / 0 |
-| CPU time per sample, least / mean / most (s) | | 23.7 / 26.9 / 32.1 | 22.9 / 26.0 / 30.3 |
+| S11 after calibration, worst / mean / best (dB) | | -14.9 / -19.4 / -22.8 | -15.3 / -18.0 / -20.2 |
+| samples ending 0 / 1 / 2 or more codes from their S11 minimum | | 36 / 4 / 0 | 39 / 1 / 0 |
+| CPU time per sample, least / mean / most (s) | | 29.5 / 31.7 / 38.5 | 28.5 / 30.3 / 34.6 |
 
 ## Curves
 
