@@ -199,7 +199,7 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
    * - W5
      - A calibration started by a rise of CAL_EN passed through IDLE and took 41 clocks at the longest, and the detector and comparator were enabled only when IDLE was left, 75 ns before the first trim strobe, with their bias starting from 0 V.
      - moderate
-     - IDLE is left straight into the first trim clock, CODE is 15 for the last synchroniser clock so the bank is precharged as after reset, and the detector and comparator are enabled from the first synchroniser stage, 125 ns before the first trim strobe. After reset release the logic is unchanged clock for clock (400 reset-release calibrations with random comparator decisions against the logic of commit 3fec958). A calibration bench run at ss_cold from a CAL_EN rise ended as the reset-release run does (code 6, 24.0 clocks, doc/calibration_runs.md). The bias at the first trim strobe was not read, and 125 ns is short of the 160 to 240 ns that the review gives for it to charge.
+     - IDLE is left straight into the first trim clock, CODE is 15 for the last synchroniser clock so the bank is precharged as after reset, and the detector and comparator are enabled from the first synchroniser stage, 125 ns before the first trim strobe. After reset release the logic is unchanged clock for clock (400 reset-release calibrations with random comparator decisions against the logic of commit 3fec958). A calibration bench run at ss_cold from a CAL_EN rise ended as the reset-release run does (code 6, 24.0 clocks, doc/calibration_runs.md). The bias at the first trim strobe was not read, and 125 ns is short of the 160 to 240 ns that the review gives for it to charge. With the detector's new reference (W4) a scratch run at ss_cold has the detector's bias settled about 80 ns after EN rises and DET still 3.5 mV low 180 ns after it, well before the first take at the end of the settle clocks; the old bias was not compared.
      - logic bench (longest_clocks from reset release and from a CAL_EN rise, at most 40; enable_lead_ns); tests/test_reset_release.py; the recorded calibration run.
    * - W2
      - The out-of-reach record of decision_margin rested on a flat detector top at ff_hot that is mostly the step error of W1, and its largest error term at the fast corners, the take error, was never attempted.
