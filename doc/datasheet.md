@@ -208,7 +208,7 @@ Run on commit 7dc375f.
 
 ![Detector level, held levels and code against clock during a calibration at tt](curve_calibration_tt.png)
 
-The calibration bench writes this trace when its parameter `trace` is 1 (off by default, so CI writes none). The top panel shows the whole run from two clocks before reset release, the middle one the search enlarged, and the bottom one the bank code. The start code 7 is applied two clocks after reset release. In the tone check from clock 9 to 12 the detector input is shorted and DET falls to its quiet level of 160 mV, which HB follows while HA holds the start level. The input swap before the second strobe pulls HA down by 7 mV, about 6% of the held difference. Both branches then track code 7 again, and HA is frozen at clock 15 at 287.20 mV while DET is still rising from the quiet period (it reaches 287.4 mV). Code 8 then wins by 0.23 mV of held difference, code 9 loses by 1.06 mV, and DONE rises at 21.0 clocks on code 8, one code above the S11 minimum (S11 -22.2 dB). The start level after the quiet period is the take that leans the search upwards here. hold_compare reads its start level without a quiet period, so its start error (0.01 mV) does not show this. The figures of this run equal those of the calibration table above.
+The calibration bench writes this trace when its parameter `trace` is 1 (off by default, so CI writes none). The top panel shows the whole run from two clocks before reset release, the middle one the search enlarged, and the bottom one the bank code. The start code 7 is applied two clocks after reset release. In the tone check from clock 9 to 12 the detector input is shorted and DET falls to its quiet level of 160 mV, which HB follows while HA holds the start level. The input swap before the second strobe pulls HA down by 7 mV, about 6% of the held difference. Both branches then track code 7 again, and HA is frozen at clock 15 at 287.20 mV while DET, recovering from the quiet period, is still rising. Code 8 then wins by 0.23 mV of held difference, code 9 loses by 1.06 mV, and DONE rises at 21.0 clocks on code 8, one code above the S11 minimum (S11 -22.2 dB). Code 7's held level may therefore sit low and lean the search upwards, which was not measured apart. hold_compare reads its start level without a quiet period, so its start error (0.01 mV) cannot show it. The figures of this run equal those of the calibration table above.
 
     signoff sim signoff/ampcal.toml calibration --corner tt --at trace=1 -j 1 --out build/runs/calibration_trace2
     python3 scripts/plots.py trace doc/curve_calibration_tt.png build/runs/calibration_trace2
