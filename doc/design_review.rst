@@ -214,7 +214,7 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
    * - W3
      - The take error is the detector still settling after a code change, with a tail near 72 ns, and it favours the next challenger.
      - serious
-     - A code change moved the DC level of the switched divider units' X nodes, since an off unit's X rests 29 to 120 mV above IN, and the net charge on G drained through the 33 kohm replica that sets VB. The replica now runs at 48 uA (M5 84 um, R9 2.1 kohm), so VB is about 3 kohm, and the detector is within 0.07 mV of its later level at the freeze at tt and 0.05 mV at ff_hot, against decisive steps of 1.23 and 0.90 mV (doc/failures.md). hold_compare's take error compares B inside the second strobe with DET less the opening charge that A takes at the same strobe, since the decision sees both held levels with it.
+     - A code change moved the DC level of the switched divider units' X nodes, since an off unit's X rests 29 to 120 mV above IN, and the net charge on G drained through the 33 kohm replica that sets VB. The replica now runs at 48 uA (M5 84 um, R9 2.1 kohm), so VB is about 3 kohm, and the detector is within 0.07 mV of its later level at the freeze at tt and 0.05 mV at ff_hot, against decisive steps of 1.23 and 0.90 mV (doc/failures.md). hold_compare's take error compares B inside the second strobe with DET less the opening charge that A takes at the same strobe, since the decision sees both held levels with it. Open: hold_compare's start level has no quiet period before it, while in the calibration trace at tt the incumbent is retaken 2.5 clocks after the quiet switch opens with DET still rising (doc/datasheet.md, Curves).
      - take_error_mv and start_error_mv in hold_compare; freeze_err_mv in the detector bench; decision_margin.
    * - W4
      - The detector's follower current followed the supply, at 6.4 to 13.2 uA against 9 uA.
