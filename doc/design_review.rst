@@ -204,7 +204,7 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
    * - W2
      - The out-of-reach record of decision_margin rested on a flat detector top at ff_hot that is mostly the step error of W1, and its largest error term at the fast corners, the take error, was never attempted.
      - serious
-     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). At the converged step (trap, 20 ps) the strobe residue is 0.026 mV at tt and 0.084 mV at ff_hot when read inside two strobes, and the carried residue (0.44 and 0.36 mV) comes from the swap handing the comparator's input gates between the two holds, which pulls the incumbent towards each challenger by about 12% of their difference per strobe (doc/failures.md). The margin was 0.43 at tt and 0.31 at ff_hot at the converged step (doc/step_checks.md), and with W3's repair and the take error read like with like it is 0.95 and 0.53 (0.53 to 1.17 over the corners, CI run on commit 1b4cbef). Attempts 1 and 2 against the carried residue, hold capacitors of 2 and 4 pF and an input pair at half its width, are recorded and not kept (doc/attempts/decision_margin_1.md and _2.md); a third is to be made.
+     - *open*. The row no longer carries out_of_reach, and its three records stand in doc/attempts/decision_margin_superseded.md. hold_compare's strobe residue is read at 449 ns, inside the second strobe while the input switches are open, so it holds the switches' opening charge that their closing takes back; the model's hold deck read at the next strobe gives 0.008 mV per strobe at tt (doc/failures.md). At the converged step (trap, 20 ps) the strobe residue is 0.026 mV at tt and 0.084 mV at ff_hot when read inside two strobes, and the carried residue (0.44 and 0.36 mV) comes from the swap handing the comparator's input gates between the two holds, which pulls the incumbent towards each challenger by about 12% of their difference per strobe (doc/failures.md). The margin was 0.43 at tt and 0.31 at ff_hot at the converged step (doc/step_checks.md), and with W3's repair and the take error read like with like it is 0.95 and 0.53 (0.53 to 1.17 over the corners, CI run on commit 1b4cbef). Three attempts against the carried residue (hold capacitors of 2 and 4 pF before W3's repair, an input pair at half its width, 2 pF after the repair) are recorded and not kept (doc/attempts/decision_margin_1.md to _3.md). The noise alone holds the ff_hot margin to 1.8, and no attempt on the noise or the decisive step is made yet, so the row does not carry out_of_reach.
      - decision_margin at every corner (hold_compare), listed in signoff/pending.
    * - W1
      - The tone transients were not converged in time step: hold_compare and calibration took 100 ps steps against a 410 ps tone period, and the detector level moved by millivolts with the step.

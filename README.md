@@ -56,7 +56,7 @@ Every figure below is from the CI run `bash .ci/run` on a clean clone of commit 
 | least Rollett K, 0.1 to 10 GHz, all codes | above 1 | 14.1 |
 | largest abs(Delta), same range | below 1 | 0.945 |
 | bias current after a ramp over a started run | 0.95 to 1.05 | 1.000 |
-| decision margin (project row) | at least 3 | 0.95, not met (0.53 to 1.17 over the corners; two new attempts recorded) |
+| decision margin (project row) | at least 3 | 0.95, not met (0.53 to 1.17 over the corners; three new attempts recorded) |
 | space between the detector's levels and the chain's limits (project row, mV) | at least 100 | 238 (138 at ss_cold) |
 | comparator offset sigma before trim, 10 samples (mV) | | 1.73 |
 | comparator trim range over offset sigma, narrower side | at least 4 | 5.0 (4.4 at ss_cold) |

@@ -66,7 +66,7 @@ The largest blocker allowed during calibration is -40 dBm at 2.2 GHz (available 
 
 ## Decision chain
 
-The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. Its tone transients run the trapezoidal rule at a 20 ps maximum step, where halving the step moves no figure by more than 0.011 mV (doc/step_checks.md). The decision margin is the decisive step over the sum of the errors. It must be at least 3 and is not met at any corner. The row's former out-of-reach records rested on an unconverged step and are superseded (doc/attempts/decision_margin_superseded.md), and two new attempts are recorded in doc/attempts/decision_margin_1.md and _2.md.
+The hold_compare bench finds the detector peak from an ac sweep, steps the whole path with the tone through the all-bits step 7 to 8, then steps the detector, hold and comparator through the two codes on each side of the peak at the LNA output amplitudes of the ac sweep. Its tone transients run the trapezoidal rule at a 20 ps maximum step, where halving the step moves no figure by more than 0.011 mV (doc/step_checks.md). The decision margin is the decisive step over the sum of the errors. It must be at least 3 and is not met at any corner. The row's former out-of-reach records rested on an unconverged step and are superseded (doc/attempts/decision_margin_superseded.md), and three new attempts are recorded in doc/attempts/decision_margin_1.md to _3.md.
 
 | figure (mV unless stated) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
