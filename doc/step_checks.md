@@ -9,6 +9,7 @@ A peak rectifier's level depends on how finely ngspice resolves each peak of the
 | bank_step | trap | 10 ps | yes for its errors and steps, tt and ff_hot; its absolute levels do not converge |
 | model fit, detector_tone.sp | trap | 7.5 ps | yes, tt and ff_hot |
 | model fit, detector_law.sp (Monte Carlo) | trap | 15 ps | yes, two ss_cold samples |
+| model fit, model_iip3.sp (two tones on the model) | trap | 2 ps | yes, tt and ff_hot; 4 ps meets the rule too |
 | hold_compare | trap | 20 ps | yes, tt and ff_hot |
 
 A bench selects the trapezoidal rule with `.option method=trap` after its includes, which overrides the header's gear. Gear damps each tone peak a little and the rectifier holds that loss, so its levels keep moving as the step shrinks.
@@ -166,4 +167,17 @@ Each Monte Carlo sample reads its quiet level from the operating point, so its l
 | CPU seconds of the sample (cpu_s) | 24.7 / 25.6 | 21.3 / 21.6 | 25.7 / 26.2 | 35.3 / 35.5 |
 
 From 15 to 7.5 ps no level moves by more than 0.007 mV, and from 30 to 15 ps the level 8% above moves by 0.13 and 0.27 mV, so the law runs at 15 ps. Gear at 20 ps read every tone level 0.50 to 0.64 mV low. A sample now costs about 1 CPU-second more than with gear at 20 ps (25.7 and 26.2 s against 24.7 and 25.6 s), and still about twice the 13 s planned.
+
+## model_iip3
+
+The model bench's two-tone deck (bench/model/model_iip3.sp) drives the Verilog-A model with two tones 10 MHz apart at -30 dBm each and reads the fundamental and the third-order product at the output. Copies of the deck that the model bench wrote in the CI run on commit 1b4cbef were rerun outside CI with the step changed.
+
+| figure | tt, 4 ps | tt, 2 ps | tt, 1 ps | ff_hot, 4 ps | ff_hot, 2 ps | ff_hot, 1 ps |
+|---|---|---|---|---|---|---|
+| fundamental at the output (mV) | 82.746 | 82.770 | 82.776 | 85.230 | 85.239 | 85.241 |
+| third-order product (mV) | 0.04185 | 0.04170 | 0.04175 | 0.02629 | 0.02622 | 0.02626 |
+| IIP3 (dBm) | 2.960 | 2.978 | 2.972 | 5.108 | 5.120 | 5.114 |
+| run time, one thread (s) | 1.7 | 4.2 | 7.4 | 2.2 | 4.5 | 6.6 |
+
+From 2 to 1 ps and from 4 to 2 ps no figure moves by more than 0.024 mV, so 4 ps would meet the rule as well. The deck keeps the 2 ps it ran at in CI, about 2 CPU-seconds a corner more than 4 ps would take.
 
