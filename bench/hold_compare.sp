@@ -404,12 +404,13 @@ while k lt 6
   let inject[k] = ha_in - ha_out
   let k = k + 1
 end
-* Take error: B inside the second strobe against DET, less the opening charge that A takes at that strobe too
 * Carried residue: A's drift from its freeze to the last strobe; start error: A's freeze against the settled peak level
 meas tran ha_start find v(ha) at=276n
 meas tran ha_last find v(ha) at=1025n
 let carried_mv = abs(ha_last - ha_start) * 1e3
 let start_mv = abs(ha_start - level[5]) * 1e3
+
+* Take error: B inside the second strobe against DET, less the opening charge that A takes at that strobe too
 let take_mv = 0
 let k = 1
 while k lt 5
