@@ -335,8 +335,8 @@ def main():
                 # Rerun a miss with an ideal decision chain, and print the levels around the start code
                 ideal_final, _, _, _, _ = search(env, folder, case_card, osdi, temp, ideal, name="spread_ideal")
                 steps = " ".join(f"{1e3 * (case_levels[code] - case_levels[7]):+.3f}" for code in range(4, 12))
-                print(f"spread {index + 1} miss: final {ideal_final} with no offset, pedestal, residue, sharing or noise; "
-                      f"levels of codes 4 to 11 against code 7 (mV): {steps}", flush=True)
+                print(f"spread {index + 1} miss: final {ideal_final} with no offset, pedestal, residue, sharing or "
+                      f"noise; levels of codes 4 to 11 against code 7 (mV): {steps}", flush=True)
         clock.mark("spread")
 
     # Report
