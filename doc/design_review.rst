@@ -221,3 +221,8 @@ The drawn core was read from a clean-clone CI run on commit 31e3abd, from its ne
      - moderate
      - M15's Vgs across R1 and R2 (114 kohm), held by M14 and M16 with a start-up, gives 4 uA, scaled to 9 uA for the follower. The follower runs at 8.0 to 9.4 uA over the five corners (detector bench, schematic).
      - follower_ua and follower_dev_pct in the detector bench at every corner.
+   * - W11
+     - RST_N released right after a fast supply ramp starts the search on a settling gate bias, so its code can miss by over one.
+     - serious
+     - Reset timing stated in the port table and datasheet.
+     - calibration bench, at that timing.

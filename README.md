@@ -34,7 +34,7 @@ AMPCAL is a 2.44 GHz inductively degenerated cascode LNA on IHP SG13G2 for the r
 | OUT | out | cascode drain, to Ld and the mixer input |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | in | 20 MHz calibration clock |
-| RST_N | in | asynchronous reset, low active |
+| RST_N | in | asynchronous reset, low active. Keep it low until VDD is within 1.08 to 1.32 V and for at least 1 us after VDD starts to rise, the timing of the calibration bench |
 | CAL_EN | in | high at reset release, or a later rise, runs a calibration; must stay high to keep the result; low selects CODE_EXT |
 | CODE_EXT[3:0] | in | bank code when CAL_EN is low |
 | CODE[3:0], DONE | out | code in use (15 during reset and the first settle clock, so the bank starts discharged), calibration finished |

@@ -42,7 +42,7 @@ The bank is drawn (layout/cap_bank.tcl) and simulated as extracted. Its effectiv
 
 ## Calibration
 
-The calibration bench starts from a 1 us supply ramp with RST_N released at its end and the tone (-16 dBm available, 2.4403 GHz) applied at the same moment, with CAL_EN tied high. The search starts at code 7. The transient ends 150 ns after DONE, and the receive figures are taken from 50 to 140 ns after it.
+The calibration bench starts from a 1 us supply ramp with RST_N released at its end and the tone (-16 dBm available, 2.4403 GHz) applied at the same moment, with CAL_EN tied high. The calibration figures hold for that reset timing, so keep RST_N low until VDD is within 1.08 to 1.32 V and for at least 1 us after VDD starts to rise. If you release RST_N right after a fast supply ramp, the search starts while the M1 gate bias is still settling, and it can end more than one code from the S11 minimum, which fails the specification. The search starts at code 7. The transient ends 150 ns after DONE, and the receive figures are taken from 50 to 140 ns after it.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
