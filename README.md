@@ -84,21 +84,21 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 1b4cbef took 35.8 minutes and 251 CPU-minutes (user 14838 s, system 204 s; `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true in a fresh clone with shared/ beside it, nothing else running). Both configurations ended SIGNOFF OPEN, and the four planted faults were caught. The table gives each bench's CPU-minutes from the run logs (from the start of each ngspice run or command to the end of its log, summed over corners and samples; every ngspice run has one thread, while the logic bench runs two searches at a time and the flow uses two cores, so those two read low) against its share of the 150 CPU-minutes that the whole run aims at. The tone benches now run the trapezoidal rule at their converged steps (doc/step_checks.md), the calibration at 10 ps.
+`make signoff` runs every bench at the five corners, and signoff/core.toml on the drawn core. `.ci/run` does all of it from a clean clone. On this machine (8 cores) the CI run on commit 88203b2 took 32.2 minutes and 225 CPU-minutes (user 13266 s, system 230 s; `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true in a fresh clone with shared/ beside it, nothing else running). Both configurations ended SIGNOFF OPEN, and the four planted faults were caught. The table gives each bench's CPU-minutes from the run logs (from the start of each ngspice run or command to the end of its log, summed over corners and samples; every ngspice run has one thread, while the logic bench runs two searches at a time and the flow uses two cores, so those two read low) against its share of the 150 CPU-minutes that the whole run aims at. The tone benches now run the trapezoidal rule at their converged steps (doc/step_checks.md), the calibration at 10 ps.
 
 | bench | CPU-minutes | share |
 |---|---|---|
-| calibration, five corners | 91.9 | 80 |
-| hold_compare, comparator_offset (35 runs), comparator | 50.6 + 14.9 + 10.3 = 75.8 | 28 |
-| ac, sparams, match, startup, detector | 6.1 + 1.1 + 3.3 + 2.2 + 8.2 = 20.9 | 10 |
-| montecarlo, 80 samples of 28 to 39 s | 41.5 | 18 |
-| model, five corners | 7.7 | 5 |
-| logic and flow | 0.2 + 2.0 | 6 |
-| the three planted faults of signoff/ampcal.toml | 14.8 | |
+| calibration, five corners | 86.1 | 80 |
+| hold_compare, comparator_offset (35 runs), comparator | 43.7 + 12.0 + 9.5 = 65.2 | 28 |
+| ac, sparams, match, startup, detector | 6.1 + 1.2 + 2.7 + 2.1 + 7.3 = 19.4 | 10 |
+| montecarlo, 80 samples of 24 to 31 s | 37.5 | 18 |
+| model, five corners | 6.2 | 5 |
+| logic and flow | 0.2 + 1.9 | 6 |
+| the three planted faults of signoff/ampcal.toml | 12.6 | |
 | build, tests, rule check, drawn core | about 3 | 3 |
-| whole run (time) | 251 | 150 |
+| whole run (time) | 225 | 150 |
 
-The run is over its aim by 101 CPU-minutes, and on a 2-core machine it would take about 130 minutes against CI's 120, so the cost stays in signoff/pending. The earlier CI runs on commits 1555cf1, 9f3ac9a and 993927c took 273 to 274 CPU-minutes with the tone benches at gear and their old steps (hold_compare and calibration at 100 ps).
+The run is over its aim by 75 CPU-minutes, and on a 2-core machine it would take about 115 to 120 minutes against CI's 120, so the cost stays in signoff/pending. The same benches took 251 CPU-minutes in the CI run on commit 1b4cbef, on a more loaded machine. The earlier CI runs on commits 1555cf1, 9f3ac9a and 993927c took 273 to 274 CPU-minutes with the tone benches at gear and their old steps (hold_compare and calibration at 100 ps).
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
