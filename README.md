@@ -98,7 +98,7 @@ Run the tests:
 | build, tests, rule check, drawn core | about 3 | 3 |
 | whole run (time) | 225 | 150 |
 
-The run is over its aim by 75 CPU-minutes, and on a 2-core machine it would take about 115 to 120 minutes against CI's 120, so the cost stays in signoff/pending. The same benches took 251 CPU-minutes in the CI run on commit 1b4cbef, on a more loaded machine. The earlier CI runs on commits 1555cf1, 9f3ac9a and 993927c took 273 to 274 CPU-minutes with the tone benches at gear and their old steps (hold_compare and calibration at 100 ps).
+The run is over its aim by 75 CPU-minutes, and on a 2-core machine it would take about 115 to 120 minutes against CI's 120, so the cost stays in signoff/pending. The same benches took 251 CPU-minutes in the CI run on commit 1b4cbef. Between the two commits they differ only by a moved comment in bench/hold_compare.sp and a wrapped line in scripts/model_bench.py, so the difference is the machine's spread from run to run. The earlier CI runs on commits 1555cf1, 9f3ac9a and 993927c took 273 to 274 CPU-minutes with the tone benches at gear and their old steps (hold_compare and calibration at 100 ps).
 
 The crossings are set up in sweeps/crossings.toml, outside signoff/ so that CI does not run them; for example `signoff sim sweeps/crossings.toml startup --corner ss_cold_bcs`. doc/crossings.md records their one run: every row of the specification that the short benches print is met there, and the misses (bank step at best-case capacitors, hold residue and offset sigma at ff_hot_wcs, one peak-distance sample at ff_hot_low) are listed in signoff/pending.
 
